@@ -1,0 +1,69 @@
+* whole stage between 50 ohm sources and the next stage
+* a deck sets .param code, clk_high and clk_low, and drives the nodes vdda_s, vddd_s (supplies), vinp_s, vinn_s (input)
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/quillo.spice
+
+* supplies
+vsense_a vdda_s vdda 0
+vsense_d vddd_s vddd 0
+
+* references and common modes
+vrefp_s vrefp_s 0 1.15
+vrefn_s vrefn_s 0 0.65
+vladp_s vladp_s 0 1.15
+vladn_s vladn_s 0 0.65
+vcm_s vcm_s 0 0.9
+vcmi_s vcmi_s 0 0.5
+rrefp vrefp_s vrefp 50
+rrefn vrefn_s vrefn 50
+rladp vladp_s vladp 50
+rladn vladn_s vladn 50
+rcm vcm_s vcm 50
+rcmi vcmi_s vcmi 50
+
+* input
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* clock, tracking while high, first sample at clk_high
+vclk_s clk_s 0 pulse({vddd} 0 {clk_high} 200p 200p {clk_low-200p} {clk_high+clk_low})
+rclk clk_s clk 50
+
+* trim pins
+vc0 c0_s 0 {vddd*(floor(code/1)-2*floor(code/2))}
+vc1 c1_s 0 {vddd*(floor(code/2)-2*floor(code/4))}
+vc2 c2_s 0 {vddd*(floor(code/4)-2*floor(code/8))}
+vc3 c3_s 0 {vddd*(floor(code/8)-2*floor(code/16))}
+vc4 c4_s 0 {vddd*(floor(code/16)-2*floor(code/32))}
+vc5 c5_s 0 {vddd*(floor(code/32)-2*floor(code/64))}
+rc0 c0_s c0 50
+rc1 c1_s c1 50
+rc2 c2_s c2 50
+rc3 c3_s c3 50
+rc4 c4_s c4 50
+rc5 c5_s c5 50
+
+xdut vinp vinn vrefp vrefn vladp vladn vcm vcmi clk c0 c1 c2 c3 c4 c5 voutp voutn
++ d0 d1 d2 d3 d4 d5 oor_hi oor_lo vdda vddd 0 quillo
+
+* next stage: its switch closes with our amplify phase and opens at the rising edge of clk
+vnext_s next_s 0 pulse(0 {vdd} {clk_high+3.5n} 200p 200p {clk_low-3.7n} {clk_high+clk_low})
+vnextb_s nextb_s 0 pulse({vdd} 0 {clk_high+3.5n} 200p 200p {clk_low-3.7n} {clk_high+clk_low})
+rnext next_s next 50
+rnextb nextb_s nextb 50
+xnextp voutp next loadp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnextn voutn next loadn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnextpp voutp nextb loadp vdda_s sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+xnextpn voutn nextb loadn vdda_s sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+xloadp loadp 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
+xloadn loadn 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
+
+* pin loads of the digital outputs
+xld0 d0 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xld1 d1 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xld2 d2 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xld3 d3 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xld4 d4 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xld5 d5 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xldh oor_hi 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xldl oor_lo 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1

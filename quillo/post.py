@@ -1,0 +1,150 @@
+import os
+import sys
+
+import numpy as np
+
+from quillo import conversion
+from quillo.edges import crossings, peak_shift
+from quillo.ripple import input_referred_ripple, worst_case
+from quillo.skew import mdac_sample
+from quillo.waveform import MeasurementError, load, value_at
+
+VREF = 0.5
+REFERENCES = {"vrefp_s": 1.15, "vrefn_s": 0.65, "vladp_s": 1.15, "vladn_s": 0.65, "vcm_s": 0.9, "vcmi_s": 0.5}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def run_file(name):
+    return os.path.join(environment("SIGNOFF_DIR"), name)
+
+
+def average_power(time, waves, start, stop, vdda, vddd):
+    """Power drawn from both supplies and the reference sources, averaged from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    drawn = -(vdda * waves["i_vdda"] + vddd * waves["i_vddd"])
+    for source, volts in REFERENCES.items():
+        drawn = drawn - volts * waves[f"i_{source}"]
+    return np.trapezoid(drawn[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def function():
+    vdda = float(environment("SIGNOFF_VDD"))
+    vddd = float(environment("SIGNOFF_VDDD"))
+    names = ["clk", "vinp_s", "vinn_s", "vinp", "vinn"] + [f"d{i}" for i in range(6)] + [
+        "loadp", "loadn", "oor_hi", "oor_lo", "phi1e", "i_vdda", "i_vddd"] + [f"i_{s}" for s in REFERENCES]
+    time, waves = load(run_file("function.txt"), names)
+    found = conversion.read(time, waves, vddd, VREF)
+    errors = conversion.gross_errors(found["vin"], found["bits"], found["residue"], VREF)
+
+    instants = crossings(time, waves["phi1e"], vddd / 2, "fall")
+    instants = instants[instants < found["read"][-1]]
+    if instants.size != found["sample"].size:
+        raise MeasurementError(f"{instants.size} MDAC instants for {found['sample'].size} conversions")
+    kick = value_at(time, (waves["vinp"] - waves["vinn"]) - (waves["vinp_s"] - waves["vinn_s"]), instants)
+
+    power = average_power(time, waves, found["sample"][0], found["read"][-1], vdda, vddd)
+    print(f"conversions = {found['sample'].size}")
+    print(f"gross_errors = {errors}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"fullscale_margin_mv = {conversion.margin(found['residue'], VREF) * 1e3:.3f}")
+    print(f"kick_mv = {np.max(np.abs(kick)) * 1e3:.4f}")
+
+
+STAGE = ["clk", "vinp_s", "vinn_s"] + [f"d{i}" for i in range(6)] + ["loadp", "loadn"]
+
+
+def converted(name, vddd):
+    time, waves = load(run_file(name), STAGE)
+    found = conversion.read(time, waves, vddd, VREF)
+    found["input_referred"] = mdac_sample(found["residue"], found["bits"], VREF)
+    return found
+
+
+def settling():
+    vddd = float(environment("SIGNOFF_VDDD"))
+    normal = converted("settling_normal.txt", vddd)
+    long = converted("settling_long.txt", vddd)
+    if normal["sample"].size != long["sample"].size:
+        raise MeasurementError("the two runs converted different numbers of samples")
+    error = np.abs(normal["input_referred"] - long["input_referred"])[1:]
+    print(f"conversions = {error.size}")
+    print(f"error_mv = {error.max() * 1e3:.4f}")
+    print(f"fullscale_residue_v = {np.max(np.abs(normal['residue'][1:])):.4f}")
+
+
+RIPPLE_CASES = {"dc_low": slice(1, 11), "dc_mid": slice(11, 21), "dc_high": slice(21, 31), "sine": slice(31, 41)}
+
+
+def vdda_ripple():
+    vddd = float(environment("SIGNOFF_VDDD"))
+    without = converted("ripple_without.txt", vddd)
+    with_ripple = converted("ripple_with.txt", vddd)
+    if without["sample"].size != with_ripple["sample"].size or without["sample"].size < 41:
+        raise MeasurementError("the runs did not both convert 41 samples")
+    figures = {}
+    for case, conversions in RIPPLE_CASES.items():
+        figures[case] = input_referred_ripple(
+            with_ripple["input_referred"][conversions], without["input_referred"][conversions], gain=1.0)
+        print(f"{case}_mvpp = {figures[case] * 1e3:.4f}")
+    _, worst = worst_case(figures)
+    print(f"ripple_mvpp = {worst * 1e3:.4f}")
+
+
+EDGES = ["clk", "phi1e"] + [f"smp{i}" for i in range(6)]
+
+
+def vddd_ripple():
+    vddd = float(environment("SIGNOFF_VDDD"))
+    without_time, without = load(run_file("edges_without.txt"), EDGES)
+    with_time, with_ripple = load(run_file("edges_with.txt"), EDGES)
+
+    def falls(time, waves, name):
+        return crossings(time, waves[name], vddd / 2, "fall")
+
+    if falls(without_time, without, "clk").size < 9:
+        raise MeasurementError("fewer than nine clock edges")
+    shifts = {name: peak_shift(falls(with_time, with_ripple, name), falls(without_time, without, name))
+              for name in EDGES[2:]}
+    name, worst = worst_case(shifts)
+    print(f"shift_ps = {worst * 1e12:.3f}")
+    print(f"mdac_shift_ps = {peak_shift(falls(with_time, with_ripple, 'phi1e'), falls(without_time, without, 'phi1e')) * 1e12:.3f}")
+
+
+def oor():
+    vddd = float(environment("SIGNOFF_VDDD"))
+    mismatches = high = low = 0
+    for name in ("oor_early.txt", "oor_late.txt"):
+        time, waves = load(run_file(name), STAGE + ["oor_hi", "oor_lo"])
+        found = conversion.read(time, waves, vddd, VREF)
+        events = conversion.out_of_range(found, time, waves, vddd, VREF)
+        mismatches += conversion.event_mismatches(events)
+        high += int(np.count_nonzero(events["expected_high"] & events["decided"]))
+        low += int(np.count_nonzero(events["expected_low"] & events["decided"]))
+    if high == 0 or low == 0:
+        raise MeasurementError(f"the runs gave {high} high and {low} low events, so the outputs went untested")
+    print(f"events_high = {high}")
+    print(f"events_low = {low}")
+    print(f"mismatches = {mismatches}")
+
+
+def main(argv):
+    benches = {"oor": oor, "function": function, "settling": settling, "vdda_ripple": vdda_ripple, "vddd_ripple": vddd_ripple}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m quillo.post {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[1]]()
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
