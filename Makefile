@@ -4,17 +4,20 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/quillo.toml
 
-.PHONY: all netlists deps test signoff convert clean
+.PHONY: all netlists deps test signoff convert mismatch-margins clean
 
 all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem writes the top level as a commented subcircuit, so the two comment marks are taken off
+# xschem writes the top level as a commented subcircuit, so its comment marks are taken off,
+# those of a wrapped port list too
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$$HOME/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.xschem.spice $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.xschem.spice > $@
+	awk '/^\*\*\.subckt/ { sub(/^\*\*/, ""); head = 1; print; next } \
+	     head && /^\*\+/ { sub(/^\*/, ""); print; next } { head = 0 } \
+	     /^\*\*\.ends/ { sub(/^\*\*/, "") } !/^\.end$$/' build/netlist/$*.xschem.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
 deps:
@@ -32,6 +35,12 @@ signoff: netlists
 # the main job: 100 conversions of the 47.3 MHz tone at the typical corner
 convert: deps netlists
 	signoff sim $(CONFIG) convert --corner tt
+
+# full-scale residue margin on ten mismatch seeds, recorded in runs/ (pass or fail)
+mismatch-margins: deps netlists
+	@mkdir -p runs
+	signoff sim $(CONFIG) function --corner tt --samples 10 2>&1 | tee runs/mismatch-margins-function.txt
+	signoff sim $(CONFIG) convert --corner tt --samples 10 2>&1 | tee runs/mismatch-margins-convert.txt
 
 clean:
 	rm -rf build

@@ -1,21 +1,23 @@
 whole stage on a full-scale 47.3 MHz sine with the sub-ADC far from alignment, out-of-range outputs recorded
 .param code=8 clk_high=50n clk_low=50n
 .include $ROOT/benches/stage.inc
+.include $ROOT/benches/trim.inc
 
 vdda vdda_s 0 {vdd}
 vddd vddd_s 0 {vddd}
 vinp vinp_s 0 sin(0.9 0.25 47.3meg)
 vinn vinn_s 0 sin(0.9 -0.25 47.3meg)
 
-* 24 conversions, and the last one's events are read 40 ns after its residue
-.tran 20p 2.45u
+* five settling conversions and 24 more, and the last one's events are read 40 ns after its residue
+.tran 0.5n 2.95u
 .control
-save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn) v(oor_hi) v(oor_lo)
+save v(vddd_s) v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn) v(oor_hi) v(oor_lo)
 run
 wrdata oor_early.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn) v(oor_hi) v(oor_lo)
-alterparam code=56
-reset
-run
+meas tran vddd_level find v(vddd_s) at=1n
+alter vc4 dc = $&vddd_level
+alter vc5 dc = $&vddd_level
+tran 0.5n 2.95u
 wrdata oor_late.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn) v(oor_hi) v(oor_lo)
 echo "simulated = 1"
 .endc

@@ -1,5 +1,6 @@
 * whole stage between 50 ohm sources and the next stage
-* a deck sets .param code, clk_high and clk_low, and drives the nodes vdda_s, vddd_s (supplies), vinp_s, vinn_s (input)
+* a deck sets .param clk_high and clk_low, and drives the nodes vdda_s, vddd_s (supplies), vinp_s, vinn_s (input)
+* and c0_s to c5_s (trim pins)
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/quillo.spice
 
@@ -29,13 +30,7 @@ rinn vinn_s vinn 50
 vclk_s clk_s 0 pulse({vddd} 0 {clk_high} 200p 200p {clk_low-200p} {clk_high+clk_low})
 rclk clk_s clk 50
 
-* trim pins
-vc0 c0_s 0 {vddd*(floor(code/1)-2*floor(code/2))}
-vc1 c1_s 0 {vddd*(floor(code/2)-2*floor(code/4))}
-vc2 c2_s 0 {vddd*(floor(code/4)-2*floor(code/8))}
-vc3 c3_s 0 {vddd*(floor(code/8)-2*floor(code/16))}
-vc4 c4_s 0 {vddd*(floor(code/16)-2*floor(code/32))}
-vc5 c5_s 0 {vddd*(floor(code/32)-2*floor(code/64))}
+* trim pins, driven from the nodes c0_s to c5_s (benches/trim.inc holds them at the code)
 rc0 c0_s c0 50
 rc1 c1_s c1 50
 rc2 c2_s c2 50

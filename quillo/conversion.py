@@ -4,22 +4,25 @@ from quillo.edges import crossings
 from quillo.skew import mdac_sample
 from quillo.waveform import MeasurementError, value_at
 
-# the next stage's switch has opened by then and its capacitors hold the residue
-HOLD_AFTER_RISE = 3e-9
+# the end of the amplify phase, before the next stage's own switch adds its charge
+BEFORE_RISE = 0.5e-9
+# conversions after the operating point while the common-mode feedback settles
+SETTLING = 5
 
 
 def read(time, waves, vddd, vref):
     """Each conversion's input, thermometer code and residue as the next stage saw them.
 
     A conversion samples at a falling edge of the clk pin; its code is read at the following rising
-    edge, and its residue from the next stage's capacitors just after that edge.
+    edge, and its residue on the next stage's capacitors 0.5 ns before that edge, while the op-amp
+    still drives them.
     """
     falls = crossings(time, waves["clk"], vddd / 2, "fall")
     rises = crossings(time, waves["clk"], vddd / 2, "rise")
     samples, reads = [], []
     for fall in falls:
         later = rises[rises > fall]
-        if later.size and later[0] + HOLD_AFTER_RISE <= time[-1]:
+        if later.size and later[0] <= time[-1]:
             samples.append(fall)
             reads.append(later[0])
     if not samples:
@@ -27,7 +30,7 @@ def read(time, waves, vddd, vref):
     samples, reads = np.array(samples), np.array(reads)
     vin = value_at(time, waves["vinp_s"] - waves["vinn_s"], samples)
     bits = np.stack([value_at(time, waves[f"d{i}"], reads) > vddd / 2 for i in range(6)], axis=-1).astype(int)
-    residue = value_at(time, waves["loadp"] - waves["loadn"], reads + HOLD_AFTER_RISE)
+    residue = value_at(time, waves["loadp"] - waves["loadn"], reads - BEFORE_RISE)
     return {"sample": samples, "read": reads, "vin": vin, "bits": bits, "residue": residue}
 
 

@@ -26,29 +26,29 @@ class FlipSearch:
             middle = 0.5 * (self.low + self.high)
             if middle not in self.results:
                 return middle
-            self._halve(middle, self.results[middle][0])
+            self._halve(middle, self.results[middle])
         return self.last
 
     def _halve(self, delay, decision):
-        if decision == self.results[self.low][0]:
+        if decision == self.results[self.low]:
             self.low = delay
         else:
             self.high = delay
         self.halvings += 1
 
-    def record(self, delay, decision, sample):
+    def record(self, delay, decision):
         if delay in self.results:
-            if self.results[delay] != (decision, sample):
-                self.repeats.append((delay, self.results[delay], (decision, sample)))
+            if self.results[delay] != decision:
+                self.repeats.append((delay, self.results[delay], decision))
             return
-        self.results[delay] = (decision, sample)
+        self.results[delay] = decision
         self.last = delay
         low_result, high_result = self.results.get(self.low), self.results.get(self.high)
         if low_result is None or high_result is None:
             return
         if delay not in (self.low, self.high):
             self._halve(delay, decision)
-        elif low_result[0] == high_result[0]:
+        elif low_result == high_result:
             if self.widenings == 0:
                 raise MeasurementError(f"no flip between {self.low} and {self.high}")
             self.widenings -= 1
@@ -59,8 +59,8 @@ class FlipSearch:
     def finished(self):
         return self.halvings >= self.steps and self.high - self.low <= self.resolution
 
-    def flip_sample(self):
-        """The MDAC's sample at the flip, halfway between the bracket's two final samples."""
+    def flip_delay(self):
+        """The flip's delay, halfway across the final bracket."""
         if not self.finished:
             raise MeasurementError("the search has not finished")
-        return 0.5 * (self.results[self.low][1] + self.results[self.high][1])
+        return 0.5 * (self.low + self.high)

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from quillo import conversion
-from quillo.edges import crossings, peak_shift
+from quillo.edges import crossings, first_after, peak_shift
 from quillo.ripple import input_referred_ripple, worst_case
 from quillo.skew import mdac_sample
 from quillo.waveform import MeasurementError, load, value_at
@@ -40,10 +40,13 @@ def function():
         "loadp", "loadn", "oor_hi", "oor_lo", "phi1e", "i_vdda", "i_vddd"] + [f"i_{s}" for s in REFERENCES]
     time, waves = load(run_file("function.txt"), names)
     found = conversion.read(time, waves, vddd, VREF)
+    if found["sample"].size != conversion.SETTLING + 24:
+        raise MeasurementError(f"{found['sample'].size} conversions instead of {conversion.SETTLING} + 24")
+    found = {key: value[conversion.SETTLING:] for key, value in found.items()}
     errors = conversion.gross_errors(found["vin"], found["bits"], found["residue"], VREF)
 
     instants = crossings(time, waves["phi1e"], vddd / 2, "fall")
-    instants = instants[instants < found["read"][-1]]
+    instants = instants[(instants > found["sample"][0]) & (instants < found["read"][-1])]
     if instants.size != found["sample"].size:
         raise MeasurementError(f"{instants.size} MDAC instants for {found['sample'].size} conversions")
     kick = value_at(time, (waves["vinp"] - waves["vinn"]) - (waves["vinp_s"] - waves["vinn_s"]), instants)
@@ -72,21 +75,21 @@ def settling():
     long = converted("settling_long.txt", vddd)
     if normal["sample"].size != long["sample"].size:
         raise MeasurementError("the two runs converted different numbers of samples")
-    error = np.abs(normal["input_referred"] - long["input_referred"])[1:]
+    error = np.abs(normal["input_referred"] - long["input_referred"])[conversion.SETTLING:]
     print(f"conversions = {error.size}")
     print(f"error_mv = {error.max() * 1e3:.4f}")
-    print(f"fullscale_residue_v = {np.max(np.abs(normal['residue'][1:])):.4f}")
+    print(f"fullscale_residue_v = {np.max(np.abs(normal['residue'][conversion.SETTLING:])):.4f}")
 
 
-RIPPLE_CASES = {"dc_low": slice(1, 11), "dc_mid": slice(11, 21), "dc_high": slice(21, 31), "sine": slice(31, 41)}
+RIPPLE_CASES = {"dc_low": slice(5, 11), "dc_mid": slice(11, 17), "dc_high": slice(17, 23), "sine": slice(23, 29)}
 
 
 def vdda_ripple():
     vddd = float(environment("SIGNOFF_VDDD"))
     without = converted("ripple_without.txt", vddd)
     with_ripple = converted("ripple_with.txt", vddd)
-    if without["sample"].size != with_ripple["sample"].size or without["sample"].size < 41:
-        raise MeasurementError("the runs did not both convert 41 samples")
+    if without["sample"].size != with_ripple["sample"].size or without["sample"].size < 29:
+        raise MeasurementError("the runs did not both convert 29 samples")
     figures = {}
     for case, conversions in RIPPLE_CASES.items():
         figures[case] = input_referred_ripple(
@@ -122,6 +125,7 @@ def oor():
     for name in ("oor_early.txt", "oor_late.txt"):
         time, waves = load(run_file(name), STAGE + ["oor_hi", "oor_lo"])
         found = conversion.read(time, waves, vddd, VREF)
+        found = {key: value[conversion.SETTLING:] for key, value in found.items()}
         events = conversion.out_of_range(found, time, waves, vddd, VREF)
         mismatches += conversion.event_mismatches(events)
         high += int(np.count_nonzero(events["expected_high"] & events["decided"]))
@@ -133,8 +137,36 @@ def oor():
     print(f"mismatches = {mismatches}")
 
 
+DELAY_EDGES = ["clk", "phi1", "phi1e", "sub_tap"] + [f"smp{i}" for i in range(6)]
+
+
+def delay():
+    vddd = float(environment("SIGNOFF_VDDD"))
+    time, waves = load(run_file("delay.txt"), DELAY_EDGES)
+    clock = crossings(time, waves["clk"], vddd / 2, "fall")
+    if clock.size != 64:
+        raise MeasurementError(f"{clock.size} clock edges instead of 64")
+    sampling = np.array([[first_after(time, waves[f"smp{i}"], vddd / 2, "fall", edge, edge + 5e-9) for i in range(6)]
+                         for edge in clock])
+    release = np.array([first_after(time, waves["phi1"], vddd / 2, "fall", edge, edge + 5e-9) for edge in clock])
+    tap = np.array([first_after(time, waves["sub_tap"], vddd / 2, "rise", edge, edge + 10e-9) for edge in clock])
+    mdac = np.array([first_after(time, waves["phi1e"], vddd / 2, "fall", edge, edge + 5e-9) for edge in clock])
+    delays = sampling.mean(axis=1) - clock
+    steps = np.diff(delays)
+    print(f"min_step_ps = {steps.min() * 1e12:.3f}")
+    print(f"max_step_ps = {steps.max() * 1e12:.3f}")
+    print(f"range_ps = {(delays[63] - delays[0]) * 1e12:.2f}")
+    print(f"mean_step_ps = {(delays[63] - delays[0]) / 63 * 1e12:.3f}")
+    print(f"delay_code0_ps = {delays[0] * 1e12:.2f}")
+    print(f"delay_code32_ps = {delays[32] * 1e12:.2f}")
+    print(f"delay_code63_ps = {delays[63] * 1e12:.2f}")
+    print(f"phi1e_delay_ps = {(mdac - clock).mean() * 1e12:.2f}")
+    print(f"tree_skew_ps = {(sampling.max(axis=1) - sampling.min(axis=1)).max() * 1e12:.3f}")
+    print(f"tap_margin_ps = {(tap - np.maximum(sampling.max(axis=1), release)).min() * 1e12:.2f}")
+
+
 def main(argv):
-    benches = {"oor": oor, "function": function, "settling": settling, "vdda_ripple": vdda_ripple, "vddd_ripple": vddd_ripple}
+    benches = {"delay": delay, "oor": oor, "function": function, "settling": settling, "vdda_ripple": vdda_ripple, "vddd_ripple": vddd_ripple}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m quillo.post {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

@@ -13,14 +13,16 @@ def stage_deck(title, body, root=None):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    with open(os.path.join(root, "benches", "stage.inc")) as handle:
-        fixture = handle.read().replace("$ROOT", root)
+    fixture = ""
+    for name in ("stage.inc", "trim.inc"):
+        with open(os.path.join(root, "benches", name)) as handle:
+            fixture += handle.read().replace("$ROOT", root)
     return "\n".join([title, f".include {header}", f".include {netlist}", ".option num_threads=1",
                       body, fixture, ".end", ""])
 
 
 class Session:
-    """One interactive ngspice process, so that alterparam and reset keep a sample's mismatch draw."""
+    """One interactive ngspice process, driven command by command."""
 
     def __init__(self, deck_text, folder, name):
         self.folder = folder
@@ -54,13 +56,6 @@ class Session:
                 self.log.flush()
                 raise MeasurementError(f"ngspice failed during {text}: {line.strip()}")
         return lines
-
-    def run(self, **params):
-        for name, value in params.items():
-            self.command(f"alterparam {name}={value!r}")
-        if params:
-            self.command("reset")
-        self.command("run")
 
     def close(self):
         if self.process.poll() is None:

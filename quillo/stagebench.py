@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from quillo import conversion
+from quillo.conversion import SETTLING
 from quillo.flip import FlipSearch
 from quillo.skew import mdac_sample, ramp_skew, worst
 from quillo.spice import Session, stage_deck
@@ -16,6 +17,9 @@ FIRST_FALL = 50.1e-9
 SLOPE = 2 * math.pi * 47.3e6 * VREF
 THRESHOLDS = [(2 * i - 5) / 8 * VREF for i in range(6)]
 RAMP_BEFORE, RAMP_AFTER = 1.2e-9, 0.8e-9
+# a comparator's top-plate switch opens on the upper part of its sampling edge's fall, about 0.2 ns
+# before the edge's midpoint, so the coarse search starts there
+EARLY = -200e-12
 SAVED = "v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)"
 NAMES = ["clk", "vinp_s", "vinn_s"] + [f"d{i}" for i in range(6)] + ["loadp", "loadn"]
 
@@ -27,41 +31,44 @@ def environment(name):
     return value
 
 
-def ramp_input(tests):
-    """PWL sources for one conversion per test after a dummy; each ramps through its threshold at its delay."""
-    times = ["0"]
-    levels = [0.0]
-    for j, (comparator, rising) in enumerate(tests, start=1):
+def ramp_points(tests, centre, delays, lead):
+    """Differential input: lead conversions at zero, then one per test that ramps through its threshold at its delay."""
+    times, levels = [0.0], [0.0]
+    for j, ((comparator, rising), delay) in enumerate(zip(tests, delays), start=lead):
         sign = 1 if rising else -1
+        crossing = FIRST_FALL + j * PERIOD + centre + delay
         start = THRESHOLDS[comparator] - sign * SLOPE * RAMP_BEFORE
         end = THRESHOLDS[comparator] + sign * SLOPE * RAMP_AFTER
-        crossing = f"{FIRST_FALL + j * PERIOD:.4e}+centre+tau{j}"
-        times += [f"{j * PERIOD:.4e}", f"{j * PERIOD + 0.2e-9:.4e}",
-                  f"{{{crossing}-{RAMP_BEFORE:.3e}}}", f"{{{crossing}+{RAMP_AFTER:.3e}}}"]
+        times += [j * PERIOD, j * PERIOD + 0.2e-9, crossing - RAMP_BEFORE, crossing + RAMP_AFTER]
         levels += [levels[-1], start, start, end]
-    lines = []
-    for name, sign in (("vinp", 1), ("vinn", -1)):
-        points = [f"{time} {0.9 + sign * level / 2:.6f}" for time, level in zip(times, levels)]
-        body = "\n".join("+ " + " ".join(points[i:i + 4]) for i in range(0, len(points), 4))
-        lines.append(f"{name} {name}_s 0 pwl(\n{body} )")
-    params = " ".join(f"tau{j}=0" for j in range(1, len(tests) + 1))
-    return "\n".join([f".param centre=0 {params}"] + lines)
+    return times, levels
+
+
+def pwl(times, levels, sign):
+    return " ".join(f"{time:.6e} {0.9 + sign * level / 2:.6f}" for time, level in zip(times, levels))
 
 
 class Stage:
-    """The whole stage in one ngspice process at this corner and sample."""
+    """The whole stage in one ngspice process at this corner and sample.
+
+    Sources and code pins are changed with alter, which keeps the parsed circuit and its mismatch draw.
+    """
 
     def __init__(self, name, code, source_lines):
         self.vddd = float(environment("SIGNOFF_VDDD"))
         self.folder = environment("SIGNOFF_DIR")
-        body = f".param code={code} clk_high=50n clk_low=50n\nvdda vdda_s 0 {{vdd}}\nvddd vddd_s 0 {{vddd}}\n{source_lines}\n.tran 20p 160n"
+        body = f".param code={code} clk_high=50n clk_low=50n\nvdda vdda_s 0 {{vdd}}\nvddd vddd_s 0 {{vddd}}\n{source_lines}\n.tran 0.5n 160n"
         self.session = Session(stage_deck(f"quillo {name}", body), self.folder, name)
         self.runs = 0
 
-    def alter(self, **params):
-        for name, value in params.items():
-            self.session.command(f"alterparam {name}={value:.6e}")
-        self.session.command("reset")
+    def set_code(self, code):
+        for bit in range(6):
+            self.session.command(f"alter vc{bit} dc = {self.vddd * ((code >> bit) & 1):.4f}")
+
+    def set_ramps(self, tests, centre, delays, lead):
+        times, levels = ramp_points(tests, centre, delays, lead)
+        self.session.command(f"alter @vinp[pwl] = [ {pwl(times, levels, 1)} ]")
+        self.session.command(f"alter @vinn[pwl] = [ {pwl(times, levels, -1)} ]")
 
     def measure(self, name, text):
         for line in self.session.command(f"meas tran {name} {text}"):
@@ -72,61 +79,94 @@ class Stage:
 
     def delays(self, code):
         """Delays from the clk pin's first fall to the sub-ADC's sampling edge and to phi1e, at a code."""
-        self.alter(code=code)
-        self.session.command("tran 20p 60n")
+        self.set_code(code)
+        self.session.command("tran 0.2n 60n")
         half = self.vddd / 2
         clock = self.measure("clock_fall", f"when v(clk)={half} fall=1")
         sampling = [self.measure(f"smp{i}", f"when v(xdut.xcore.smp{i})={half} fall=1") - clock for i in range(6)]
         mdac = self.measure("phi1e_fall", f"when v(xdut.phi1e)={half} fall=1") - clock
         return float(np.mean(sampling)), mdac
 
+    def run_tests(self, tests, centre, delays, lead):
+        self.set_ramps(tests, centre, delays, lead)
+        found = self.convert((lead + len(tests)) * PERIOD + 5e-9, "ramp")
+        if found["sample"].size != lead + len(tests):
+            raise MeasurementError(f"{found['sample'].size} conversions for {lead} + {len(tests)}")
+        return found
+
     def convert(self, stop, tag):
         self.runs += 1
-        self.session.command(f"tran 20p {stop:.6e}")
+        self.session.command(f"tran 0.5n {stop:.6e}")
         path = os.path.join(self.folder, f"{tag}_{self.runs}.txt")
         self.session.command(f"wrdata {path} {SAVED}")
         time, waves = load(path, NAMES)
         os.remove(path)
         return conversion.read(time, waves, self.vddd, VREF)
 
+    def record(self, line):
+        with open(os.path.join(self.folder, "search.log"), "a") as handle:
+            handle.write(line + "\n")
+
     def close(self):
         self.session.close()
 
 
+RAMP_SOURCES = "vinp vinp_s 0 pwl(0 0.9 1 0.9)\nvinn vinn_s 0 pwl(0 0.9 1 0.9)"
 ORDER = [2, 3, 0, 1, 4, 5]
 TESTS = [(comparator, rising) for comparator in ORDER for rising in (True, False)]
 
 
-def flip_skews(stage, count, centre, steps=5):
-    """Ramp-method skew of the first count comparators of ORDER, both ramps searched together in each transient."""
+def flip_skews(stage, count, centre, span, steps, repeat=False):
+    """Ramp-method skew of the first count comparators of ORDER.
+
+    The bisection transients need only the comparators' decisions, so they lead with one conversion that
+    charges the bootstraps, and every test shares each transient. A last transient with settling
+    conversions converts each test at the middle of its final bracket, and the settled residues give the
+    MDAC's samples at the flips. With repeat, the last bisection transient is run twice and must agree.
+    """
     tests = TESTS[:2 * count]
-    finders = [FlipSearch(-64e-12, 64e-12, steps) for _ in tests]
-    stop = (len(tests) + 1) * PERIOD + 5e-9
-    repeated = False
-    while not repeated:
-        repeated = all(finder.finished for finder in finders)
+    finders = [FlipSearch(-span, span, steps) for _ in tests]
+    done = False
+    while not done:
+        done = all(finder.finished for finder in finders)
+        if done and not repeat:
+            break
         delays = [finder.next_delay() for finder in finders]
-        stage.alter(centre=centre, **{f"tau{j}": delay for j, delay in enumerate(delays, start=1)})
-        found = stage.convert(stop, "ramp")
-        if found["sample"].size != len(tests) + 1:
-            raise MeasurementError(f"{found['sample'].size} conversions for {len(tests)} ramps")
-        samples = mdac_sample(found["residue"], found["bits"], VREF)
-        for j, ((comparator, _), finder, delay) in enumerate(zip(tests, finders, delays), start=1):
-            finder.record(delay, int(found["bits"][j][comparator]), float(samples[j]))
+        found = stage.run_tests(tests, centre, delays, lead=1)
+        for (comparator, rising), finder, delay, bits in zip(tests, finders, delays, found["bits"][1:]):
+            finder.record(delay, int(bits[comparator]))
+            stage.record(f"run {stage.runs} comparator {comparator} {'rising' if rising else 'falling'} "
+                         f"delay {delay * 1e12:8.2f} ps decision {bits[comparator]}")
     for finder in finders:
         if finder.repeats:
             raise MeasurementError(f"a repeated point gave another answer: {finder.repeats[0]}")
-    return {comparator: ramp_skew(finders[2 * k].flip_sample(), finders[2 * k + 1].flip_sample(), SLOPE)
-            for k, comparator in enumerate(ORDER[:count])}
+
+    flips = [finder.flip_delay() for finder in finders]
+    found = stage.run_tests(tests, centre, flips, lead=SETTLING)
+    samples = mdac_sample(found["residue"], found["bits"], VREF)[SETTLING:]
+    for (comparator, rising), flip, sample in zip(tests, flips, samples):
+        stage.record(f"flip comparator {comparator} {'rising' if rising else 'falling'} "
+                     f"delay {flip * 1e12:8.2f} ps sample {sample:+.6f}")
+    skews = {comparator: ramp_skew(samples[2 * k], samples[2 * k + 1], SLOPE)
+             for k, comparator in enumerate(ORDER[:count])}
+    return skews, float(np.mean(flips))
 
 
 def transistor_code(stage):
-    """Code nearest zero skew, from the delays at codes 0, 32 and 63 and the skew at code 32 of two comparators."""
+    """Code nearest zero skew, from the delays at codes 0, 32 and 63 and the skew at code 32 of one comparator.
+
+    The coarse search brackets ±64 ps about a point EARLY ahead of the sampling edge's midpoint, widening
+    when it must, stops at 16 ps, finer than a code, and runs its last transient twice. It also gives the
+    mean flip delay, which centres the fine search.
+    """
     delay = {code: stage.delays(code) for code in (0, 63, 32)}
+    for code, (sampling, mdac) in delay.items():
+        stage.record(f"code {code}: sampling edge {sampling * 1e12:.2f} ps, phi1e {mdac * 1e12:.2f} ps after the clk pin")
     step = (delay[63][0] - delay[0][0]) / 63
     if not step > 0:
         raise MeasurementError("the delay line does not delay")
-    coarse = flip_skews(stage, 2, delay[32][0])
+    coarse, flip = flip_skews(stage, 1, delay[32][0] + EARLY, span=64e-12, steps=3, repeat=True)
+    flip += EARLY
     skew32 = float(np.mean(list(coarse.values())))
     code = int(min(63, max(0, round(32 - skew32 / step))))
     print(f"delay_code0_ps = {delay[0][0] * 1e12:.2f}")
@@ -135,15 +175,15 @@ def transistor_code(stage):
     print(f"phi1e_delay_ps = {delay[32][1] * 1e12:.2f}")
     print(f"skew_code32_ps = {skew32 * 1e12:.2f}")
     print(f"code = {code}")
-    return code, delay[32]
+    return code, delay[32], delay[32][0] + flip
 
 
 def skew():
-    stage = Stage("skew", 32, ramp_input(TESTS))
+    stage = Stage("skew", 32, RAMP_SOURCES)
     try:
-        code, _ = transistor_code(stage)
-        centre, _ = stage.delays(code)
-        skews = flip_skews(stage, 6, centre)
+        code, at32, flip32 = transistor_code(stage)
+        sampling, _ = stage.delays(code)
+        skews, _ = flip_skews(stage, 6, flip32 + sampling - at32[0], span=64e-12, steps=4)
     finally:
         stage.close()
     for comparator in range(6):
@@ -152,9 +192,9 @@ def skew():
 
 
 def convert():
-    stage = Stage("convert_trim", 32, ramp_input(TESTS[:4]))
+    stage = Stage("convert_trim", 32, RAMP_SOURCES)
     try:
-        code, reference = transistor_code(stage)
+        code, reference, _ = transistor_code(stage)
     finally:
         stage.close()
 
@@ -165,12 +205,13 @@ def convert():
         again = stage.delays(32)
         if abs(again[0] - reference[0]) > 0.05e-12:
             raise MeasurementError(f"the sine run's delay at code 32 differs: {again[0]} against {reference[0]}")
-        stage.alter(code=code)
-        found = stage.convert(100 * PERIOD + 5e-9, "sine")
+        stage.set_code(code)
+        found = stage.convert((SETTLING + 100) * PERIOD + 5e-9, "sine")
     finally:
         stage.close()
-    if found["sample"].size != 100:
-        raise MeasurementError(f"{found['sample'].size} conversions instead of 100")
+    if found["sample"].size != SETTLING + 100:
+        raise MeasurementError(f"{found['sample'].size} conversions instead of {SETTLING} + 100")
+    found = {key: value[SETTLING:] for key, value in found.items()}
     errors = conversion.gross_errors(found["vin"], found["bits"], found["residue"], VREF)
     print(f"conversions = {found['sample'].size}")
     print(f"gross_errors = {errors}")

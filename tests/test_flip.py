@@ -3,14 +3,10 @@ import pytest
 from quillo.flip import FlipSearch
 from quillo.waveform import MeasurementError
 
-SLOPE = 0.149e9
-
-
 def comparator(flip, rising=True):
-    """A comparator flipping when the ramp crosses at flip, and an MDAC sampling the ramp at 0."""
+    """A comparator flipping when the ramp crosses at flip."""
     def evaluate(delay):
-        decision = (delay < flip) if rising else (delay > flip)
-        return int(decision), SLOPE * (0 - delay) * (1 if rising else -1)
+        return int((delay < flip) if rising else (delay > flip))
     return evaluate
 
 
@@ -19,7 +15,7 @@ def search(evaluate, low=-64e-12, high=64e-12, steps=5):
     runs = 0
     while not finder.finished:
         delay = finder.next_delay()
-        finder.record(delay, *evaluate(delay))
+        finder.record(delay, evaluate(delay))
         runs += 1
     return finder, runs
 
@@ -29,7 +25,7 @@ def test_flip_found_within_the_final_bracket():
     assert runs == 7
     assert finder.low < 23e-12 < finder.high
     assert finder.high - finder.low == pytest.approx(4e-12)
-    assert finder.flip_sample() == pytest.approx(-SLOPE * 23e-12, abs=SLOPE * 2e-12)
+    assert finder.flip_delay() == pytest.approx(23e-12, abs=2e-12)
 
 
 def test_falling_ramp_is_searched_the_same_way():
@@ -53,14 +49,14 @@ def test_a_repeat_that_differs_is_recorded():
     finder, _ = search(comparator(23e-12))
     delay = finder.next_delay()
     assert delay == finder.last
-    decision, sample = finder.results[delay]
-    finder.record(delay, decision, sample)
+    decision = finder.results[delay]
+    finder.record(delay, decision)
     assert finder.repeats == []
-    finder.record(delay, 1 - decision, sample)
+    finder.record(delay, 1 - decision)
     assert len(finder.repeats) == 1
 
 
 def test_unfinished_search_has_no_answer():
     finder = FlipSearch(-64e-12, 64e-12, 5)
     with pytest.raises(MeasurementError):
-        finder.flip_sample()
+        finder.flip_delay()

@@ -1,0 +1,21 @@
+* first pipeline stage: MDAC with its op-amp on vdda, comparator row and clocks on vddd
+.subckt quillo vinp vinn vrefp vrefn vladp vladn vcm vcmi clk c0 c1 c2 c3 c4 c5 voutp voutn
++ d0 d1 d2 d3 d4 d5 oor_hi oor_lo vdda vddd vss
+
+xcore vinp vinn voutp voutn vcm t3 t5 t7 t9 t11 t13 clk c0 c1 c2 c3 c4 c5
++ phi1e phi1 phi2 dp0 dp1 dp2 dm0 dm1 dm2 dn0 dn1 dn2 d0 d1 d2 d3 d4 d5 oor_hi oor_lo vddd vss core
+
+xmdac vinp vinn gatep gaten topp topn voutp voutn vrefp vcm vrefn vcmi phi1e phi2
++ dp0 dp1 dp2 dm0 dm1 dm2 dn0 dn1 dn2 vdda vss mdac
+xbootp vinp phi1 gatep vdda vss bootstrap
+xbootn vinn phi1 gaten vdda vss bootstrap
+* the reset opens with the top plates on phi1e, so the summing node floats at the sampling instant
+xopamp topp topn voutp voutn vcm phi1e phi2 pbias vdda vss opamp
+xbias pbias vdda vss bias
+xladder vladp vladn t3 t5 t7 t9 t11 t13 vss ladder
+
+* wire estimates from the core to the MDAC, until the stage is drawn
+xwire_phi1e phi1e vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+xwire_phi2 phi2 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+xwire_phi1 phi1 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+.ends

@@ -1,0 +1,222 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -1400 0 0 {name=p1 lab=vin}
+C {devices/ipin.sym} -400 -1370 0 0 {name=p2 lab=phi}
+C {devices/opin.sym} -250 -1340 0 0 {name=p3 lab=gate}
+C {devices/iopin.sym} -250 -1310 0 0 {name=p4 lab=vdda}
+C {devices/iopin.sym} -250 -1280 0 0 {name=p5 lab=vss}
+T {boost capacitor} 160 -1210 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1100 0 0 {name=C1 model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -1130 0 1 {name=l1 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 200 -1070 0 1 {name=l2 sig_type=std_logic lab=bottom}
+T {1.2 pF. gate node 65 fF and top node 25 fF, 1.2/(1.2+0.09) = 0.93 of vdda} 170 -1055 0 0 0.2 0.2 {layer=4}
+T {precharge while phi is low} 160 -980 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -870 0 0 {name=M1n
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -900 0 1 {name=l3 sig_type=std_logic lab=phib}
+C {devices/lab_pin.sym} 180 -870 0 0 {name=l4 sig_type=std_logic lab=phi}
+C {devices/lab_pin.sym} 220 -840 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -870 0 1 {name=l6 sig_type=std_logic lab=vss}
+T {weak pull-up delays the release of the switches by about 0.2 ns, so that the bottom plates open after the op-amp reset} 170 -825 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -870 0 0 {name=M1p
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 -900 0 1 {name=l7 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 440 -870 0 0 {name=l8 sig_type=std_logic lab=phi}
+C {devices/lab_pin.sym} 480 -840 0 1 {name=l9 sig_type=std_logic lab=phib}
+C {devices/lab_pin.sym} 480 -870 0 1 {name=l10 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -870 0 0 {name=M2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -900 0 1 {name=l11 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 700 -870 0 0 {name=l12 sig_type=std_logic lab=phib}
+C {devices/lab_pin.sym} 740 -840 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 -870 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -870 0 0 {name=M3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 -900 0 1 {name=l15 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 960 -870 0 0 {name=l16 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1000 -840 0 1 {name=l17 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1000 -870 0 1 {name=l18 sig_type=std_logic lab=top}
+T {well on top, off once gate follows top. sees up to vin + vdda across its gate while gate falls, accepted in this cut} 950 -825 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -870 0 0 {name=M4
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 -900 0 1 {name=l19 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1220 -870 0 0 {name=l20 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1260 -840 0 1 {name=l21 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1260 -870 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {splits the 2.9 V across two devices} 1210 -825 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -870 0 0 {name=M5
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -900 0 1 {name=l23 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1480 -870 0 0 {name=l24 sig_type=std_logic lab=phib}
+C {devices/lab_pin.sym} 1520 -840 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 -870 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {boost while phi is high} 160 -750 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=M6
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -670 0 1 {name=l27 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 180 -640 0 0 {name=l28 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 220 -610 0 1 {name=l29 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 220 -640 0 1 {name=l30 sig_type=std_logic lab=top}
+T {1.2 kohm into 65 fF, 80 ps rise} 170 -595 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -640 0 0 {name=M7
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 -670 0 1 {name=l31 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 440 -640 0 0 {name=l32 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 480 -610 0 1 {name=l33 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 480 -640 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {puts vin under the capacitor} 430 -595 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -640 0 0 {name=M8
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -670 0 1 {name=l35 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 700 -640 0 0 {name=l36 sig_type=std_logic lab=phi}
+C {devices/lab_pin.sym} 740 -610 0 1 {name=l37 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 740 -640 0 1 {name=l38 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -640 0 0 {name=M9
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 -670 0 1 {name=l39 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 960 -640 0 0 {name=l40 sig_type=std_logic lab=phi}
+C {devices/lab_pin.sym} 1000 -610 0 1 {name=l41 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 1000 -640 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {kick: pulls pgate to bottom before gate rises} 950 -595 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -640 0 0 {name=M10
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 -670 0 1 {name=l43 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1220 -640 0 0 {name=l44 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1260 -610 0 1 {name=l45 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 1260 -640 0 1 {name=l46 sig_type=std_logic lab=vss}

@@ -1,0 +1,110 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix.
+
+## Netlists with an empty port list
+
+The first netlists of `clock_gen` and `mdac` failed to simulate ("incomplete or empty netlist"). xschem
+writes the top level as a commented subcircuit and wraps a long port list onto a `*+` line, and only
+the `**.subckt` line had its comment mark taken off. The Makefile now uncomments the continuation lines
+that follow the subcircuit line as well.
+
+## Whole-stage runs far too slow
+
+The first run of the comparator row with its clocks needed 10 minutes for 0.4 us. A print step of
+20 ps in `.tran` also capped ngspice's internal step at 20 ps, and the default sparse solver was used.
+With the KLU solver (`[spice] options` in `signoff/quillo.toml`) and a print step of 0.5 ns (0.2 ns in the
+timing benches) the whole stage runs at about a minute a microsecond. Parsing and subcircuit expansion
+of the kit's models then cost about 40 s for each ngspice process, so the benches change sources and
+code pins with `alter` in one process instead of `alterparam` and `reset`, which would parse again.
+
+## First conversion of the function bench overloaded
+
+The first conversion of the staircase gave a residue of -584 mV at -Vref, with every later conversion
+within 1.05 mV of its input (`function` at tt, schematic). The next stage's capacitors start from the
+operating point, not from a previous residue, so the op-amp's first step is larger than any in
+operation. The bench now converts one mid-scale sample before the staircase and judges the 24 after it.
+
+## MDAC sampled 0.4 ns after its top plates opened
+
+A ramp through +1/8 Vref showed the MDAC's sample following the input until about 1.75 ns after the
+falling edge of `clk`, with `phi1e` at 1.49 ns (scratch ramp run at tt, schematic). The op-amp's reset
+was clocked by `phi1`, so after `phi1e` opened the top-plate switches the summing node still reached the
+op-amp's low-impedance output through the offset-storage capacitor and the closed reset, and the sample
+was only held when `phi1` released the bottom plates. The op-amp's reset and refresh switches are now
+clocked by `phi1e` in the top cell, and the MDAC holds its sample at about 1.31 ns, 0.2 ns ahead of
+`phi1e`'s midpoint because the top-plate switch turns off early on the falling edge.
+
+## Op-amp second stage without headroom
+
+A PMOS second stage left no headroom, because `pfet_01v8` has a threshold of about 1.0 to 1.1 V at
+L ≥ 0.5 um. The second stage is NMOS, with its tail gated by the first-stage outputs.
+
+## Op-amp outputs latched at ground after a slow ramp
+
+With the reset tying the gates to the outputs, the input pair stayed off while the second stage held the
+outputs low, and lifting the gates alone was too weak at slow. An output-low detector now lifts the gates
+to `vcm` and pulls the first-stage outputs down, which turns the second stage off. Below about 0.66 V of
+output common mode the reset loop turns positive, so the detector trips at about 0.6 V (0.7 V at slow).
+`startup` shows no failure at tt, slow or fast.
+
+## Op-amp margins and gain at slow
+
+The differential phase margin was 48° at slow because regular-Vt transmission gates in the feedback path
+are nearly off at mid-rail, and the reset margin was 37° with an NMOS-only reset switch. Low-Vt
+transmission gates throughout, a 24/0.35 low-Vt PMOS in the reset and a 700 ohm zero resistor give 94°
+and 48.7°. The input pair's gate-drain capacitance loaded the floating gate and held the low-frequency
+loop gain to 48 dB; 80 % neutralisation gives 55 dB. Settling took 41.8 ns at slow with a 1 pF Miller
+capacitor; 0.8 pF gives 36.8 ns (`benches/blocks/opamp_settling.sp`).
+
+## Stage gain error of 1.07 % at fast
+
+The reset PMOS released about 1 ns late behind a weak inverter driving 0.15 pF, so the bottom-plate
+switches' charge was stored on the offset capacitors. A stronger inverter and a slower bootstrap release
+brought it to 0.14 %.
+
+## Loop bench on a latched operating point
+
+The op-amp's gates and common-mode nodes float at DC, so `.op` found the latched state or gave wrong
+loop gains. The bench adds DC paths of its own (the input common mode with unity differential feedback,
+a servo on the common-mode control node, `.nodeset`), and breaks the reset loop at a replica of the reset
+switch biased at the same point, since breaking it at the switch's conductance was 8 % off.
+
+## Comparator: slow, state-dependent decisions and outer-tap offset
+
+The first StrongARM decided in about 1 ns and favoured its previous decision, because the set-reset
+latch loaded its two outputs unequally. Equal buffer inverters, a larger tail and a regular-Vt 20/0.3
+pair fixed it. The outer taps then showed 15 to 44 mV of systematic offset: the latch fired before the
+bottom plates had settled on the taps, and its kick ran through unequal switch resistance at t3 and t13.
+The latch clock is now gated by the tap-side switch, and 8 fF capacitors from the latch clock to each top
+plate cancel the kick. Pre-discharging the tail on `tap` was tried and gave -44 mV, and was reverted. A
+24/0.35 low-Vt PMOS in the top-plate switch gave -16 mV on one seed through injection mismatch, so the top
+switch is NMOS only. With the input switch's PMOS well on `vddd` the front end's time constant spread by
+55 ps at slow; the well is now on the input pin (31 ps).
+
+## Ladder taps moved 8 to 13 mV
+
+With 6 pF of decoupling and a 33 um tap switch, the comparators' bottom plates landing on the taps moved
+them by 8 to 13 mV. Decoupling of 20, 14 and 8 pF on the outer, middle and inner taps and a 4/12 tap
+switch bring the threshold error to 2.1 to 2.8 mV at the sub-ADC latch and about 3 mV at the
+out-of-range latch (`benches/blocks/ladder_disturbance.sp`), still above the 2 mV budget.
+
+## Duplicate device names in the decoder
+
+The two flip-flops of the first decoder shared device names, and ngspice stopped with "device already
+exists". The devices were renamed.
+
+## Full-scale residue beyond Vref (function_typical, attempt 1)
+
+With the residue read at the end of the amplify phase, every conversion of the staircase is within
+0.6 mV of its input, but the residue at the two full-scale steps lies 0.17 mV beyond -Vref and 1.28 mV
+beyond +Vref (`function` at tt, schematic), so both count as gross errors. At exactly ±Vref the residue
+is Vref whatever the capacitor ratios, less the op-amp's gain error of about 0.14 %, which leaves the
+plan's margin of about 1.2 mV. Here a residue offset of 0.55 mV and a magnitude excess of 0.72 mV use it
+up. The errors of the inner segments depend on the step from the previous conversion (the first
+conversion of each segment is off by up to 2.4 mV at the residue), which points at a memory effect, not
+at the capacitor ratio or the op-amp's gain. Its cause is not found yet, so the row stays pending.
+
+An earlier reading of the residue on the next stage's capacitors 3 ns after that stage's switch had
+opened added the bench switch's own charge, about 5 mV at a full-scale residue. The residue is now read
+0.5 ns before the rising edge of `clk`, while the op-amp still drives the load.
