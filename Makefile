@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/quillo.toml
 
-.PHONY: all netlists deps test signoff convert mismatch-margins clean
+.PHONY: all netlists deps test signoff convert skew mismatch-margins clean
 
 all: netlists
 
@@ -35,6 +35,11 @@ signoff: netlists
 # the main job: 100 conversions of the 47.3 MHz tone at the typical corner
 convert: deps netlists
 	signoff sim $(CONFIG) convert --corner tt
+
+# ramp-method skew after trim at every corner and on 20 mismatch samples, recorded in runs/ (pass or fail)
+skew: deps netlists
+	@mkdir -p runs
+	signoff sim long/quillo_long.toml skew 2>&1 | tee runs/skew.txt
 
 # full-scale residue margin on ten mismatch seeds, recorded in runs/ (pass or fail)
 mismatch-margins: deps netlists

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from quillo import conversion
-from quillo.edges import crossings, first_after, peak_shift
+from quillo.edges import crossings, peak_shift
 from quillo.ripple import input_referred_ripple, worst_case
 from quillo.skew import mdac_sample
 from quillo.waveform import MeasurementError, load, value_at
@@ -137,36 +137,8 @@ def oor():
     print(f"mismatches = {mismatches}")
 
 
-DELAY_EDGES = ["clk", "phi1", "phi1e", "sub_tap"] + [f"smp{i}" for i in range(6)]
-
-
-def delay():
-    vddd = float(environment("SIGNOFF_VDDD"))
-    time, waves = load(run_file("delay.txt"), DELAY_EDGES)
-    clock = crossings(time, waves["clk"], vddd / 2, "fall")
-    if clock.size != 64:
-        raise MeasurementError(f"{clock.size} clock edges instead of 64")
-    sampling = np.array([[first_after(time, waves[f"smp{i}"], vddd / 2, "fall", edge, edge + 5e-9) for i in range(6)]
-                         for edge in clock])
-    release = np.array([first_after(time, waves["phi1"], vddd / 2, "fall", edge, edge + 5e-9) for edge in clock])
-    tap = np.array([first_after(time, waves["sub_tap"], vddd / 2, "rise", edge, edge + 10e-9) for edge in clock])
-    mdac = np.array([first_after(time, waves["phi1e"], vddd / 2, "fall", edge, edge + 5e-9) for edge in clock])
-    delays = sampling.mean(axis=1) - clock
-    steps = np.diff(delays)
-    print(f"min_step_ps = {steps.min() * 1e12:.3f}")
-    print(f"max_step_ps = {steps.max() * 1e12:.3f}")
-    print(f"range_ps = {(delays[63] - delays[0]) * 1e12:.2f}")
-    print(f"mean_step_ps = {(delays[63] - delays[0]) / 63 * 1e12:.3f}")
-    print(f"delay_code0_ps = {delays[0] * 1e12:.2f}")
-    print(f"delay_code32_ps = {delays[32] * 1e12:.2f}")
-    print(f"delay_code63_ps = {delays[63] * 1e12:.2f}")
-    print(f"phi1e_delay_ps = {(mdac - clock).mean() * 1e12:.2f}")
-    print(f"tree_skew_ps = {(sampling.max(axis=1) - sampling.min(axis=1)).max() * 1e12:.3f}")
-    print(f"tap_margin_ps = {(tap - np.maximum(sampling.max(axis=1), release)).min() * 1e12:.2f}")
-
-
 def main(argv):
-    benches = {"delay": delay, "oor": oor, "function": function, "settling": settling, "vdda_ripple": vdda_ripple, "vddd_ripple": vddd_ripple}
+    benches = {"oor": oor, "function": function, "settling": settling, "vdda_ripple": vdda_ripple, "vddd_ripple": vddd_ripple}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m quillo.post {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

@@ -108,3 +108,33 @@ at the capacitor ratio or the op-amp's gain. Its cause is not found yet, so the 
 An earlier reading of the residue on the next stage's capacitors 3 ns after that stage's switch had
 opened added the bench switch's own charge, about 5 mV at a full-scale residue. The residue is now read
 0.5 ns before the rising edge of `clk`, while the op-amp still drives the load.
+
+## Delay line: short step, then too wide a spread
+
+The first delay line gave a 10 ps step and 544 ps at code 0, because its detector and output buffers were
+slow. A shorter mirror unit, a 4-unit detector and tapered buffers gave 16 ps. The mean step then spread
+by 1.349 between slow and fast, and by 1.40 with a heavier detector load, because the detector's trip
+offset grows with overdrive, which is largest at fast. Half the matched load gives 1.30, under the 1.35
+at which the switched-capacitor bias would have replaced the resistor
+(`benches/blocks/clock_gen_delay_steps.sp` at the three corners, schematic).
+
+## Delay steps lost in timestep noise
+
+With default tolerances the steps carried 1 to 3 ps of noise, against a 5 % (0.8 ps) evenness budget and
+a slow-corner largest step only 1.5 ps under the 20 ps row. The delay benches run at `reltol=1e-4
+trtol=1`. Absolute times near 6 us also came back from `meas` rounded to 1 ps, so the block bench
+measures trigger-to-target differences and the whole-stage bench interpolates edges in Python.
+
+## phi1e followed the supply
+
+The replica path ahead of `phi1e` moved by -0.64 ps/mV with `vddd`: its trip level lay below the
+starving bias, a single-transistor detector was soft, a 2 um cascode pushed the starving mirror into
+triode, and a node precharged to `vddd` shared its charge. A comparator against a raised reference, a
+10 um cascode above the switch and an input inverter of its own give +0.024 ps/mV
+(`benches/blocks/clock_gen_supply.sp` at tt). The sampling edge itself still moves by -0.61 ps/mV.
+
+## Late phi2 and phi1e
+
+`phi2` fell 1.27 ns after `clk` rose, because it waited for a ramp capacitor to precharge; a three-input
+NAND with the early enable brings it to 0.49 ns. The gated replica's precharge let `phi1e` rise 3.7 ns
+after `clk`; an 8 um PMOS brings it to 2.0 ns.
