@@ -32,20 +32,23 @@ test: deps netlists
 signoff: netlists
 	signoff run $(CONFIG)
 
+LONG := long/quillo_long.toml
+
 # the main job: 100 conversions of the 47.3 MHz tone at the typical corner
 convert: deps netlists
-	signoff sim $(CONFIG) convert --corner tt
+	signoff sim $(LONG) convert --corner tt --samples 0
 
-# ramp-method skew after trim at every corner and on 20 mismatch samples, recorded in runs/ (pass or fail)
+# ramp-method skew after trim at every corner and on 20 mismatch samples, recorded in runs/ (pass or fail);
+# with convert it is too long for CI, so both live in $(LONG)
 skew: deps netlists
 	@mkdir -p runs
-	signoff sim long/quillo_long.toml skew 2>&1 | tee runs/skew.txt
+	signoff sim $(LONG) skew 2>&1 | tee runs/skew.txt
 
 # full-scale residue margin on ten mismatch seeds, recorded in runs/ (pass or fail)
 mismatch-margins: deps netlists
 	@mkdir -p runs
 	signoff sim $(CONFIG) function --corner tt --samples 10 2>&1 | tee runs/mismatch-margins-function.txt
-	signoff sim $(CONFIG) convert --corner tt --samples 10 2>&1 | tee runs/mismatch-margins-convert.txt
+	signoff sim $(LONG) convert --corner tt --samples 10 2>&1 | tee runs/mismatch-margins-convert.txt
 
 clean:
 	rm -rf build

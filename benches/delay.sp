@@ -2,6 +2,8 @@ delay line and sampling clock tree with estimated comparator loads, code stepped
 .csparam vddd={vddd}
 
 vdd vddd 0 {vddd}
+* the analog supply feeds nothing here; it is set so that the corner states both supplies
+vdda vdda 0 {vdd}
 vclk clk_src 0 pulse({vddd} 0 49.9n 200p 200p 49.8n 100n)
 rclk clk_src clk 50
 

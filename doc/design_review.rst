@@ -47,9 +47,12 @@ bench or run that covers it. Where that bench is not built yet, the item is on t
      - serious
      - Seven bisection steps on six comparators and two edges, twice a run, took far more CPU than
        planned.
-     - One fine measurement a run after a coarse one of two comparators. The rising and falling ramps
-       of every comparator share each transient, so a step costs one transient.
-     - The README records the core-minutes of each bench and of the whole run.
+     - One fine measurement a run after a coarse one of one comparator. The rising and falling ramps
+       of every comparator share each transient, so a step costs one transient. Even so, a skew run
+       costs about 15 core-minutes, because the whole stage simulates at about 10 s a clock period,
+       and its 23 runs do not fit in CI.
+     - The README records the core-minutes of each bench. ``skew`` runs outside CI as ``make skew``, and
+       its two rows stay on the pending list with that reason.
    * - R6
      - serious
      - With a MIM load the delay step followed R·C from 0.78 to 1.22, and the fast range or the slow
@@ -85,8 +88,8 @@ bench or run that covers it. Where that bench is not built yet, the item is on t
      - moderate
      - ``alterparam`` with ``reset`` could redraw the mismatch at each bisection step.
      - The bisection runs in one ngspice process, and its last point is run again.
-     - ``skew`` fails when the repeated point gives another answer. ``convert`` measures one delay in
-       both of its processes and fails when they differ.
+     - The skew bench's coarse search runs its last transient twice and fails when the answers
+       differ. ``convert`` measures one delay in both of its processes and fails when they differ.
    * - S1
      - serious
      - After a slow supply ramp with the op-amp's nodes at 0 V, the reset ties its gates to its
@@ -106,5 +109,5 @@ bench or run that covers it. Where that bench is not built yet, the item is on t
      - The comparators' move to the taps waited only for ``phi1``, so at a late code on a fast corner
        they could leave the input before their own sample.
      - ``sub_tap`` rises only after both ``phi1`` and the comparators' own ``smp`` have fallen.
-     - ``delay`` prints the least time from a sampling edge to ``sub_tap`` over every code (project row
-       ``tap_after_sample``).
+     - ``delay`` prints the least time from the later of ``phi1``'s fall and a sampling edge to
+       ``sub_tap``'s rise over every code (project row ``tap_after_sample``).

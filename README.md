@@ -50,7 +50,46 @@ residue at that edge, fire 2 ns later and report the previous conversion on `oor
 | `oor_hi`, `oor_lo` | output | Qualified out-of-range events of the previous conversion |
 | `vdda`, `vddd`, `vss` | supply | 1.71 to 1.89 V each, one ground |
 
-RESULTS
+## Results
+
+Every figure below comes from the schematic (estimated wire loads, no layout yet), from the whole
+`signoff run` of commit 0d1d42b at the three corners, unless its line names another run. Met rows are
+marked; the rest stand on the pending list (`signoff/pending`) with their reasons.
+
+| Row | Limit | tt | slow | fast | |
+|---|---|---|---|---|---|
+| `function_typical` | 0 gross errors | 2 | | | pending |
+| `function_corners` | 0 gross errors | 2 | 1 | 0 | pending |
+| `power` | ≤ 5 mW | 2.19 | | | met |
+| `settling` | ≤ 1 mV | 0.054 | 14.9 | 0.028 | pending |
+| `digital_ripple` | ≤ 25 ps | 63.8 | 47.1 | 24.6 | pending |
+| `analog_ripple` | ≤ 0.2 mVpp | 2.06 | 2.09 | 1.27 | pending |
+| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 1.31 to 4.51 | | | pending |
+| `opamp_dm_stability` | ≥ 60° | 89.2 | 93.8 | 88.6 | met |
+| `opamp_cm_stability` | ≥ 45° | 102.5 | 104.8 | 102.8 | met |
+| `opamp_reset_stability` | ≥ 45° | 55.2 | 48.5 | 53.1 | met |
+| `startup` | 0 blocks | 0 | 0 | 0 (1) | met at tt and slow |
+| `oor_events` (project) | 0 conversions | 0 | 0 | 0 | met |
+| `delay_monotonic`, `delay_step`, `delay_range` (2) | > 0, ≤ 20 ps, ≥ 800 ps | 15.78, 16.26, 1013 | 17.54, 18.47, 1143 | 13.83, 14.10, 882 | not yet judged by sign-off |
+| `tap_after_sample` (project) | ≥ 0 ps | not yet run | | | |
+| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not finished | | | pending, outside CI |
+| `residue_after_trim` | ≤ 0.5 V | not finished | | | pending, outside CI |
+| `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
+
+(1) The sign-off run stopped `startup` at fast at its 30-minute limit under the load of other runs on
+the machine; the figure is the bench's run at fast by its designer (schematic). The bench now has 60 minutes.
+(2) From `benches/blocks/clock_gen_delay_steps.sp`, the delay bench without its tap-margin measure, run
+at each corner by its designer (schematic). The sign-off run refused the delay bench because it did not
+set the analog supply, which it now does.
+
+At full scale the residue's margin to ±Vref is -1.28 mV at tt, -3.55 mV at slow and +1.44 mV at fast,
+and the differential kick at the input pins at the MDAC's instant is 0.11, 0.92 and 0.07 mV, against the
+plan's 0.3 mV (`function`). The skew run at tt, stopped in its fine search, found the sub-ADC 198 ps
+early at code 32 and chose code 44; the convert runs of the first sign-off run, stopped by a faulty check
+of their own, chose code 44 at tt and 58 at fast from a skew of -198 and -296 ps at code 32.
+
+Block figures from the designers' block benches (schematic, `benches/blocks/`) are in
+`doc/failures.md` where they bear on a failure. The datasheet is not written yet.
 
 ## Set-up
 
@@ -80,4 +119,39 @@ packages of `requirements.txt` (numpy, scipy, matplotlib, pytest).
 
 ## Sign-off configuration
 
-BENCHES
+`signoff/quillo.toml` includes the locked limits (`signoff/quillo.limits.toml`), lists the leaf cells,
+whose netlists `make netlists` writes from the xschem sources, and runs these benches at the three
+corners (tt 1.8 V 27 °C; ss 1.71 V -40 °C with high passives; ff 1.89 V 85 °C with low passives), with
+fixed-seed mismatch where a row asks for it. Every whole-stage bench drives the stage through
+`benches/stage.inc` (50 ohm sources with 200 ps edges, the next stage's switch and 0.5 pF a side) and
+converts five samples before any that it judges, while the common-mode feedback settles from the
+operating point.
+
+| Bench | Rows | What it does |
+|---|---|---|
+| `function` | `function_typical`, `function_corners`, `power` | 24-step staircase from -Vref to +Vref at code 32; also prints the full-scale margin of the residue and the differential kick at the input pins at the MDAC's instant |
+| `settling` | `settling` | Worst residue steps, converted with the normal and a four-times-longer amplify phase |
+| `delay` | `delay_monotonic`, `delay_step`, `delay_range`, `tap_after_sample` | Clock generator and delay line with estimated comparator loads, code stepped each period |
+| `vddd_ripple` | `digital_ripple` | 50 mVpp at 1.3 MHz on `vddd` at code 63, against the same run without it; also prints the MDAC's shift |
+| `vdda_ripple` | `analog_ripple`, `analog_ripple_mismatch` | 20 mVpp at 1 MHz on `vdda`, three DC inputs and a full-scale 47.3 MHz sine |
+| `oor` | `oor_events` | Full-scale 47.3 MHz sine at codes 8 and 56; each qualified out-of-range output against the residue and code of its conversion |
+| `loop` | `opamp_dm_stability`, `opamp_cm_stability`, `opamp_reset_stability` | `.ac` loop gains of the op-amp with the MDAC around it |
+| `startup` | `startup` | Bias reference and clocked op-amp after supply ramps of 100 ns and 10 us from 0 V |
+
+Two benches that first pick the trim code are too long for CI, because the whole stage simulates at
+about 10 s a clock period. They run outside CI with `long/quillo_long.toml`, which adds them to the main
+configuration, and their rows stay on the pending list.
+
+| Bench | Rows | What it does |
+|---|---|---|
+| `convert` (`make convert`) | `residue_after_trim`, `model_agreement` | Picks the code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine |
+| `skew` (`make skew`, output in `runs/skew.txt`) | `skew_after_trim`, `skew_after_trim_mismatch` | Picks the code, then measures the skew of all six comparators by the ramp method |
+
+`skew` picks the code as `convert` does and then finds the flip point of each of the six comparators on rising and falling ramps of the
+full-scale slope (0.149 mV/ps) by bisection of the ramp's delay in one ngspice process. The skew is the
+difference of the MDAC's two samples at the flips over twice the slope. Until the model and the trim
+search exist, `skew` and `convert` take their code from the transistors: the delays at codes 0, 32 and 63
+and the skew of one comparator at code 32 give the code nearest zero skew.
+
+`make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the
+full-scale margins in `runs/`.

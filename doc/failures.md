@@ -138,3 +138,29 @@ triode, and a node precharged to `vddd` shared its charge. A comparator against 
 `phi2` fell 1.27 ns after `clk` rose, because it waited for a ramp capacitor to precharge; a three-input
 NAND with the early enable brings it to 0.49 ns. The gated replica's precharge let `phi1e` rise 3.7 ns
 after `clk`; an 8 um PMOS brings it to 2.0 ns.
+
+## Sign-off run far beyond CI's time
+
+A first whole `signoff run` was stopped after 30 minutes on eight cores. Each skew run had then used
+about 20 CPU-minutes and was still in its search, and the 23 skew runs alone (three corners and 20
+mismatch samples) came to some six core-hours. The whole stage simulates at about 10 s a clock period
+in ngspice, so a ramp-method search of six comparators and both edges costs about 15 core-minutes even
+with every comparator's ramps sharing one transient. The `skew` bench now runs outside CI as
+`make skew` (`long/quillo_long.toml`), its two rows stay pending with that reason, and the delay rows
+are judged on the clock generator and delay line with estimated comparator loads.
+
+## Residue in the first conversions after the operating point
+
+The output common mode was 0.48 V at the second conversion after the operating point and reached
+0.878 V, within 10 mV of its final 0.888 V, only at the sixth (`function` at tt, schematic), because the
+switched-capacitor common-mode feedback starts from arbitrary charge on its capacitors. Every
+whole-stage bench now converts five settling samples before any that it judges.
+
+## Slow settling of inner-segment residues at the slow corner (settling, attempt 1)
+
+At slow the full-scale steps settle within 0.2 mV, but the ±55 mV inputs, 7.5 mV from the ±1/8 Vref
+thresholds, and the 0.3 V input end 60 to 80 mV short at the residue with the normal amplify phase,
+while the four-times-longer phase brings them within 1 mV (`settling` at slow, schematic: 14.9 mV
+input-referred against the 1 mV row; 0.054 mV at tt and 0.028 mV at fast). The comparator's decision at
+slow takes 1.01 ns at 1 mV, and a late decision near a threshold would apply the DAC level late in the
+amplify phase, but the cause has not been traced yet.
