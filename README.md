@@ -70,17 +70,17 @@ marked; the rest stand on the pending list (`signoff/pending`) with their reason
 | `opamp_reset_stability` | ≥ 45° | 55.2 | 48.5 | 53.1 | met |
 | `startup` | 0 blocks | 0 | 0 | 0 (1) | met at tt and slow |
 | `oor_events` (project) | 0 conversions | 0 | 0 | 0 | met |
-| `delay_monotonic`, `delay_step`, `delay_range` (2) | > 0, ≤ 20 ps, ≥ 800 ps | 15.78, 16.26, 1013 | 17.54, 18.47, 1143 | 13.83, 14.10, 882 | not yet judged by sign-off |
-| `tap_after_sample` (project) | ≥ 0 ps | not yet run | | | |
+| `delay_monotonic`, `delay_step`, `delay_range` (2) | > 0, ≤ 20 ps, ≥ 800 ps | 15.78, 16.26, 1013 | 17.54, 18.39, 1142 | 13.84, 14.11, 882 | met |
+| `tap_after_sample` (project, 2) | ≥ 0 ps | 310 | 421 | 248 | met |
 | `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not finished | | | pending, outside CI |
 | `residue_after_trim` | ≤ 0.5 V | not finished | | | pending, outside CI |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
 (1) The sign-off run stopped `startup` at fast at its 30-minute limit under the load of other runs on
-the machine; the figure is the bench's run at fast by its designer (schematic). The bench now has 60 minutes.
-(2) From `benches/blocks/clock_gen_delay_steps.sp`, the delay bench without its tap-margin measure, run
-at each corner by its designer (schematic). The sign-off run refused the delay bench because it did not
-set the analog supply, which it now does.
+the machine, so the row is not yet met there; the figure is the bench's own run at fast (schematic). The
+bench now has 60 minutes.
+(2) From `signoff sim signoff/quillo.toml delay` on the delay bench as committed (schematic). The
+sign-off run refused the delay bench because it did not set the analog supply, which it now does.
 
 At full scale the residue's margin to ±Vref is -1.28 mV at tt, -3.55 mV at slow and +1.44 mV at fast,
 and the differential kick at the input pins at the MDAC's instant is 0.11, 0.92 and 0.07 mV, against the
