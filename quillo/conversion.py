@@ -4,6 +4,9 @@ from quillo.edges import crossings
 from quillo.skew import mdac_sample
 from quillo.waveform import MeasurementError, value_at
 
+# waveforms of the whole stage that a conversion is read from
+WAVES = ["clk", "vinp_s", "vinn_s"] + [f"d{i}" for i in range(6)] + ["loadp", "loadn"]
+
 # the end of the amplify phase, before the next stage's own switch adds its charge
 BEFORE_RISE = 0.5e-9
 # conversions after the operating point while the common-mode feedback settles

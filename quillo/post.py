@@ -7,17 +7,10 @@ from quillo import conversion
 from quillo.edges import crossings, peak_shift
 from quillo.ripple import input_referred_ripple, worst_case
 from quillo.skew import mdac_sample
-from quillo.waveform import MeasurementError, load, value_at
+from quillo.waveform import MeasurementError, environment, load, value_at
 
 VREF = 0.5
 REFERENCES = {"vrefp_s": 1.15, "vrefn_s": 0.65, "vladp_s": 1.15, "vladn_s": 0.65, "vcm_s": 0.9, "vcmi_s": 0.5}
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 def run_file(name):
@@ -59,11 +52,8 @@ def function():
     print(f"kick_mv = {np.max(np.abs(kick)) * 1e3:.4f}")
 
 
-STAGE = ["clk", "vinp_s", "vinn_s"] + [f"d{i}" for i in range(6)] + ["loadp", "loadn"]
-
-
 def converted(name, vddd):
-    time, waves = load(run_file(name), STAGE)
+    time, waves = load(run_file(name), conversion.WAVES)
     found = conversion.read(time, waves, vddd, VREF)
     found["input_referred"] = mdac_sample(found["residue"], found["bits"], VREF)
     return found
@@ -123,7 +113,7 @@ def oor():
     vddd = float(environment("SIGNOFF_VDDD"))
     mismatches = high = low = 0
     for name in ("oor_early.txt", "oor_late.txt"):
-        time, waves = load(run_file(name), STAGE + ["oor_hi", "oor_lo"])
+        time, waves = load(run_file(name), conversion.WAVES + ["oor_hi", "oor_lo"])
         found = conversion.read(time, waves, vddd, VREF)
         found = {key: value[conversion.SETTLING:] for key, value in found.items()}
         events = conversion.out_of_range(found, time, waves, vddd, VREF)

@@ -9,7 +9,7 @@ from quillo.conversion import SETTLING
 from quillo.flip import FlipSearch
 from quillo.skew import mdac_sample, ramp_skew, worst
 from quillo.spice import Session, stage_deck
-from quillo.waveform import MeasurementError, load
+from quillo.waveform import MeasurementError, environment, load
 
 VREF = 0.5
 PERIOD = 100e-9
@@ -20,15 +20,6 @@ RAMP_BEFORE, RAMP_AFTER = 1.2e-9, 0.8e-9
 # a comparator's top-plate switch opens on the upper part of its sampling edge's fall, about 0.2 ns
 # before the edge's midpoint, so the coarse search starts there
 EARLY = -200e-12
-SAVED = "v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)"
-NAMES = ["clk", "vinp_s", "vinn_s"] + [f"d{i}" for i in range(6)] + ["loadp", "loadn"]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
 
 
 def ramp_points(tests, centre, delays, lead):
@@ -98,8 +89,8 @@ class Stage:
         self.runs += 1
         self.session.command(f"tran 0.5n {stop:.6e}")
         path = os.path.join(self.folder, f"{tag}_{self.runs}.txt")
-        self.session.command(f"wrdata {path} {SAVED}")
-        time, waves = load(path, NAMES)
+        self.session.command(f"wrdata {path} " + " ".join(f"v({name})" for name in conversion.WAVES))
+        time, waves = load(path, conversion.WAVES)
         os.remove(path)
         return conversion.read(time, waves, self.vddd, VREF)
 

@@ -42,3 +42,10 @@ def value_at(time, values, instants):
     if np.any(instants < time[0]) or np.any(instants > time[-1]):
         raise MeasurementError("an instant lies outside the waveform")
     return np.interp(instants, time, values)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
