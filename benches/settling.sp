@@ -6,11 +6,11 @@ whole stage on its worst residue steps, with the normal and a four-times-longer 
 vdda vdda_s 0 {vdd}
 vddd vddd_s 0 {vddd}
 
-* five settling conversions, then full-scale residues of alternating sign and the inner segments
-vinp vinp_s 0 pwl(0 0.9000 500.0n 0.9000 500.2n 0.6550 600.0n 0.6550 600.2n 1.1450 700.0n 1.1450 700.2n 0.6550 800.0n 0.6550 800.2n 1.1450 900.0n 1.1450 900.2n 0.9275 1000.0n 0.9275 1000.2n 0.8725 1100.0n 0.8725 1100.2n 1.0500)
-vinn vinn_s 0 pwl(0 0.9000 500.0n 0.9000 500.2n 1.1450 600.0n 1.1450 600.2n 0.6550 700.0n 0.6550 700.2n 1.1450 800.0n 1.1450 800.2n 0.6550 900.0n 0.6550 900.2n 0.8725 1000.0n 0.8725 1000.2n 0.9275 1100.0n 0.9275 1100.2n 0.7500)
+* three settling conversions, then full-scale residues of alternating sign and the inner segments
+vinp vinp_s 0 pwl(0 0.9000 300.0n 0.9000 300.2n 0.6550 400.0n 0.6550 400.2n 1.1450 500.0n 1.1450 500.2n 0.6550 600.0n 0.6550 600.2n 1.1450 700.0n 1.1450 700.2n 0.9275 800.0n 0.9275 800.2n 0.8725 900.0n 0.8725 900.2n 1.0500)
+vinn vinn_s 0 pwl(0 0.9000 300.0n 0.9000 300.2n 1.1450 400.0n 1.1450 400.2n 0.6550 500.0n 0.6550 500.2n 1.1450 600.0n 1.1450 600.2n 0.6550 700.0n 0.6550 700.2n 0.8725 800.0n 0.8725 800.2n 0.9275 900.0n 0.9275 900.2n 0.7500)
 
-.tran 0.5n 1205n
+.tran 0.5n 1005n
 .control
 save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn) v(vddd_s) v(vdda_s)
 run
@@ -22,9 +22,9 @@ meas tran vdda_level find v(vdda_s) at=1n
 alter @vclk_s[pulse] = [ $&vddd_level 0 50n 200p 200p 189.3n 239.5n ]
 alter @vnext_s[pulse] = [ 0 $&vdda_level 53.5n 200p 200p 185.8n 239.5n ]
 alter @vnextb_s[pulse] = [ $&vdda_level 0 53.5n 200p 200p 185.8n 239.5n ]
-alter @vinp[pwl] = [ 0 0.9000 1197.5n 0.9000 1197.7n 0.6550 1437.0n 0.6550 1437.2n 1.1450 1676.5n 1.1450 1676.7n 0.6550 1916.0n 0.6550 1916.2n 1.1450 2155.5n 1.1450 2155.7n 0.9275 2395.0n 0.9275 2395.2n 0.8725 2634.5n 0.8725 2634.7n 1.0500 ]
-alter @vinn[pwl] = [ 0 0.9000 1197.5n 0.9000 1197.7n 1.1450 1437.0n 1.1450 1437.2n 0.6550 1676.5n 0.6550 1676.7n 1.1450 1916.0n 1.1450 1916.2n 0.6550 2155.5n 0.6550 2155.7n 0.8725 2395.0n 0.8725 2395.2n 0.9275 2634.5n 0.9275 2634.7n 0.7500 ]
-tran 0.5n 2879n
+alter @vinp[pwl] = [ 0 0.9000 718.5n 0.9000 718.7n 0.6550 958.0n 0.6550 958.2n 1.1450 1197.5n 1.1450 1197.7n 0.6550 1437.0n 0.6550 1437.2n 1.1450 1676.5n 1.1450 1676.7n 0.9275 1916.0n 0.9275 1916.2n 0.8725 2155.5n 0.8725 2155.7n 1.0500 ]
+alter @vinn[pwl] = [ 0 0.9000 718.5n 0.9000 718.7n 1.1450 958.0n 1.1450 958.2n 0.6550 1197.5n 0.6550 1197.7n 1.1450 1437.0n 1.1450 1437.2n 0.6550 1676.5n 0.6550 1676.7n 0.8725 1916.0n 0.8725 1916.2n 0.9275 2155.5n 0.9275 2155.7n 0.7500 ]
+tran 0.5n 2400n
 wrdata settling_long.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 echo "simulated = 1"
 .endc

@@ -34,7 +34,7 @@ bdm cdm 0 v = v(vddd)*v(u2)
 rdm cdm dm 50
 
 xb pbias vdda_b 0 bias
-xop topp topn outp outn vcm phi1 phi2 pbias vdda 0 opamp
+xop topp topn outp outn vcm phi1e phi2 pbias vdda 0 opamp
 xm vinp vinn gatep gaten topp topn outp outn vrefp vcm vrefn vcmi phi1e phi2 0 0 0 dm dm dm 0 0 0 vdda 0 mdac
 xbp vinp phi1 gatep vdda 0 bootstrap
 xbn vinn phi1 gaten vdda 0 bootstrap
@@ -46,6 +46,10 @@ xlcp lp 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
 xlcn ln 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
 xocp outp 0 sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 MF=1 m=1
 xocn outn 0 sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 MF=1 m=1
+
+* nodes held only by capacitors made ngspice take some 30 iterations a step at fast, so that the run
+* outlasted an hour; 1 Tohm from every node to ground mends it and draws at most 2 pA
+.option rshunt=1e12
 
 .control
 save i(vmb) v(outp) v(outn)
@@ -61,7 +65,7 @@ set ib_ref = $&ib_op
 alterparam v0=0
 alterparam tramp=100n
 reset
-tran 0.1n 2.2u uic
+tran 0.5n 2.2u uic
 let ocm = (v(outp) + v(outn))/2
 meas tran ib_fast avg i(vmb) from=2.0u to=2.1u
 meas tran ocm_fast find ocm at=2.099u
@@ -72,7 +76,7 @@ set ocm_fast = $&ocm_fast
 * 10 us ramp, checked 2 us after it
 alterparam tramp=10u
 reset
-tran 0.1n 12.2u uic
+tran 0.5n 12.2u uic
 let ocm = (v(outp) + v(outn))/2
 meas tran ib_slow avg i(vmb) from=12.0u to=12.1u
 meas tran ocm_slow find ocm at=12.099u

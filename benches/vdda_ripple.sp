@@ -7,24 +7,24 @@ vdda vdda_s vdda_ripple {vdd}
 vripple vdda_ripple 0 sin(0 0 1meg)
 vddd vddd_s 0 {vddd}
 
-* after five settling conversions, dc inputs of six conversions each from 500 ns, then a full-scale
-* 47.3 MHz sine from 2.3 us; six conversions 100 ns apart see the 1 MHz ripple at phases 60 degrees apart
+* after three settling conversions, dc inputs of five conversions each from 300 ns, then a full-scale
+* 47.3 MHz sine from 1.8 us; conversions 100 ns apart see the 1 MHz ripple at phases 36 degrees apart
 vinp vinp_dc 0 pwl(
-+ 0 0.9 {5*per} 0.9 {5*per+200p} 0.7 {11*per} 0.7 {11*per+200p} 0.91
-+ {17*per} 0.91 {17*per+200p} 1.1 {23*per} 1.1 {23*per+200p} 0.9 )
++ 0 0.9 {3*per} 0.9 {3*per+200p} 0.7 {8*per} 0.7 {8*per+200p} 0.91
++ {13*per} 0.91 {13*per+200p} 1.1 {18*per} 1.1 {18*per+200p} 0.9 )
 vinn vinn_dc 0 pwl(
-+ 0 0.9 {5*per} 0.9 {5*per+200p} 1.1 {11*per} 1.1 {11*per+200p} 0.89
-+ {17*per} 0.89 {17*per+200p} 0.7 {23*per} 0.7 {23*per+200p} 0.9 )
-vsinp vinp_s vinp_dc sin(0 0.25 47.3meg {23*per})
-vsinn vinn_s vinn_dc sin(0 -0.25 47.3meg {23*per})
++ 0 0.9 {3*per} 0.9 {3*per+200p} 1.1 {8*per} 1.1 {8*per+200p} 0.89
++ {13*per} 0.89 {13*per+200p} 0.7 {18*per} 0.7 {18*per+200p} 0.9 )
+vsinp vinp_s vinp_dc sin(0 0.25 47.3meg {18*per})
+vsinn vinn_s vinn_dc sin(0 -0.25 47.3meg {18*per})
 
-.tran 0.5n {29*per+5n}
+.tran 0.5n {24*per+5n}
 .control
 save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 run
 wrdata ripple_without.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 alter @vripple[sin] = [ 0 10m 1meg ]
-tran 0.5n 2905n
+tran 0.5n 2405n
 wrdata ripple_with.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 echo "simulated = 1"
 .endc

@@ -10,7 +10,7 @@ WAVES = ["clk", "vinp_s", "vinn_s"] + [f"d{i}" for i in range(6)] + ["loadp", "l
 # the end of the amplify phase, before the next stage's own switch adds its charge
 BEFORE_RISE = 0.5e-9
 # conversions after the operating point while the common-mode feedback settles
-SETTLING = 5
+SETTLING = 3
 
 
 def read(time, waves, vddd, vref):

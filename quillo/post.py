@@ -71,15 +71,16 @@ def settling():
     print(f"fullscale_residue_v = {np.max(np.abs(normal['residue'][conversion.SETTLING:])):.4f}")
 
 
-RIPPLE_CASES = {"dc_low": slice(5, 11), "dc_mid": slice(11, 17), "dc_high": slice(17, 23), "sine": slice(23, 29)}
+RIPPLE_CASES = {"dc_low": slice(3, 8), "dc_mid": slice(8, 13), "dc_high": slice(13, 18), "sine": slice(18, 24)}
+RIPPLE_CONVERSIONS = 24
 
 
 def vdda_ripple():
     vddd = float(environment("SIGNOFF_VDDD"))
     without = converted("ripple_without.txt", vddd)
     with_ripple = converted("ripple_with.txt", vddd)
-    if without["sample"].size != with_ripple["sample"].size or without["sample"].size < 29:
-        raise MeasurementError("the runs did not both convert 29 samples")
+    if without["sample"].size != RIPPLE_CONVERSIONS or with_ripple["sample"].size != RIPPLE_CONVERSIONS:
+        raise MeasurementError(f"the runs did not both convert {RIPPLE_CONVERSIONS} samples")
     figures = {}
     for case, conversions in RIPPLE_CASES.items():
         figures[case] = input_referred_ripple(

@@ -164,3 +164,13 @@ while the four-times-longer phase brings them within 1 mV (`settling` at slow, s
 input-referred against the 1 mV row; 0.054 mV at tt and 0.028 mV at fast). The comparator's decision at
 slow takes 1.01 ns at 1 mV, and a late decision near a threshold would apply the DAC level late in the
 amplify phase, but the cause has not been traced yet.
+
+## Start-up bench outlasting its time limit at fast
+
+`startup` at fast passed its 30-minute limit in a whole `signoff run`, and a scratch run of its first
+500 ns needed 17 minutes: about 33 Newton iterations for each of 41,000 time points, with a median step
+of 12.5 ps. A scratch run with `.option rshunt=1e12` converged at 3 iterations a point and took 17 s, so
+nodes that only capacitors hold in the op-amp, MDAC and bootstrap of this bench were the cause. The
+deck now puts 1 Tohm from every node to ground (at most 2 pA), clocks the op-amp's reset by `phi1e` as
+the top cell does, and prints every 0.5 ns. `signoff sim` of `startup` at fast then took about
+3 minutes, with 0 failures.
