@@ -42,14 +42,15 @@ xdut vinp vinn vrefp vrefn vladp vladn vcm vcmi clk c0 c1 c2 c3 c4 c5 voutp vout
 + d0 d1 d2 d3 d4 d5 oor_hi oor_lo vdda vddd 0 quillo
 
 * next stage: its switch closes with our amplify phase and opens at the rising edge of clk
+* low-Vt, because a regular-Vt gate is nearly off at mid-rail at ss, -40 C and 1.71 V
 vnext_s next_s 0 pulse(0 {vdd} {clk_high+3.5n} 200p 200p {clk_low-3.7n} {clk_high+clk_low})
 vnextb_s nextb_s 0 pulse({vdd} 0 {clk_high+3.5n} 200p 200p {clk_low-3.7n} {clk_high+clk_low})
 rnext next_s next 50
 rnextb nextb_s nextb 50
-xnextp voutp next loadp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xnextn voutn next loadn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xnextpp voutp nextb loadp vdda_s sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xnextpn voutn nextb loadn vdda_s sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+xnextp voutp next loadp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnextn voutn next loadn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnextpp voutp nextb loadp vdda_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xnextpn voutn nextb loadn vdda_s sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
 xloadp loadp 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
 xloadn loadn 0 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
 

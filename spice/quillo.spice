@@ -14,6 +14,11 @@ xopamp topp topn voutp voutn vcm phi1e phi2 pbias vdda vss opamp
 xbias pbias vdda vss bias
 xladder vladp vladn t3 t5 t7 t9 t11 t13 vss ladder
 
+* 1 pF across the input pins
+* The comparators' top-plate switches kick the pins at the MDAC's sampling instant, and the part of the kick
+* that follows the input reached the residue through the 50 ohm source. The capacitor holds the difference.
+xcin vinp vinn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+
 * wire estimates from the core to the MDAC, until the stage is drawn
 xwire_phi1e phi1e vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xwire_phi2 phi2 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1

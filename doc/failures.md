@@ -109,6 +109,34 @@ An earlier reading of the residue on the next stage's capacitors 3 ns after that
 opened added the bench switch's own charge, about 5 mV at a full-scale residue. The residue is now read
 0.5 ns before the rising edge of `clk`, while the op-amp still drives the load.
 
+## Full-scale residue beyond Vref (function_typical, attempt 2)
+
+The memory of attempt 1 follows the previous residue, not the DAC step. A +Vref input gave +2.3 mV at the
+residue after a +0.5 V residue and -2.0 mV after a -0.5 V one, about 0.45 % of the previous residue at tt and
+1.5 % at slow (scratch runs at tt and slow, schematic). The out-of-range pair, which still holds the previous
+residue on its top plates, returned its bottom plates to the op-amp's outputs and reset its latch at the falling
+edge of `clk`, about 1.3 ns before the MDAC's sampling instant. Its kick moved the outputs in reset by up to
+2.8 mV, and 0.5 mV of it was still on the op-amp's gates when `phi1e` opened. With the pair's inputs on ideal
+sources (diagnostic only) the memory was gone. The pair now returns to the residue and resets about 0.3 ns after
+`oor_clk` rises, early in the reset (`spice/core.spice`).
+
+The comparators' top-plate switches pull the input pins by about 16 mV in common mode, starting 1.26 ns after
+the falling edge of `clk`. About 0.5 mV of the kick is differential and follows the input, and through the 50 ohm
+sources it raised the full-scale residue by about 1.3 mV. `kick_mv` reads the kick at the midpoint of `phi1e`,
+where it crosses zero, so it understates the kick at the MDAC's instant. A 1 pF capacitor across the input pins
+(`spice/quillo.spice`) holds the difference and adds a 1.6 GHz pole with the 50 ohm sources. Scratch runs of
+the function bench (schematic, with the earlier regular-Vt next-stage switch) gave these figures:
+
+| Corner | Gross errors before | Gross errors after | Full-scale margin before | Full-scale margin after |
+|---|---|---|---|---|
+| tt | 1 | 0 | -1.360 mV | 0.444 mV |
+| slow | 1 | 0 | -3.558 mV | 1.029 mV |
+| fast | 0 | 0 | 1.453 mV | 0.852 mV |
+
+With both changes `signoff sim signoff/quillo.toml function` (schematic, the bench fixture with the
+low-Vt next-stage switch below) gives 0 gross errors at every corner, with full-scale margins of 0.42 mV at
+tt, 0.97 mV at slow and 1.02 mV at fast.
+
 ## Delay line: short step, then too wide a spread
 
 The first delay line gave a 10 ps step and 544 ps at code 0, because its detector and output buffers were
@@ -164,6 +192,15 @@ while the four-times-longer phase brings them within 1 mV (`settling` at slow, s
 input-referred against the 1 mV row; 0.054 mV at tt and 0.028 mV at fast). The comparator's decision at
 slow takes 1.01 ns at 1 mV, and a late decision near a threshold would apply the DAC level late in the
 amplify phase, but the cause has not been traced yet.
+
+## Slow settling at the slow corner (settling, attempt 2)
+
+The op-amp's outputs were within 0.1 mV of their final values, but the residues near mid-scale that follow
+a large one lagged by up to 68 mV on the next stage's capacitors (scratch runs at slow, schematic). The
+bench's next-stage switch was a regular-Vt transmission gate (4/0.15 NMOS, 8/0.15 PMOS), and at ss, -40 C
+and 1.71 V both of its devices are nearly off at mid-rail, which a working next stage would never allow.
+The fixture now uses a low-Vt gate (4/0.15 NMOS, 16/0.35 PMOS), and `signoff sim` of `settling` at slow
+gives 0.020 mV.
 
 ## Start-up bench outlasting its time limit at fast
 
