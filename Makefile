@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -36,7 +39,8 @@ LONG := long/quillo_long.toml
 
 # the main job: 100 conversions of the 47.3 MHz tone at the typical corner
 convert: deps netlists
-	signoff sim $(LONG) convert --corner tt --samples 0
+	@mkdir -p runs
+	signoff sim $(LONG) convert --corner tt --samples 0 2>&1 | tee runs/convert.txt
 
 # ramp-method skew after trim at every corner and on 20 mismatch samples, recorded in runs/ (pass or fail);
 # with convert it is too long for CI, so both live in $(LONG)
@@ -52,3 +56,12 @@ mismatch-margins: deps netlists
 
 clean:
 	rm -rf build
+
+# block benches, the delay bench and the op-amp loop at the crossings of supply, temperature and passives
+# that the three locked corners leave out, three runs at a time, recorded in runs/ (pass or fail)
+crossed-corners: deps netlists
+	@mkdir -p runs
+	signoff sim -j 3 --out build/crossed crossed/quillo_crossed.toml delay loop comparator_frontend comparator_threshold \
+	    ladder_taps decoder_truth delay_line_steps clock_gen_timing mdac_track opamp_settling \
+	    --corner slow_cold_1v89,slow_hot,fast_hot_1v71,fast_cold,slow_low_passives,fast_high_passives,sf,fs \
+	    2>&1 | tee runs/crossed-corners.txt

@@ -124,7 +124,7 @@ whose netlists `make netlists` writes from the xschem sources, and runs these be
 corners (tt 1.8 V 27 °C; ss 1.71 V -40 °C with high passives; ff 1.89 V 85 °C with low passives), with
 fixed-seed mismatch where a row asks for it. Every whole-stage bench drives the stage through
 `benches/stage.inc` (50 ohm sources with 200 ps edges, the next stage's switch and 0.5 pF a side) and
-converts five samples before any that it judges, while the common-mode feedback settles from the
+converts three samples before any that it judges, while the common-mode feedback settles from the
 operating point.
 
 | Bench | Rows | What it does |
@@ -155,3 +155,40 @@ and the skew of one comparator at code 32 give the code nearest zero skew.
 
 `make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the
 full-scale margins in `runs/`.
+
+`make crossed-corners` runs each block's short bench of `benches/blocks/`, with `delay` and `loop`, once
+at the crossings of supply, temperature and passives that the three corners leave out, and records the
+output in `runs/crossed-corners.txt`, failures too. Its configuration, `crossed/quillo_crossed.toml`,
+includes the main one and adds these corners and a row for each block budget that a block bench prints.
+It does not run in CI.
+
+| Corner | Process | vdda, vddd | Temperature | Passives |
+|---|---|---|---|---|
+| `slow_cold_1v89` | ss | 1.89 V | -40 °C | res and cap high |
+| `slow_hot` | ss | 1.71 V | 85 °C | res and cap high |
+| `fast_hot_1v71` | ff | 1.71 V | 85 °C | res and cap low |
+| `fast_cold` | ff | 1.89 V | -40 °C | res and cap low |
+| `slow_low_passives` | ss | 1.71 V | -40 °C | res and cap low |
+| `fast_high_passives` | ff | 1.89 V | 85 °C | res and cap high |
+| `sf`, `fs` | sf, fs | 1.8 V | 27 °C | typical |
+
+The run of `make crossed-corners` recorded in `runs/crossed-corners.txt` (schematic, seed 1) found every
+block working at every crossing, with no missing edge and no decoder error. The locked rows that these
+benches feed are met everywhere but one:
+
+| Figure | Limit | Worst crossing | Locked corners |
+|---|---|---|---|
+| Op-amp reset phase margin | ≥ 45° | 40.3° at `fast_cold`, 40.7° at `slow_low_passives` | 55.2°, 48.5°, 53.1° |
+| Op-amp differential and common-mode margins | ≥ 60°, ≥ 45° | 88.1°, 102.2° | 88.6° or more, 102.5° or more |
+| Delay step, smallest and largest | > 0, ≤ 20 ps | 12.9 ps, 19.1 ps | 13.8 ps, 18.4 ps |
+| Delay range | ≥ 800 ps | 831 ps at `fast_cold` | 882 ps or more |
+| Tap margin (project) | ≥ 0 ps | 242 ps | 248 ps or more |
+
+At `fast_cold` the loop bench's reset operating point has an output common mode of 0.651 V, while the
+startup bench's transient at that corner holds 0.909 V (`signoff sim crossed/quillo_crossed.toml startup`,
+0 failures at `fast_cold` and `slow_low_passives`), so part of that miss may be the bench's DC paths,
+which serve the amplify phase only. Of the block budgets, the delay line's mean step falls to 13.21 ps at
+`fast_cold` (13.3 ps floor), and the comparator misses its front-end and decision budgets at
+`slow_low_passives` (29.0 ps spread, 1278 ps at 1 mV), as it misses the front-end budget at tt and slow
+already. At `slow_cold_1v89` the comparators' thresholds show ±8.3 mV of systematic error on the outer
+pairs without mismatch, which no row holds yet. These misses stand on the pending list.
