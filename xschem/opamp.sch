@@ -367,17 +367,17 @@ C {devices/lab_pin.sym} 460 -440 0 1 {name=l79 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 460 -380 0 1 {name=l80 sig_type=std_logic lab=zn}
 C {sky130_fd_pr/res_high_po.sym} 720 -410 0 0 {name=Rzp
 W=2
-L=3.08
+L=4.4
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 -440 0 1 {name=l81 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 720 -380 0 1 {name=l82 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 700 -410 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {700 ohm, well above 1/gm6 = 190 ohm. left half plane zero near 400 MHz} 690 -365 0 0 0.2 0.2 {layer=4}
+T {915 ohm, well above 1/gm6 = 190 ohm. left half plane zero near 280 MHz, for the reset loop at ss with low passives} 690 -365 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 980 -410 0 0 {name=Rzn
 W=2
-L=3.08
+L=4.4
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -173,22 +173,26 @@ It does not run in CI.
 | `sf`, `fs` | sf, fs | 1.8 V | 27 °C | typical |
 
 The run of `make crossed-corners` recorded in `runs/crossed-corners.txt` (schematic, seed 1) found every
-block working at every crossing, with no missing edge and no decoder error. The locked rows that these
-benches feed are met everywhere but one:
+block working at every crossing, with no missing edge and no decoder error. It found the op-amp's reset
+margin at 40.7° at `slow_low_passives`, so the zero resistor of the op-amp's compensation went from
+700 ohm to 915 ohm, and the loop bench was run again at the crossings (`runs/crossed-loop.txt`) and at the
+locked corners. The locked rows that these benches feed are met everywhere but one:
 
 | Figure | Limit | Worst crossing | Locked corners |
 |---|---|---|---|
-| Op-amp reset phase margin | ≥ 45° | 40.3° at `fast_cold`, 40.7° at `slow_low_passives` | 55.2°, 48.5°, 53.1° |
-| Op-amp differential and common-mode margins | ≥ 60°, ≥ 45° | 88.1°, 102.2° | 88.6° or more, 102.5° or more |
+| Op-amp reset phase margin | ≥ 45° | 43.3° at `fast_cold`, 45.95° at `slow_low_passives` | 58.3°, 54.1°, 54.3° |
+| Op-amp differential and common-mode margins | ≥ 60°, ≥ 45° | 90.4°, 103.1° | 91.3° or more, 103.6° or more |
 | Delay step, smallest and largest | > 0, ≤ 20 ps | 12.9 ps, 19.1 ps | 13.8 ps, 18.4 ps |
 | Delay range | ≥ 800 ps | 831 ps at `fast_cold` | 882 ps or more |
 | Tap margin (project) | ≥ 0 ps | 242 ps | 248 ps or more |
 
-At `fast_cold` the loop bench's reset operating point has an output common mode of 0.651 V, while the
+At `fast_cold` the loop bench's reset operating point has an output common mode of 0.719 V, while the
 startup bench's transient at that corner holds 0.909 V (`signoff sim crossed/quillo_crossed.toml startup`,
-0 failures at `fast_cold` and `slow_low_passives`), so part of that miss may be the bench's DC paths,
-which serve the amplify phase only. Of the block budgets, the delay line's mean step falls to 13.21 ps at
-`fast_cold` (13.3 ps floor), and the comparator misses its front-end and decision budgets at
-`slow_low_passives` (29.0 ps spread, 1278 ps at 1 mV), as it misses the front-end budget at tt and slow
-already. At `slow_cold_1v89` the comparators' thresholds show ±8.3 mV of systematic error on the outer
-pairs without mismatch, which no row holds yet. These misses stand on the pending list.
+0 failures at `fast_cold` and `slow_low_passives`), so that margin belongs to a point that the circuit does
+not reach in operation, and the margin at its real point is not measured yet. Of the block budgets, the
+delay line's mean step falls to 13.21 ps at `fast_cold` (13.3 ps floor), and the comparator misses its
+front-end and decision budgets at `slow_low_passives` (29.0 ps spread, 1278 ps at 1 mV), as it misses the
+front-end budget at tt and slow already. At `slow_cold_1v89` the comparators' thresholds show ±8.3 mV of
+systematic error on the outer pairs without mismatch, which no row holds yet. These misses stand on the
+pending list. The block-bench figures other than the loop's come from the op-amp with the 700 ohm
+resistor, and only `loop` and `opamp_settling` depend on it.

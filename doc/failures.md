@@ -211,3 +211,12 @@ nodes that only capacitors hold in the op-amp, MDAC and bootstrap of this bench 
 deck now puts 1 Tohm from every node to ground (at most 2 pA), clocks the op-amp's reset by `phi1e` as
 the top cell does, and prints every 0.5 ns. `signoff sim` of `startup` at fast then took about
 3 minutes, with 0 failures.
+
+## Op-amp reset margin at crossed corners
+
+`make crossed-corners` gave a reset-phase margin of 40.7° at ss, 1.71 V and -40 °C with low passives,
+against 48.5° at the slow corner (`runs/crossed-corners.txt`, schematic). Low resistors lowered the zero
+resistor of the compensation, and with it the phase lead at the reset loop's unity-gain frequency. The zero
+resistor is now 915 ohm instead of 700 ohm (zero near 280 MHz), which gives 45.95° there and 58.3°, 54.1°
+and 54.3° at tt, slow and fast (`runs/crossed-loop.txt` and `signoff sim` of `loop`, schematic). A
+1.13 kohm resistor was tried and lowered the margin at `fast_cold` to 36.2°.
