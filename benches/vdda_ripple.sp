@@ -18,6 +18,10 @@ vinn vinn_dc 0 pwl(
 vsinp vinp_s vinp_dc sin(0 0.25 47.3meg {18*per})
 vsinn vinn_s vinn_dc sin(0 -0.25 47.3meg {18*per})
 
+* breakpoints near each clk fall, because the sine case's samples are taken there and a coarse step
+* at the sampling instant moves the sample between the two runs
+.include $ROOT/benches/breakpoints.inc
+
 .tran 0.5n {24*per+5n}
 .control
 save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)

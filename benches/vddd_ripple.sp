@@ -10,6 +10,10 @@ vripple vddd_ripple 0 sin(0 0 1.3meg)
 vinp vinp_s 0 0.91
 vinn vinn_s 0 0.89
 
+* breakpoints near each clk fall, where the sampling edges lie, because with the 0.2 ns print step alone
+* the edges were timed only to some 100 ps
+.include $ROOT/benches/breakpoints.inc
+
 * nine samples span more than one ripple period
 .tran 0.2n 930n
 .control

@@ -53,40 +53,63 @@ residue at that edge, fire 2 ns later and report the previous conversion on `oor
 ## Results
 
 Every figure below comes from the schematic (estimated wire loads, no layout yet), from the whole
-`signoff run` of commit 0d1d42b at the three corners, unless its line names another run. Met rows are
-marked; the rest stand on the pending list (`signoff/pending`) with their reasons.
+`signoff run` of commit 2394e68 made by `.ci/run` on a fresh clone, unless its line names another run.
+That run ended SIGNOFF OPEN: every row that it missed stands on the pending list (`signoff/pending`)
+with its reason.
 
 | Row | Limit | tt | slow | fast | |
 |---|---|---|---|---|---|
-| `function_typical` | 0 gross errors | 2 | | | pending |
-| `function_corners` | 0 gross errors | 2 | 1 | 0 | pending |
+| `function_typical` | 0 gross errors | 0 | | | met |
+| `function_corners` | 0 gross errors | 0 | 0 | 0 | met |
 | `power` | ≤ 5 mW | 2.19 | | | met |
-| `settling` | ≤ 1 mV | 0.054 | 14.9 | 0.028 | pending |
-| `digital_ripple` | ≤ 25 ps | 63.8 | 47.1 | 24.6 | pending |
-| `analog_ripple` | ≤ 0.2 mVpp | 2.06 | 2.09 | 1.27 | pending |
-| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 1.31 to 4.51 | | | pending |
-| `opamp_dm_stability` | ≥ 60° | 89.2 | 93.8 | 88.6 | met |
-| `opamp_cm_stability` | ≥ 45° | 102.5 | 104.8 | 102.8 | met |
-| `opamp_reset_stability` | ≥ 45° | 55.2 | 48.5 | 53.1 | met |
-| `startup` | 0 blocks | 0 | 0 | 0 (1) | met at tt and slow |
+| `settling` | ≤ 1 mV | 0.052 | 0.027 | 0.037 | met |
+| `digital_ripple` | ≤ 25 ps | 32.2 | 33.2 | 97.2 | pending (1) |
+| `analog_ripple` | ≤ 0.2 mVpp | 2.70 | 25.9 | 1.07 | pending (1) |
+| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 1.06 to 16.0 | | | pending (1) |
+| `opamp_dm_stability` | ≥ 60° | 91.8 | 96.3 | 91.3 | met |
+| `opamp_cm_stability` | ≥ 45° | 103.6 | 106.0 | 103.8 | met |
+| `opamp_reset_stability` | ≥ 45° | 58.3 | 54.1 | 54.3 | met |
+| `startup` | 0 blocks | 0 | 0 | 0 | met |
 | `oor_events` (project) | 0 conversions | 0 | 0 | 0 | met |
-| `delay_monotonic`, `delay_step`, `delay_range` (2) | > 0, ≤ 20 ps, ≥ 800 ps | 15.78, 16.26, 1013 | 17.54, 18.39, 1142 | 13.84, 14.11, 882 | met |
-| `tap_after_sample` (project, 2) | ≥ 0 ps | 310 | 421 | 248 | met |
-| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not finished | | | pending, outside CI |
-| `residue_after_trim` | ≤ 0.5 V | not finished | | | pending, outside CI |
+| `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.78, 16.26, 1013 | 17.54, 18.39, 1142 | 13.84, 14.11, 882 | met |
+| `tap_after_sample` (project) | ≥ 0 ps | 310 | 421 | 248 | met |
+| `residue_after_trim` | ≤ 0.5 V | 0.4953 (2) | | | pending, outside CI |
+| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not run | | | pending, outside CI |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
-(1) The sign-off run stopped `startup` at fast at its 30-minute limit under the load of other runs on
-the machine, so the row is not yet met there; the figure is the bench's own run at fast (schematic). The
-bench now has 60 minutes.
-(2) From `signoff sim signoff/quillo.toml delay` on the delay bench as committed (schematic). The
-sign-off run refused the delay bench because it did not set the analog supply, which it now does.
+(1) These figures came from benches whose time step at the sampling instants could reach the print step
+(0.5 ns in `vdda_ripple`, 0.2 ns in `vddd_ripple`). In the run above the sub-ADC's sampling edges at fast
+moved by -52 to +97 ps from one edge to the next instead of following the ripple, and at slow the sine
+case's residues changed codes between the two runs. Both benches now put breakpoints every 50 ps near
+each sampling instant (`benches/breakpoints.inc`), and `signoff sim` of them gives 23.2, 33.6 and 13.9 ps
+for `digital_ripple` at tt, slow and fast, with smooth edge shifts that follow the ripple, and 2.07 and
+0.67 mVpp for `analog_ripple` at tt and slow (schematic). `analog_ripple` at fast and on the mismatch
+samples has not been run with the breakpoints yet.
+(2) `make convert` (`runs/convert.txt`) on commit 2713018, before the op-amp's zero resistor went from
+700 to 915 ohm: code 49 from a skew of -253.7 ps at code 32, 100 conversions. Its `gross_errors` line
+compares the residue with the input at the `clk` pin's falling edge, about 1.3 ns before the MDAC's
+instant, so on the 47.3 MHz sine it does not measure the stage's error and is not a row.
 
-At full scale the residue's margin to ±Vref is -1.28 mV at tt, -3.55 mV at slow and +1.44 mV at fast,
-and the differential kick at the input pins at the MDAC's instant is 0.11, 0.92 and 0.07 mV, against the
-plan's 0.3 mV (`function`). The skew run at tt, stopped in its fine search, found the sub-ADC 198 ps
-early at code 32 and chose code 44; the convert runs of the first sign-off run, stopped by a faulty check
-of their own, chose code 44 at tt and 58 at fast from a skew of -198 and -296 ps at code 32.
+At full scale the residue's margin to ±Vref is 0.45 mV at tt, 0.98 mV at slow and 0.88 mV at fast. The
+differential kick at the input pins, read at the midpoint of `phi1e`, is 0.15, 0.43 and 0.07 mV against
+the plan's 0.3 mV. That reading falls where the comparators' sampling kick crosses zero, so it
+understates the kick at the MDAC's instant.
+
+The whole run took 47 minutes on eight cores, with `make convert` running beside it for part of the
+time. These are the minutes that each bench's runs took in it, summed over corners and samples, with up
+to eight runs at once:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| `function` | 3 | 23.3 |
+| `settling` | 3 | 22.5 |
+| `vdda_ripple` | 11 | 158.6 |
+| `vddd_ripple` | 3 | 24.3 |
+| `oor` | 3 | 24.9 |
+| `loop` | 3 | 0.1 |
+| `startup` | 3 | 5.6 |
+| `delay` | 3 | 38.5 |
+| fault `swapped_taps` (`function` at tt) | 1 | 5 |
 
 Block figures from the designers' block benches (schematic, `benches/blocks/`) are in
 `doc/failures.md` where they bear on a failure. The datasheet is not written yet.
@@ -97,7 +120,7 @@ On a machine with the tools below, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make convert` | The main job: builds the netlists from the xschem sources and converts 100 samples of the full-scale 47.3 MHz tone at the typical corner (`signoff sim signoff/quillo.toml convert --corner tt`) |
+| `make convert` | The main job: builds the netlists from the xschem sources and converts 100 samples of the full-scale 47.3 MHz tone at the typical corner (`signoff sim long/quillo_long.toml convert --corner tt --samples 0`), recorded in `runs/convert.txt`; about an hour. It exits with 1 while `model_agreement` has no model to compare |
 | `bash .ci/run` | Installs what it uses, builds everything, runs the tests (`make test`: pytest, then `signoff run signoff/quillo.toml`) and prints the pending list |
 
 The project needs `signoff`, the sign-off command on this machine's PATH, which runs the benches at every

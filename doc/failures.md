@@ -220,3 +220,14 @@ resistor of the compensation, and with it the phase lead at the reset loop's uni
 resistor is now 915 ohm instead of 700 ohm (zero near 280 MHz), which gives 45.95° there and 58.3°, 54.1°
 and 54.3° at tt, slow and fast (`runs/crossed-loop.txt` and `signoff sim` of `loop`, schematic). A
 1.13 kohm resistor was tried and lowered the margin at `fast_cold` to 36.2°.
+
+## Edge and sample timing limited by the time step
+
+In the whole `signoff run` of commit 2394e68 the sub-ADC's sampling edges under the digital-supply ripple
+moved by -52 to +97 ps from one edge to the next at fast, instead of following the 1.3 MHz ripple, and
+under the analog-supply ripple the sine case's residues changed code between the runs with and without
+ripple at slow (97.2 ps and 25.9 mVpp, schematic). Both benches let ngspice take steps up to their print
+step (0.2 ns and 0.5 ns) through the sampling instants, so an edge or a held sample moved with the step
+sequence, which differs between the two runs. Both now include `benches/breakpoints.inc`, the 50 ps
+breakpoints of the delay bench, and `signoff sim` gives smooth edge shifts with a peak of 23.2, 33.6 and
+13.9 ps at tt, slow and fast, and 2.07 and 0.67 mVpp for the analog ripple at tt and slow.
