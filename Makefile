@@ -57,11 +57,11 @@ mismatch-margins: deps netlists
 clean:
 	rm -rf build
 
-# block benches, the delay bench and the op-amp loop at the crossings of supply, temperature and passives
+# block benches, the delay bench, the op-amp loop and start-up at the crossings of supply, temperature and passives
 # that the three locked corners leave out, three runs at a time, recorded in runs/ (pass or fail)
 crossed-corners: deps netlists
 	@mkdir -p runs
-	signoff sim -j 3 --out build/crossed crossed/quillo_crossed.toml delay loop comparator_frontend comparator_threshold \
+	signoff sim -j 3 --out build/crossed crossed/quillo_crossed.toml delay loop startup comparator_frontend comparator_threshold \
 	    ladder_taps decoder_truth delay_line_steps clock_gen_timing mdac_track opamp_settling \
 	    --corner slow_cold_1v89,slow_hot,fast_hot_1v71,fast_cold,slow_low_passives,fast_high_passives,sf,fs \
 	    2>&1 | tee runs/crossed-corners.txt

@@ -53,7 +53,7 @@ residue at that edge, fire 2 ns later and report the previous conversion on `oor
 ## Results
 
 Every figure below comes from the schematic (estimated wire loads, no layout yet), from the whole
-`signoff run` of commit 2394e68 made by `.ci/run` on a fresh clone, unless its line names another run.
+`signoff run` of commit a71f567 made by `.ci/run` on a fresh clone, unless its line names another run.
 That run ended SIGNOFF OPEN: every row that it missed stands on the pending list (`signoff/pending`)
 with its reason.
 
@@ -63,9 +63,9 @@ with its reason.
 | `function_corners` | 0 gross errors | 0 | 0 | 0 | met |
 | `power` | ≤ 5 mW | 2.19 | | | met |
 | `settling` | ≤ 1 mV | 0.052 | 0.027 | 0.037 | met |
-| `digital_ripple` | ≤ 25 ps | 32.2 | 33.2 | 97.2 | pending (1) |
-| `analog_ripple` | ≤ 0.2 mVpp | 2.70 | 25.9 | 1.07 | pending (1) |
-| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 1.06 to 16.0 | | | pending (1) |
+| `digital_ripple` | ≤ 25 ps | 23.2 | 33.6 | 13.9 | pending (1) |
+| `analog_ripple` | ≤ 0.2 mVpp | 2.07 | 0.67 | 1.59 | pending (1) |
+| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.25 to 2.72 | | | pending (1) |
 | `opamp_dm_stability` | ≥ 60° | 91.8 | 96.3 | 91.3 | met |
 | `opamp_cm_stability` | ≥ 45° | 103.6 | 106.0 | 103.8 | met |
 | `opamp_reset_stability` | ≥ 45° | 58.3 | 54.1 | 54.3 | met |
@@ -77,14 +77,11 @@ with its reason.
 | `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not run | | | pending, outside CI |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
-(1) These figures came from benches whose time step at the sampling instants could reach the print step
-(0.5 ns in `vdda_ripple`, 0.2 ns in `vddd_ripple`). In the run above the sub-ADC's sampling edges at fast
-moved by -52 to +97 ps from one edge to the next instead of following the ripple, and at slow the sine
-case's residues changed codes between the two runs. Both benches now put breakpoints every 50 ps near
-each sampling instant (`benches/breakpoints.inc`), and `signoff sim` of them gives 23.2, 33.6 and 13.9 ps
-for `digital_ripple` at tt, slow and fast, with smooth edge shifts that follow the ripple, and 2.07 and
-0.67 mVpp for `analog_ripple` at tt and slow (schematic). `analog_ripple` at fast and on the mismatch
-samples has not been run with the breakpoints yet.
+(1) Both ripple benches put breakpoints every 50 ps near each sampling instant
+(`benches/breakpoints.inc`). Without them, in the run of commit 2394e68, the sub-ADC's edges at fast moved
+by -52 to +97 ps from one edge to the next instead of following the ripple, and the figures were 97.2 ps
+and 25.9 mVpp. The sine case sets `analog_ripple` at every corner and sample, and the DC cases stay
+within 0.03 mVpp.
 (2) `make convert` (`runs/convert.txt`) on commit 2713018, before the op-amp's zero resistor went from
 700 to 915 ohm: code 49 from a skew of -253.7 ps at code 32, 100 conversions. Its `gross_errors` line
 compares the residue with the input at the `clk` pin's falling edge, about 1.3 ns before the MDAC's
@@ -95,21 +92,21 @@ differential kick at the input pins, read at the midpoint of `phi1e`, is 0.15, 0
 the plan's 0.3 mV. That reading falls where the comparators' sampling kick crosses zero, so it
 understates the kick at the MDAC's instant.
 
-The whole run took 47 minutes on eight cores, with `make convert` running beside it for part of the
-time. These are the minutes that each bench's runs took in it, summed over corners and samples, with up
-to eight runs at once:
+The whole run took 48 minutes on eight cores (311 CPU-minutes). These are the minutes that each
+bench's runs took in it, summed over corners and samples, with up to eight runs at once. On two cores
+the 311 CPU-minutes would take some two and a half hours, mostly for the eleven `vdda_ripple` runs.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| `function` | 3 | 23.3 |
-| `settling` | 3 | 22.5 |
-| `vdda_ripple` | 11 | 158.6 |
-| `vddd_ripple` | 3 | 24.3 |
-| `oor` | 3 | 24.9 |
-| `loop` | 3 | 0.1 |
-| `startup` | 3 | 5.6 |
-| `delay` | 3 | 38.5 |
-| fault `swapped_taps` (`function` at tt) | 1 | 5 |
+| `function` | 3 | 25.8 |
+| `settling` | 3 | 25.1 |
+| `vdda_ripple` | 11 | 176.7 |
+| `vddd_ripple` | 3 | 29.1 |
+| `oor` | 3 | 25.0 |
+| `loop` | 3 | 0.2 |
+| `startup` | 3 | 4.4 |
+| `delay` | 3 | 34.7 |
+| fault `swapped_taps` (`function` at tt) | 1 | 4.4 |
 
 Block figures from the designers' block benches (schematic, `benches/blocks/`) are in
 `doc/failures.md` where they bear on a failure. The datasheet is not written yet.
@@ -152,7 +149,7 @@ operating point.
 
 | Bench | Rows | What it does |
 |---|---|---|
-| `function` | `function_typical`, `function_corners`, `power` | 24-step staircase from -Vref to +Vref at code 32; also prints the full-scale margin of the residue and the differential kick at the input pins at the MDAC's instant |
+| `function` | `function_typical`, `function_corners`, `power` | 24-step staircase from -Vref to +Vref at code 32; also prints the full-scale margin of the residue and the differential kick at the input pins at the midpoint of `phi1e` |
 | `settling` | `settling` | Worst residue steps, converted with the normal and a four-times-longer amplify phase |
 | `delay` | `delay_monotonic`, `delay_step`, `delay_range`, `tap_after_sample` | Clock generator and delay line with estimated comparator loads, code stepped each period |
 | `vddd_ripple` | `digital_ripple` | 50 mVpp at 1.3 MHz on `vddd` at code 63, against the same run without it; also prints the MDAC's shift |
@@ -167,7 +164,7 @@ configuration, and their rows stay on the pending list.
 
 | Bench | Rows | What it does |
 |---|---|---|
-| `convert` (`make convert`) | `residue_after_trim`, `model_agreement` | Picks the code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine |
+| `convert` (`make convert`, output in `runs/convert.txt`) | `residue_after_trim`, `model_agreement` | Picks the code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine |
 | `skew` (`make skew`, output in `runs/skew.txt`) | `skew_after_trim`, `skew_after_trim_mismatch` | Picks the code, then measures the skew of all six comparators by the ramp method |
 
 `skew` picks the code as `convert` does and then finds the flip point of each of the six comparators on rising and falling ramps of the
@@ -179,10 +176,12 @@ and the skew of one comparator at code 32 give the code nearest zero skew.
 `make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the
 full-scale margins in `runs/`.
 
-`make crossed-corners` runs each block's short bench of `benches/blocks/`, with `delay` and `loop`, once
+`make crossed-corners` runs each block's short bench of `benches/blocks/`, with `delay`, `loop` and `startup`, once
 at the crossings of supply, temperature and passives that the three corners leave out, and records the
 output in `runs/crossed-corners.txt`, failures too. Its configuration, `crossed/quillo_crossed.toml`,
 includes the main one and adds these corners and a row for each block budget that a block bench prints.
+`runs/crossed-loop.txt` and `runs/crossed-startup.txt` hold `signoff sim` of `loop` and `startup` alone at
+the same corners, made after the op-amp's zero resistor changed.
 It does not run in CI.
 
 | Corner | Process | vdda, vddd | Temperature | Passives |
@@ -208,10 +207,11 @@ locked corners. The locked rows that these benches feed are met everywhere but o
 | Delay step, smallest and largest | > 0, ≤ 20 ps | 12.9 ps, 19.1 ps | 13.8 ps, 18.4 ps |
 | Delay range | ≥ 800 ps | 831 ps at `fast_cold` | 882 ps or more |
 | Tap margin (project) | ≥ 0 ps | 242 ps | 248 ps or more |
+| Start-up | 0 blocks | 0 at every crossing | 0 |
 
 At `fast_cold` the loop bench's reset operating point has an output common mode of 0.719 V, while the
-startup bench's transient at that corner holds 0.909 V (`signoff sim crossed/quillo_crossed.toml startup`,
-0 failures at `fast_cold` and `slow_low_passives`), so that margin belongs to a point that the circuit does
+startup bench's transient at that corner holds 0.909 V (`runs/crossed-startup.txt`, 0 failures at every
+crossing), so that margin belongs to a point that the circuit does
 not reach in operation, and the margin at its real point is not measured yet. Of the block budgets, the
 delay line's mean step falls to 13.21 ps at `fast_cold` (13.3 ps floor), and the comparator misses its
 front-end and decision budgets at `slow_low_passives` (29.0 ps spread, 1278 ps at 1 mV), as it misses the
