@@ -74,7 +74,7 @@ with its reason.
 | `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.78, 16.26, 1013 | 17.54, 18.39, 1142 | 13.84, 14.11, 882 | met |
 | `tap_after_sample` (project) | ≥ 0 ps | 310 | 421 | 248 | met |
 | `residue_after_trim` | ≤ 0.5 V | 0.4953 (2) | | | pending, outside CI |
-| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not run | | | pending, outside CI |
+| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not measured (3) | | | pending, outside CI |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
 (1) Both ripple benches put breakpoints every 50 ps near each sampling instant
@@ -86,6 +86,9 @@ within 0.03 mVpp.
 700 to 915 ohm: code 49 from a skew of -253.7 ps at code 32, 100 conversions. Its `gross_errors` line
 compares the residue with the input at the `clk` pin's falling edge, about 1.3 ns before the MDAC's
 instant, so on the 47.3 MHz sine it does not measure the stage's error and is not a row.
+(3) `signoff sim long/quillo_long.toml skew --corner tt` on commit 924530f (`runs/skew-tt.txt`) stopped at
+its repeat check: one comparator's decision at a ramp delay of -24 ps differed on the repeat. The skew
+bench has no breakpoints at the sampling instants yet, which the ripple benches needed for the same reason.
 
 At full scale the residue's margin to ±Vref is 0.45 mV at tt, 0.98 mV at slow and 0.88 mV at fast. The
 differential kick at the input pins, read at the midpoint of `phi1e`, is 0.15, 0.43 and 0.07 mV against
