@@ -35,9 +35,10 @@ xb pbias vdda 0 bias
 xop topp topn ap an vcm phi1 phi2 pbias vdda 0 opamp
 xm vinp vinn gatep gaten topp topn fp fn vrefp vcm vrefn vcmi phi1e phi2 0 0 0 dm dm dm 0 0 0 vdda 0 mdac
 
-* next stage switch and 0.5 pF, out-of-range comparator bottom plates
-xlsp ap c2 lp 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xlsn an c2 ln 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
+* next stage switch and 0.5 pF, out-of-range comparator bottom plates; low-Vt as in stage.inc, so the
+* switch stays on at mid-rail at slow
+xlsp ap c2 lp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
+xlsn an c2 ln 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
 xlcp lp 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
 xlcn ln 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
 xocp ap 0 sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6 MF=1 m=1

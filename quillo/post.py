@@ -71,8 +71,11 @@ def settling():
     print(f"fullscale_residue_v = {np.max(np.abs(normal['residue'][conversion.SETTLING:])):.4f}")
 
 
-RIPPLE_CASES = {"dc_low": slice(3, 8), "dc_mid": slice(8, 13), "dc_high": slice(13, 18), "sine": slice(18, 24)}
-RIPPLE_CONVERSIONS = 24
+# five conversions at each dc input and six on the sine, after the settling ones, as benches/vdda_ripple.sp applies them
+_first = conversion.SETTLING
+RIPPLE_CASES = {"dc_low": slice(_first, _first + 5), "dc_mid": slice(_first + 5, _first + 10),
+                "dc_high": slice(_first + 10, _first + 15), "sine": slice(_first + 15, _first + 21)}
+RIPPLE_CONVERSIONS = _first + 21
 
 
 def vdda_ripple():

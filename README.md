@@ -66,15 +66,15 @@ with its reason.
 | `digital_ripple` | ≤ 25 ps | 23.2 | 33.6 | 13.9 | pending (1) |
 | `analog_ripple` | ≤ 0.2 mVpp | 2.07 | 0.67 | 1.59 | pending (1) |
 | `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.25 to 2.72 | | | pending (1) |
-| `opamp_dm_stability` | ≥ 60° | 91.8 | 96.3 | 91.3 | met |
-| `opamp_cm_stability` | ≥ 45° | 103.6 | 106.0 | 103.8 | met |
-| `opamp_reset_stability` | ≥ 45° | 58.3 | 54.1 | 54.3 | met |
+| `opamp_dm_stability` (3) | ≥ 60° | 91.8 | 94.6 | 91.3 | met |
+| `opamp_cm_stability` (3) | ≥ 45° | 103.4 | 103.0 | 103.8 | met |
+| `opamp_reset_stability` (3) | ≥ 45° | 58.3 | 54.1 | 54.3 | met |
 | `startup` | 0 blocks | 0 | 0 | 0 | met |
 | `oor_events` (project) | 0 conversions | 0 | 0 | 0 | met |
 | `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.78, 16.26, 1013 | 17.54, 18.39, 1142 | 13.84, 14.11, 882 | met |
 | `tap_after_sample` (project) | ≥ 0 ps | 310 | 421 | 248 | met |
 | `residue_after_trim` | ≤ 0.5 V | 0.4953 (2) | | | pending, outside CI |
-| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not measured (3) | | | pending, outside CI |
+| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | not measured (4) | | | pending, outside CI |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
 (1) Both ripple benches put breakpoints every 50 ps near each sampling instant
@@ -86,7 +86,9 @@ within 0.03 mVpp.
 700 to 915 ohm: code 49 from a skew of -253.7 ps at code 32, 100 conversions. Its `gross_errors` line
 compares the residue with the input at the `clk` pin's falling edge, about 1.3 ns before the MDAC's
 instant, so on the 47.3 MHz sine it does not measure the stage's error and is not a row.
-(3) `signoff sim long/quillo_long.toml skew --corner tt` on commit 924530f (`runs/skew-tt.txt`) stopped at
+(3) `signoff sim signoff/quillo.toml loop` at the three corners after the loop bench's next-stage switch
+became low-Vt like the whole-stage fixture's (schematic).
+(4) `signoff sim long/quillo_long.toml skew --corner tt` on commit 924530f (`runs/skew-tt.txt`) stopped at
 its repeat check: one comparator's decision at a ramp delay of -24 ps differed on the repeat. The skew
 bench has no breakpoints at the sampling instants yet, which the ripple benches needed for the same reason.
 

@@ -231,3 +231,10 @@ step (0.2 ns and 0.5 ns) through the sampling instants, so an edge or a held sam
 sequence, which differs between the two runs. Both now include `benches/breakpoints.inc`, the 50 ps
 breakpoints of the delay bench, and `signoff sim` gives smooth edge shifts with a peak of 23.2, 33.6 and
 13.9 ps at tt, slow and fast, and 2.07 and 0.67 mVpp for the analog ripple at tt and slow.
+
+## Loop bench with a regular-Vt next-stage switch
+
+The loop bench loaded the op-amp through its own copy of the next stage's switch, a regular-Vt NMOS, which
+is nearly off at mid-rail at slow, as the whole-stage fixture's was. It is now low-Vt, and `signoff sim` of
+`loop` gives 94.6° (differential), 103.0° (common mode) and 54.1° (reset) at slow, against 96.3°, 106.0°
+and 54.1° with the weak switch (schematic).
