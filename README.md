@@ -186,7 +186,8 @@ at the crossings of supply, temperature and passives that the three corners leav
 output in `runs/crossed-corners.txt`, failures too. Its configuration, `crossed/quillo_crossed.toml`,
 includes the main one and adds these corners and a row for each block budget that a block bench prints.
 `runs/crossed-loop.txt` and `runs/crossed-startup.txt` hold `signoff sim` of `loop` and `startup` alone at
-the same corners, made after the op-amp's zero resistor changed.
+the same corners, made after the op-amp's zero resistor changed and before the loop bench's next-stage
+switch became low-Vt.
 It does not run in CI.
 
 | Corner | Process | vdda, vddd | Temperature | Passives |
@@ -208,7 +209,7 @@ locked corners. The locked rows that these benches feed are met everywhere but o
 | Figure | Limit | Worst crossing | Locked corners |
 |---|---|---|---|
 | Op-amp reset phase margin | ≥ 45° | 43.3° at `fast_cold`, 45.95° at `slow_low_passives` | 58.3°, 54.1°, 54.3° |
-| Op-amp differential and common-mode margins | ≥ 60°, ≥ 45° | 90.4°, 103.1° | 91.3° or more, 103.6° or more |
+| Op-amp differential and common-mode margins | ≥ 60°, ≥ 45° | 90.4°, 103.1° | 91.3° or more, 103.0° or more |
 | Delay step, smallest and largest | > 0, ≤ 20 ps | 12.9 ps, 19.1 ps | 13.8 ps, 18.4 ps |
 | Delay range | ≥ 800 ps | 831 ps at `fast_cold` | 882 ps or more |
 | Tap margin (project) | ≥ 0 ps | 242 ps | 248 ps or more |
