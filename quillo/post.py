@@ -93,24 +93,65 @@ def vdda_ripple():
     print(f"ripple_mvpp = {worst * 1e3:.4f}")
 
 
+FLOOR_CONVERSIONS = conversion.SETTLING + 6
+
+
+def vdda_ripple_floor():
+    vddd = float(environment("SIGNOFF_VDDD"))
+    first = converted("floor_first.txt", vddd)
+    shifted = converted("floor_shifted.txt", vddd)
+    if first["sample"].size != FLOOR_CONVERSIONS or shifted["sample"].size != FLOOR_CONVERSIONS:
+        raise MeasurementError(f"the runs did not both convert {FLOOR_CONVERSIONS} samples")
+    floor = input_referred_ripple(shifted["input_referred"][conversion.SETTLING:],
+                                  first["input_referred"][conversion.SETTLING:], gain=1.0)
+    print(f"ripple_floor_mvpp = {floor * 1e3:.4f}")
+
+
 EDGES = ["clk", "phi1e"] + [f"smp{i}" for i in range(6)]
+# the specification's digital_ripple row
+DIGITAL_RIPPLE_LIMIT = 25e-12
+# three falls of clk while the clock path's bias settles, and five that are judged
+EDGE_CONVERSIONS = 8
+
+
+def edge_falls(name, vddd):
+    time, waves = load(run_file(name), EDGES)
+    falls = {edge: crossings(time, waves[edge], vddd / 2, "fall") for edge in EDGES}
+    for edge, found in falls.items():
+        if found.size != EDGE_CONVERSIONS:
+            raise MeasurementError(f"{name}: {found.size} falls of {edge} instead of {EDGE_CONVERSIONS}")
+    return {edge: found[3:] for edge, found in falls.items()}
+
+
+def sampling_shift(disturbed, undisturbed):
+    """Worst movement of the six sub-ADC sampling edges, and that of phi1e, between two runs."""
+    shifts = {edge: peak_shift(disturbed[edge], undisturbed[edge]) for edge in EDGES[2:]}
+    _, worst = worst_case(shifts)
+    return worst, peak_shift(disturbed["phi1e"], undisturbed["phi1e"])
 
 
 def vddd_ripple():
     vddd = float(environment("SIGNOFF_VDDD"))
-    without_time, without = load(run_file("edges_without.txt"), EDGES)
-    with_time, with_ripple = load(run_file("edges_with.txt"), EDGES)
+    without = edge_falls("edges_without.txt", vddd)
+    shift, mdac_shift = sampling_shift(edge_falls("edges_with.txt", vddd), without)
+    floor, mdac_floor = sampling_shift(edge_falls("edges_shifted.txt", vddd), without)
+    print(f"shift_ps = {shift * 1e12:.3f}")
+    print(f"mdac_shift_ps = {mdac_shift * 1e12:.3f}")
+    print(f"shift_floor_ps = {floor * 1e12:.3f}")
+    print(f"mdac_shift_floor_ps = {mdac_floor * 1e12:.3f}")
+    print_floor_share("shift_floor_share", floor, shift, DIGITAL_RIPPLE_LIMIT)
 
-    def falls(time, waves, name):
-        return crossings(time, waves[name], vddd / 2, "fall")
 
-    if falls(without_time, without, "clk").size < 9:
-        raise MeasurementError("fewer than nine clock edges")
-    shifts = {name: peak_shift(falls(with_time, with_ripple, name), falls(without_time, without, name))
-              for name in EDGES[2:]}
-    name, worst = worst_case(shifts)
-    print(f"shift_ps = {worst * 1e12:.3f}")
-    print(f"mdac_shift_ps = {peak_shift(falls(with_time, with_ripple, 'phi1e'), falls(without_time, without, 'phi1e')) * 1e12:.3f}")
+def print_floor_share(name, floor, figure, limit):
+    """The floor as a part of the figure's margin to its limit.
+
+    A figure at or beyond its limit leaves no margin, and the share is then not printed, so its row fails.
+    """
+    margin = limit - figure
+    if margin > 0:
+        print(f"{name} = {floor / margin:.4f}")
+    else:
+        print(f"{name} not printed: the figure {figure:.4g} leaves no margin to {limit:.4g}", file=sys.stderr)
 
 
 def oor():
@@ -132,7 +173,8 @@ def oor():
 
 
 def main(argv):
-    benches = {"oor": oor, "function": function, "settling": settling, "vdda_ripple": vdda_ripple, "vddd_ripple": vddd_ripple}
+    benches = {"oor": oor, "function": function, "settling": settling, "vdda_ripple": vdda_ripple,
+               "vdda_ripple_floor": vdda_ripple_floor, "vddd_ripple": vddd_ripple}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m quillo.post {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from quillo import post
+from quillo.waveform import MeasurementError
+
+FALLS = 50e-9 + 100e-9 * np.arange(post.EDGE_CONVERSIONS)
+
+
+def edges(phi1e_delay, sampling_delays):
+    found = {"clk": FALLS, "phi1e": FALLS + phi1e_delay}
+    for i, delay in enumerate(sampling_delays):
+        found[f"smp{i}"] = FALLS + delay
+    return found
+
+
+def write_edges(path, falls_at, vddd=1.8, step=20e-12):
+    """A wrdata file whose edges pass vddd/2 falling 50 ps before the given times."""
+    time = np.arange(0, FALLS[-1] + 60e-9, step)
+    columns = []
+    for name in post.EDGES:
+        wave = np.full(time.shape, vddd)
+        for fall in falls_at[name]:
+            wave = np.minimum(wave, vddd * np.clip(np.abs(time - fall) / 100e-12, 0, 1))
+        columns += [time, wave]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_sampling_shift_finds_a_known_shift_and_keeps_phi1e_apart():
+    delays = [1.80e-9] * 6
+    undisturbed = {name: falls[3:] for name, falls in edges(1.5e-9, delays).items()}
+    moved = [1.80e-9] * 6
+    moved[4] = 1.80e-9 + 21e-12
+    disturbed = {name: falls[3:] for name, falls in edges(1.5e-9 - 3e-12, moved).items()}
+    shift, mdac_shift = post.sampling_shift(disturbed, undisturbed)
+    assert shift == pytest.approx(21e-12, abs=1e-15)
+    assert mdac_shift == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_sampling_shift_picks_the_worst_edge_in_both_orders():
+    base = {name: falls[3:] for name, falls in edges(1.5e-9, [1.8e-9] * 6).items()}
+    for moved in ([1.8e-9 - 9e-12, 1.8e-9 + 4e-12] + [1.8e-9] * 4, [1.8e-9 + 4e-12, 1.8e-9 - 9e-12] + [1.8e-9] * 4):
+        disturbed = {name: falls[3:] for name, falls in edges(1.5e-9, moved).items()}
+        assert post.sampling_shift(disturbed, base)[0] == pytest.approx(9e-12, abs=1e-15)
+
+
+def test_edge_falls_reads_edges_after_the_settling_falls(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_edges(tmp_path / "edges.txt", edges(1.5e-9, [1.8e-9 + 2e-12 * i for i in range(6)]))
+    found = post.edge_falls("edges.txt", 1.8)
+    assert found["smp5"].size == post.EDGE_CONVERSIONS - 3
+    assert np.allclose(found["smp5"] - found["clk"], 1.81e-9, atol=0.5e-12)
+    assert np.allclose(found["phi1e"] - found["clk"], 1.5e-9, atol=0.5e-12)
+
+
+def test_edge_falls_fails_on_a_missing_edge_or_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    falls = edges(1.5e-9, [1.8e-9] * 6)
+    falls["smp2"] = falls["smp2"][:-1]
+    write_edges(tmp_path / "edges.txt", falls)
+    with pytest.raises(MeasurementError):
+        post.edge_falls("edges.txt", 1.8)
+    with pytest.raises(MeasurementError):
+        post.edge_falls("absent.txt", 1.8)
+
+
+def test_floor_share_is_the_floor_over_the_margin(capsys):
+    post.print_floor_share("share", 2e-12, 17e-12, 25e-12)
+    assert capsys.readouterr().out.strip() == "share = 0.2500"
+    post.print_floor_share("share", 2e-12, 25e-12, 25e-12)
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no margin" in captured.err

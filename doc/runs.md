@@ -1,0 +1,52 @@
+# Recorded runs
+
+These runs are too long for CI, or were made once to answer a question, and are recorded in `runs/` with
+their output, failures too. Every figure comes from the schematic, with estimated wire loads.
+
+## Crossed corners
+
+`make crossed-corners` runs each block's short bench of `benches/blocks/`, with `delay`, `loop` and `startup`, once
+at the crossings of supply, temperature and passives that the three corners leave out, and records the
+output in `runs/crossed-corners.txt`, failures too. Its configuration, `crossed/quillo_crossed.toml`,
+includes the main one and adds these corners and a row for each block budget that a block bench prints.
+`runs/crossed-loop.txt` and `runs/crossed-startup.txt` hold `signoff sim` of `loop` and `startup` alone at
+the same corners, made after the op-amp's zero resistor changed and before the loop bench's next-stage
+switch became low-Vt.
+It does not run in CI.
+
+| Corner | Process | vdda, vddd | Temperature | Passives |
+|---|---|---|---|---|
+| `slow_cold_1v89` | ss | 1.89 V | -40 °C | res and cap high |
+| `slow_hot` | ss | 1.71 V | 85 °C | res and cap high |
+| `fast_hot_1v71` | ff | 1.71 V | 85 °C | res and cap low |
+| `fast_cold` | ff | 1.89 V | -40 °C | res and cap low |
+| `slow_low_passives` | ss | 1.71 V | -40 °C | res and cap low |
+| `fast_high_passives` | ff | 1.89 V | 85 °C | res and cap high |
+| `sf`, `fs` | sf, fs | 1.8 V | 27 °C | typical |
+
+The run of `make crossed-corners` recorded in `runs/crossed-corners.txt` (schematic, seed 1) found every
+block working at every crossing, with no missing edge and no decoder error. It found the op-amp's reset
+margin at 40.7° at `slow_low_passives`, so the zero resistor of the op-amp's compensation went from
+700 ohm to 915 ohm, and the loop bench was run again at the crossings (`runs/crossed-loop.txt`) and at the
+locked corners. The locked rows that these benches feed are met everywhere but one:
+
+| Figure | Limit | Worst crossing | Locked corners |
+|---|---|---|---|
+| Op-amp reset phase margin | ≥ 45° | 43.3° at `fast_cold`, 45.95° at `slow_low_passives` | 58.3°, 54.1°, 54.3° |
+| Op-amp differential and common-mode margins | ≥ 60°, ≥ 45° | 90.4°, 103.1° | 91.3° or more, 103.0° or more |
+| Delay step, smallest and largest | > 0, ≤ 20 ps | 12.9 ps, 19.1 ps | 13.8 ps, 18.4 ps |
+| Delay range | ≥ 800 ps | 831 ps at `fast_cold` | 882 ps or more |
+| Tap margin (project) | ≥ 0 ps | 242 ps | 248 ps or more |
+| Start-up | 0 blocks | 0 at every crossing | 0 |
+
+At `fast_cold` the loop bench's reset operating point has an output common mode of 0.719 V, while the
+startup bench's transient at that corner holds 0.909 V (`runs/crossed-startup.txt`, 0 failures at every
+crossing), so that margin belongs to a point that the circuit does
+not reach in operation, and the margin at its real point is not measured yet. Of the block budgets, the
+delay line's mean step falls to 13.21 ps at `fast_cold` (13.3 ps floor), and the comparator misses its
+front-end and decision budgets at `slow_low_passives` (29.0 ps spread, 1278 ps at 1 mV), as it misses the
+front-end budget at tt and slow already. At `slow_cold_1v89` the comparators' thresholds show ±8.3 mV of
+systematic error on the outer pairs without mismatch, which no row holds yet. These misses stand on the
+pending list. The block-bench figures other than the loop's come from the op-amp with the 700 ohm
+resistor, and only `loop` and `opamp_settling` depend on it.
+
