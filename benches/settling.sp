@@ -12,6 +12,7 @@ vinn vinn_s 0 pwl(0 0.9000 300.0n 0.9000 300.2n 1.1450 400.0n 1.1450 400.2n 0.65
 
 .tran 0.5n 1005n
 .control
+optran 0 0 0 10n 1u 0
 save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn) v(vddd_s) v(vdda_s)
 run
 wrdata settling_normal.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
