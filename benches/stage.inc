@@ -1,9 +1,10 @@
 * whole stage between 50 ohm sources and the next stage
 * a deck sets .param clk_high and clk_low, and drives the nodes vdda_s, vddd_s (supplies), vinp_s, vinn_s (input)
 * and c0_s to c5_s (trim pins)
-* The whole stage's operating point fails its Newton, gmin and source steps and falls back to a transient of
-* 10 us at 100 ns steps, which took 12 minutes at tt with eight runs sharing the machine (61 s with optran). Each deck's control section therefore starts with
-* optran 0 0 0 10n 1u 0, a 1 us transient at 10 ns steps, and the settling conversions take up what it leaves.
+* The whole stage's operating point fails its Newton, gmin and source steps and falls back to a transient
+* of 10 us at 100 ns steps, which took 12 minutes at tt with eight runs sharing the machine. Each deck's
+* control section therefore starts with optran 0 0 0 10n 1u 0, a 1 us transient at 10 ns steps (61 s),
+* and the settling conversions take up what it leaves.
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/quillo.spice
 
