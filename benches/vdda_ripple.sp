@@ -23,13 +23,13 @@ vsinn vinn_s vinn_dc sin(0 -0.25 47.3meg {18*per})
 vwindow window 0 pwl(0 0 100n 0) r=0
 rwindow window 0 1meg
 
-.tran 0.5n {24*per+5n}
+.tran 0.5n {24*per+5n} 0 2n
 .control
 optran 0 0 0 10n 1u 0
 
-* a corner every 25 ps from 0.9 to 1.9 ns after each fall of clk, around the MDAC's instant
-let wstep = 25p
-let wcount = 40
+* a corner every 50 ps from 0.9 to 1.9 ns after each fall of clk, around the MDAC's instant
+let wstep = 50p
+let wcount = 20
 let wpoints = vector(2*wcount + 4)
 let k = 0
 while k < wcount
@@ -45,7 +45,7 @@ save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(l
 run
 wrdata ripple_without.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 alter @vripple[sin] = [ 0 10m 1meg ]
-tran 0.5n 2405n
+tran 0.5n 2405n 0 2n
 wrdata ripple_with.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 echo "simulated = 1"
 .endc

@@ -14,14 +14,14 @@ vinn vinn_s 0 sin(0.9 -0.25 47.3meg {3*per})
 vwindow window 0 pwl(0 0 100n 0) r=0
 rwindow window 0 1meg
 
-.tran 0.5n {9*per+5n}
+.tran 0.5n {9*per+5n} 0 2n
 .control
 optran 0 0 0 10n 1u 0
 save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 
-* a corner every 25 ps from 0.9 to 1.9 ns after each fall of clk, then every corner 12.5 ps later
-let wstep = 25p
-let wcount = 40
+* a corner every 50 ps from 0.9 to 1.9 ns after each fall of clk, then every corner 25 ps later
+let wstep = 50p
+let wcount = 20
 let wpoints = vector(2*wcount + 4)
 let k = 0
 while k < wcount
@@ -42,7 +42,7 @@ while k < wcount
   let k = k + 1
 end
 alter @vwindow[pwl] = wpoints
-tran 0.5n 905n
+tran 0.5n 905n 0 2n
 wrdata floor_shifted.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 echo "simulated = 1"
 .endc

@@ -111,3 +111,30 @@ bench or run that covers it. Where that bench is not built yet, the item is on t
      - ``sub_tap`` rises only after both ``phi1`` and the comparators' own ``smp`` have fallen.
      - ``delay`` prints the least time from the later of ``phi1``'s fall and a sampling edge to
        ``sub_tap``'s rise over every code (project row ``tap_after_sample``).
+
+Review of the first landing
+---------------------------
+
+The whole stage as first landed was reviewed by reading its netlists, benches and waveforms, with short
+scratch runs at tt. Each finding is listed with the fix that the design or the benches now carry, and the
+bench, row or run that covers it. Where a finding is still open, it stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - serious
+     - Moving every breakpoint of ``vdda_ripple`` by 13 ps, with no ripple, changed the sine case's
+       input-referred residues by 0.63 mVpp at tt, three times the 0.2 mVpp limit.
+     - The ripple benches build fine time steps in a window around each sampling instant in their
+       control sections, and print the same figure from two undisturbed runs whose windows differ by
+       half a step.
+     - ``vdda_ripple_floor`` (project row ``analog_ripple_floor``, at most 0.05 mVpp) and
+       ``vddd_ripple`` (``digital_ripple_floor``, at most 2 ps, and ``digital_ripple_floor_share``, at
+       most a quarter of the margin). ``skew`` prints ``skew_floor_ps``.
