@@ -238,3 +238,25 @@ The loop bench loaded the op-amp through its own copy of the next stage's switch
 is nearly off at mid-rail at slow, as the whole-stage fixture's was. It is now low-Vt, and `signoff sim` of
 `loop` gives 94.6° (differential), 103.0° (common mode) and 54.1° (reset) at slow, against 96.3°, 106.0°
 and 54.1° with the weak switch (schematic).
+
+## Whole-stage operating point took minutes
+
+The whole stage's operating point fails its Newton iterations, gmin stepping and source stepping (ngspice
+names a node of the delay line's decoder as singular), and ngspice then falls back to a transient of 10 us
+at 100 ns steps. That fallback took 710 s of analysis at tt with the machine shared by eight runs
+(scratch `op` of the stage at code 32, schematic), and every `tran` of a whole-stage deck paid it again.
+The decks now start their control sections with `optran 0 0 0 10n 1u 0`, a 1 us transient at 10 ns steps,
+which gave its operating point in 61 s. Its op-amp output common mode in reset is 0.722 V against 0.773 V
+after the long fallback, and the three settling conversions of each bench take up the difference.
+
+## Sampling edges that move between identical runs
+
+With no disturbance at all, moving every breakpoint by half a step moved the sub-ADC's sampling edge by up
+to 5.1 ps and `phi1e` by up to 7.7 ps (`vddd_ripple` at tt, commit 1766285, schematic), and the sine case's
+input-referred residues by 1.35 mVpp (`vdda_ripple_floor` at tt, same commit). Finer windows did not help:
+with a corner every 10 ps from 0.2 to 2.0 ns after each fall of `clk`, `phi1e` still fell 1481.6 to
+1499.4 ps after the `clk` pin from one conversion to the next, in two groups about 14 ps apart (scratch runs
+at tt, schematic). The edges also settle over the first three conversions after the operating point, so
+`vddd_ripple` now judges conversions four to eight. The spread follows the clock path's own sensitivity
+and not the time step alone, so it belongs to the clock generator's design. The floor rows stay pending
+until it is found.
