@@ -3,26 +3,75 @@ import numpy as np
 from quillo.waveform import MeasurementError
 
 
-def ramp_skew(mdac_rising, mdac_falling, slope):
-    """Sub-ADC sampling instant less the MDAC's, from the MDAC's samples at the comparator's flip point.
+def _finite(*values):
+    for value in values:
+        if value is None or not np.all(np.isfinite(np.asarray(value, dtype=float))):
+            raise MeasurementError("a held sample, delay or residue is missing")
 
-    On a rising ramp the MDAC holds Vth + Vos - S dt at the flip, on a falling one Vth + Vos + S dt,
-    so dt = (falling - rising) / 2S, free of the comparator's offset. Positive dt: the sub-ADC samples late.
+
+def held_instant(rising, second, falling):
+    """Sampling instant from three ramp conversions, each given as (delay, value).
+
+    A sample of a ramp of slope S that crosses the threshold at the delay d reads a (t - d) + q on a rising
+    ramp and -a (t - d) + q on a falling one, with a = alpha S. Two rising ramps at different delays give a,
+    and a rising and a falling one then give t, free of q. The same holds for the MDAC's value, where
+    alpha is the gain of the input network.
     """
-    if not slope > 0:
-        raise MeasurementError("the ramp slope must be positive")
-    for value in (mdac_rising, mdac_falling):
-        if value is None or not np.isfinite(value):
-            raise MeasurementError("an MDAC sample is missing")
-    return (mdac_falling - mdac_rising) / (2 * slope)
+    (d1, y1), (d2, y2), (df, yf) = rising, second, falling
+    _finite(d1, y1, d2, y2, df, yf)
+    if d1 == d2:
+        raise MeasurementError("the two rising ramps need different delays")
+    slope = (y1 - y2) / (d2 - d1)
+    if slope == 0:
+        raise MeasurementError("the held value does not follow the ramp")
+    instant = 0.5 * (d1 + df) + (y1 - yf) / (2 * slope)
+    offset = y1 - slope * (instant - d1)
+    return {"instant": instant, "slope": slope, "offset": offset}
 
 
-def worst(skews):
-    """The skew of largest magnitude, sign kept."""
-    skews = np.asarray(list(skews), dtype=float)
-    if skews.size == 0 or not np.all(np.isfinite(skews)):
-        raise MeasurementError("no skew to compare")
-    return float(skews[np.argmax(np.abs(skews))])
+def check_decisions(fit, conversions, polarity):
+    """Fail unless every decision agrees with its held sample and the rising flip lies between the rising delays.
+
+    conversions holds (delay, held, decision, rising) for the three conversions. A comparator decides 1
+    where polarity * held is positive.
+    """
+    rising = sorted(delay for delay, _, _, is_rising in conversions if is_rising)
+    if len(rising) != 2:
+        raise MeasurementError("a comparator needs two rising conversions")
+    flip = fit["instant"] + fit["offset"] / fit["slope"]
+    if not rising[0] < flip < rising[1]:
+        raise MeasurementError(f"the interpolated flip at {flip * 1e12:.1f} ps lies outside the rising delays "
+                               f"{rising[0] * 1e12:.1f} and {rising[1] * 1e12:.1f} ps")
+    for delay, held, decision, is_rising in conversions:
+        if decision not in (0, 1):
+            raise MeasurementError(f"decision {decision!r} is not a bit")
+        if int(polarity * held > 0) != decision:
+            raise MeasurementError(f"{'rising' if is_rising else 'falling'} ramp at {delay * 1e12:.1f} ps: "
+                                   f"decision {decision} against a held sample of {held * 1e3:+.3f} mV")
+
+
+def mdac_value(residue, thermometer, vref_pins, gain_error):
+    """The MDAC's sample, Vres / (4 (1 - eps)) + D Vref / 4, with the stage's own gain error and reference."""
+    bits = np.asarray(thermometer)
+    if bits.shape[-1] != 6 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("a thermometer code has six bits of 0 or 1")
+    _finite(residue, vref_pins, gain_error)
+    if not (np.min(vref_pins) > 0 and abs(gain_error) < 0.1):
+        raise MeasurementError(f"implausible reference {vref_pins} or gain error {gain_error}")
+    return residue / (4 * (1 - gain_error)) + (bits.sum(axis=-1) - 3) * vref_pins / 4
+
+
+def gain_error(vin, residue, thermometer):
+    """eps from two conversions of one code: Vres moves by 4 (1 - eps) times the input."""
+    vin, residue, bits = np.asarray(vin, dtype=float), np.asarray(residue, dtype=float), np.asarray(thermometer)
+    if vin.shape != (2,) or residue.shape != (2,) or bits.shape != (2, 6):
+        raise MeasurementError("the gain error needs two conversions")
+    _finite(vin, residue)
+    if not np.array_equal(bits[0], bits[1]):
+        raise MeasurementError(f"the two DC conversions gave different codes {bits[0]} and {bits[1]}")
+    if vin[0] == vin[1]:
+        raise MeasurementError("the two DC inputs are equal")
+    return 1 - (residue[1] - residue[0]) / (4 * (vin[1] - vin[0]))
 
 
 def mdac_sample(residue, thermometer, vref):
@@ -33,3 +82,34 @@ def mdac_sample(residue, thermometer, vref):
     return (residue + (bits.sum(axis=-1) - 3) * vref) / 4
 
 
+def worst(skews):
+    """The skew of largest magnitude, sign kept."""
+    skews = np.asarray(list(skews), dtype=float)
+    if skews.size == 0 or not np.all(np.isfinite(skews)):
+        raise MeasurementError("no skew to compare")
+    return float(skews[np.argmax(np.abs(skews))])
+
+
+def centre(skews):
+    """Middle of the spread of skews, which the code that minimises the worst skew brings to zero."""
+    skews = np.asarray(list(skews), dtype=float)
+    if skews.size == 0 or not np.all(np.isfinite(skews)):
+        raise MeasurementError("no skew to compare")
+    return 0.5 * float(np.max(skews) + np.min(skews))
+
+
+def aligned_code(code, skew, step):
+    """Code nearest zero skew, from the skew at a code and the delay line's step (skew grows with the code)."""
+    _finite(skew, step)
+    if not step > 0:
+        raise MeasurementError("the delay line's step must be positive")
+    return int(min(63, max(0, round(code - skew / step))))
+
+
+def largest_change(first, second):
+    """Largest difference between two sets of skews, comparator by comparator."""
+    if set(first) != set(second) or not first:
+        raise MeasurementError("the two measurements cover different comparators")
+    changes = [abs(first[key] - second[key]) for key in first]
+    _finite(changes)
+    return float(max(changes))

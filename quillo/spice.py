@@ -3,18 +3,21 @@ import subprocess
 
 from quillo.waveform import MeasurementError
 
-FAILURES = ("error", "timestep too small", "aborted", "singular matrix")
+FAILURES = ("error", "timestep too small", "aborted", "singular matrix", "source stepping failed", "transient op")
 
 
-def stage_deck(title, body, root=None):
-    """A deck of the whole stage in its bench fixture, with the corner's models and the cells that signoff gives."""
+def stage_deck(title, body, root=None, trim=True):
+    """A deck of the whole stage in its bench fixture, with the corner's models and the cells that signoff gives.
+
+    Without trim the deck drives the nodes c0_s to c5_s itself.
+    """
     root = root or os.getcwd()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     fixture = ""
-    for name in ("stage.inc", "trim.inc"):
+    for name in ("stage.inc", "trim.inc") if trim else ("stage.inc",):
         with open(os.path.join(root, "benches", name)) as handle:
             fixture += handle.read().replace("$ROOT", root)
     return "\n".join([title, f".include {header}", f".include {netlist}", ".option num_threads=1",

@@ -1,219 +1,491 @@
 import math
 import os
 import sys
+import resource
 
 import numpy as np
 
 from quillo import conversion
-from quillo.conversion import SETTLING
-from quillo.flip import FlipSearch
-from quillo.skew import mdac_sample, ramp_skew, worst
+from quillo.edges import crossings, first_after
+from quillo.skew import (aligned_code, centre, check_decisions, gain_error, held_instant, largest_change,
+                         mdac_value, worst)
 from quillo.spice import Session, stage_deck
-from quillo.waveform import MeasurementError, environment, load
+from quillo.waveform import MeasurementError, environment, load, value_at
 
 VREF = 0.5
 PERIOD = 100e-9
 FIRST_FALL = 50.1e-9
 SLOPE = 2 * math.pi * 47.3e6 * VREF
 THRESHOLDS = [(2 * i - 5) / 8 * VREF for i in range(6)]
-RAMP_BEFORE, RAMP_AFTER = 1.2e-9, 0.8e-9
-# a comparator's top-plate switch opens on the upper part of its sampling edge's fall, about 0.2 ns
-# before the edge's midpoint, so the coarse search starts there
-EARLY = -200e-12
+COMPARATORS = range(6)
+
+# a comparator decides 1 while its top plates hold tp below tn
+POLARITY = -1
+
+# ramps, each linear from RAMP_START before to RAMP_END after the clk source's fall
+RAMP_START, RAMP_END = 0.5e-9, 4.0e-9
+FIRST_HALF_SPAN = 300e-12
+HALF_SPAN = 150e-12
+# the source's ramp reaches a comparator's switch some 200 ps late through the input network,
+# so the first guess of its instant lies ahead of the edge that opens the switch
+INPUT_LAG = 200e-12
+DC_LEVELS = (-0.04, 0.04)
+# conversions before those at the trim code
+FIRST_TRIM = 6
+
+# fine time steps around the comparators' switch openings (their clock at 0.7 of vddd), the MDAC's
+# (phi1e at half vddd) and the latch clocks where the held samples are read
+SPACING = 10e-12
+AROUND = {"switch": 80e-12, "mdac": 80e-12, "latch": 40e-12}
+BREAK_SOURCES = 20
+FLOOR_SHIFT = 0.37
+
+# inputs and codes change this long after the clk rise that starts a conversion's track phase,
+# and the transient pauses before it
+TRACK_CHANGE = 1e-9
+PAUSE = 0.5e-9
+
+# each tran point is capped at 5 ns so the quiet amplify and track phases cost few points
+TRAN = "tran 0.5n {stop:.12e} 0 5n"
 
 
-def ramp_points(tests, centre, delays, lead):
-    """Differential input: lead conversions at zero, then one per test that ramps through its threshold at its delay."""
-    times, levels = [0.0], [0.0]
-    for j, ((comparator, rising), delay) in enumerate(zip(tests, delays), start=lead):
-        sign = 1 if rising else -1
-        crossing = FIRST_FALL + j * PERIOD + centre + delay
-        start = THRESHOLDS[comparator] - sign * SLOPE * RAMP_BEFORE
-        end = THRESHOLDS[comparator] + sign * SLOPE * RAMP_AFTER
-        times += [j * PERIOD, j * PERIOD + 0.2e-9, crossing - RAMP_BEFORE, crossing + RAMP_AFTER]
-        levels += [levels[-1], start, start, end]
-    return times, levels
+def fall_of(index):
+    return FIRST_FALL + index * PERIOD
 
 
-def pwl(times, levels, sign):
-    return " ".join(f"{time:.6e} {0.9 + sign * level / 2:.6f}" for time, level in zip(times, levels))
+def waves_of():
+    names = ["clk", "vinp_s", "vinn_s"] + [f"d{i}" for i in range(6)] + ["loadp", "loadn", "vrefp", "vrefn"]
+    names += ["xdut.phi1e"] + [f"xdut.xcore.smp{k}" for k in COMPARATORS]
+    for k in COMPARATORS:
+        names += [f"xdut.xcore.xcmp{k}.{node}" for node in ("tp", "tn", "latclk")]
+    return names
+
+
+def number(value):
+    return f"{value:.12e}"
 
 
 class Stage:
-    """The whole stage in one ngspice process at this corner and sample.
+    """The whole stage in one ngspice process and one transient, paused to plan what follows.
 
-    Sources and code pins are changed with alter, which keeps the parsed circuit and its mismatch draw.
+    The input, the code pins and the breakpoint sources change with alter while the transient is paused,
+    which keeps the parsed circuit, its mismatch draw and its settled state.
     """
 
-    def __init__(self, name, code, source_lines):
+    def __init__(self, name, conversions):
         self.vddd = float(environment("SIGNOFF_VDDD"))
         self.folder = environment("SIGNOFF_DIR")
-        body = f".param code={code} clk_high=50n clk_low=50n\nvdda vdda_s 0 {{vdd}}\nvddd vddd_s 0 {{vddd}}\n{source_lines}\n.tran 0.5n 160n"
-        self.session = Session(stage_deck(f"quillo {name}", body), self.folder, name)
-        self.runs = 0
+        self.name = name
+        self.stop = conversions * PERIOD + 1e-9
+        self.plan, self.codes = {}, {}
+        self.names = waves_of()
+        self.started = False
+        self.windows = [(1.2e-9, 1.2e-9 + 3 * SPACING * BREAK_SOURCES)]
+        self.shift = 0.0
+        self.kicks = []
 
-    def set_code(self, code):
+        # Every corner of the input and code waveforms falls on a corner of vedges, because a pwl source
+        # that is altered during a run no longer sets breakpoints at its own corners.
+        change, ramp = TRACK_CHANGE, FIRST_FALL - RAMP_START
+        lines = [".param clk_high=50n clk_low=50n", "vdda vdda_s 0 {vdd}", "vddd vddd_s 0 {vddd}",
+                 "vinp vinp_s inp_sine pwl(0 0.9 1 0.9)", "vinn vinn_s inn_sine pwl(0 0.9 1 0.9)",
+                 "vsinep inp_sine 0 sin(0 0 47.3meg)", "vsinen inn_sine 0 sin(0 0 47.3meg)",
+                 f"vedges edges 0 pulse(0 1m {number(change)} 200p {number(RAMP_START + RAMP_END)} "
+                 f"{number(ramp - change - 0.2e-9)} {number(PERIOD)})", "redges edges 0 1meg"]
+        lines += [f"vc{bit} c{bit}_s 0 pwl(0 0 1 0)" for bit in range(6)]
+        for index, delay in enumerate(self.break_delays()):
+            lines += [f"vbreak{index} break{index} 0 {self.break_pulse(delay)}", f"rbreak{index} break{index} 0 1meg"]
+        self.session = Session(stage_deck(f"quillo {name}", "\n".join(lines), trim=False), self.folder, name)
+        self.session.command("option gminsteps=0")
+        self.session.command("save " + " ".join(f"v({node})" for node in self.names))
+
+    # stimulus
+
+    def input_points(self):
+        points = []
+        level = 0.0
+        for index in sorted(self.plan):
+            kind = self.plan[index]
+            start = index * PERIOD + TRACK_CHANGE
+            if kind[0] == "dc":
+                shape = [(start + 0.2e-9, kind[1])]
+            elif kind[0] == "sine":
+                shape = [(start + 0.2e-9, 0.0)]
+            else:
+                _, comparator, sign, delay = kind
+                crossing = fall_of(index) + delay
+                begin, end = fall_of(index) - RAMP_START, fall_of(index) + RAMP_END
+                threshold = THRESHOLDS[comparator]
+                shape = [(start + 0.2e-9, threshold + sign * SLOPE * (begin - crossing)),
+                         (begin, threshold + sign * SLOPE * (begin - crossing)),
+                         (end, threshold + sign * SLOPE * (end - crossing))]
+            if not points:
+                points.append((0.0, shape[0][1]))
+                shape = shape[1:]
+            else:
+                points.append((start, level))
+            points += shape
+            level = points[-1][1]
+        return points
+
+    def code_points(self, bit):
+        points, level = [], None
+        for index in sorted(self.codes):
+            value = self.vddd * ((self.codes[index] >> bit) & 1)
+            if level is None:
+                points.append((0.0, value))
+            elif value != level:
+                start = index * PERIOD + TRACK_CHANGE
+                points += [(start, level), (start + 0.2e-9, value)]
+            level = value
+        return points
+
+    def break_pulse(self, delay):
+        return (f"pulse(0 1m {number(delay)} {SPACING:.3e} {SPACING:.3e} {SPACING:.3e} {number(PERIOD)})")
+
+    def break_delays(self):
+        # a source's last corner is the next one's first, so one breakpoint at a window's start restarts
+        # the chain of every source in the window after an alter
+        delays, self.kicks = [], []
+        for start, stop in self.windows:
+            self.kicks.append(FIRST_FALL + start + self.shift * SPACING)
+            for first in np.arange(start, stop - 0.5 * SPACING, 3 * SPACING):
+                delays.append(FIRST_FALL + first + self.shift * SPACING)
+        if len(delays) > BREAK_SOURCES:
+            raise MeasurementError(f"the fine windows {self.windows} need {len(delays)} breakpoint sources")
+        return delays + [delays[-1]] * (BREAK_SOURCES - len(delays))
+
+    def apply(self):
+        def pwl(points, scale, offset):
+            return " ".join(f"{number(t)} {offset + scale * v:.7f}" for t, v in points)
+
+        points = self.input_points()
+        self.session.command(f"alter @vinp[pwl] = [ {pwl(points, 0.5, 0.9)} ]")
+        self.session.command(f"alter @vinn[pwl] = [ {pwl(points, -0.5, 0.9)} ]")
         for bit in range(6):
-            self.session.command(f"alter vc{bit} dc = {self.vddd * ((code >> bit) & 1):.4f}")
+            self.session.command(f"alter @vc{bit}[pwl] = [ {pwl(self.code_points(bit), 1, 0)} ]")
+        for index, delay in enumerate(self.break_delays()):
+            self.session.command(f"alter @vbreak{index}[pulse] = [ 0 1m {number(delay)} {SPACING:.3e} {SPACING:.3e} "
+                                 f"{SPACING:.3e} {number(PERIOD)} ]")
 
-    def set_ramps(self, tests, centre, delays, lead):
-        times, levels = ramp_points(tests, centre, delays, lead)
-        self.session.command(f"alter @vinp[pwl] = [ {pwl(times, levels, 1)} ]")
-        self.session.command(f"alter @vinn[pwl] = [ {pwl(times, levels, -1)} ]")
+    def start_sine(self, index):
+        # the sine starts at a zero crossing, as the track phase's inputs change
+        begin = index * PERIOD + TRACK_CHANGE
+        self.session.command(f"alter @vsinep[sin] = [ 0 {VREF / 2} 47.3meg {number(begin)} ]")
+        self.session.command(f"alter @vsinen[sin] = [ 0 {-VREF / 2} 47.3meg {number(begin)} ]")
 
-    def measure(self, name, text):
-        for line in self.session.command(f"meas tran {name} {text}"):
-            fields = line.split()
-            if len(fields) >= 3 and fields[0] == name and fields[1] == "=":
-                return float(fields[2])
-        raise MeasurementError(f"measure {name} found nothing")
+    def set_windows(self, instants):
+        windows = []
+        for instant, around in sorted(instants):
+            start, stop = instant - around, instant + around
+            if windows and start <= windows[-1][1]:
+                windows[-1] = (windows[-1][0], max(stop, windows[-1][1]))
+            else:
+                windows.append((start, stop))
+        self.windows = windows
 
-    def delays(self, code):
-        """Delays from the clk pin's first fall to the sub-ADC's sampling edge and to phi1e, at a code."""
-        self.set_code(code)
-        self.session.command("tran 0.2n 60n")
-        half = self.vddd / 2
-        clock = self.measure("clock_fall", f"when v(clk)={half} fall=1")
-        sampling = [self.measure(f"smp{i}", f"when v(xdut.xcore.smp{i})={half} fall=1") - clock for i in range(6)]
-        mdac = self.measure("phi1e_fall", f"when v(xdut.phi1e)={half} fall=1") - clock
-        return float(np.mean(sampling)), mdac
+    # simulation
 
-    def run_tests(self, tests, centre, delays, lead):
-        self.set_ramps(tests, centre, delays, lead)
-        found = self.convert((lead + len(tests)) * PERIOD + 5e-9, "ramp")
-        if found["sample"].size != lead + len(tests):
-            raise MeasurementError(f"{found['sample'].size} conversions for {lead} + {len(tests)}")
-        return found
+    def run_until(self, until):
+        """Simulate to until and return the waveforms so far."""
+        self.apply()
+        self.session.command("delete all")
+        if self.started:
+            # one breakpoint at each window's first corner in the next period restarts its sources
+            now = self.time_now()
+            kicks = sorted(kick + PERIOD * math.ceil((now - kick) / PERIOD + 1e-9) for kick in self.kicks)
+            for kick in kicks:
+                self.session.command(f"stop when time = {number(kick)}")
+                self.session.command("resume")
+                self.session.command("delete all")
+        if until < self.stop:
+            self.session.command(f"stop when time = {number(until)}")
+        if self.started:
+            self.session.command("resume")
+        else:
+            self.session.command(TRAN.format(stop=self.stop))
+            self.started = True
+        path = os.path.join(self.folder, f"{self.name}_waves.txt")
+        self.session.command(f"wrdata {path} " + " ".join(f"v({node})" for node in self.names))
+        time, waves = load(path, self.names)
+        if time[-1] < min(until, self.stop) - 1e-12:
+            raise MeasurementError(f"the transient ended at {time[-1]:.4e} s, before {until:.4e} s")
+        return time, waves
 
-    def convert(self, stop, tag):
-        self.runs += 1
-        self.session.command(f"tran 0.5n {stop:.6e}")
-        path = os.path.join(self.folder, f"{tag}_{self.runs}.txt")
-        self.session.command(f"wrdata {path} " + " ".join(f"v({name})" for name in conversion.WAVES))
-        time, waves = load(path, conversion.WAVES)
-        os.remove(path)
-        return conversion.read(time, waves, self.vddd, VREF)
-
-    def record(self, line):
-        with open(os.path.join(self.folder, "search.log"), "a") as handle:
-            handle.write(line + "\n")
+    def time_now(self):
+        for line in self.session.command("print time[length(time)-1]"):
+            if "=" in line and "time" in line:
+                return float(line.split("=")[1])
+        raise MeasurementError("ngspice did not report the time")
 
     def close(self):
         self.session.close()
 
 
-RAMP_SOURCES = "vinp vinp_s 0 pwl(0 0.9 1 0.9)\nvinn vinn_s 0 pwl(0 0.9 1 0.9)"
-ORDER = [2, 3, 0, 1, 4, 5]
-TESTS = [(comparator, rising) for comparator in ORDER for rising in (True, False)]
+class Record:
+    """Edges, held samples, codes and residues of the conversions simulated so far."""
+
+    def __init__(self, time, waves, vddd):
+        self.time, self.waves, self.vddd = time, waves, vddd
+        self.found = conversion.read(time, waves, vddd, VREF)
+        self.clock_falls = crossings(time, waves["clk"], vddd / 2, "fall")
+
+    def count(self):
+        return self.clock_falls.size
+
+    def clock_fall(self, index):
+        if index >= self.count():
+            raise MeasurementError(f"conversion {index} has not sampled")
+        return self.clock_falls[index]
+
+    def edge(self, node, index, fraction):
+        start = self.clock_fall(index)
+        return first_after(self.time, self.waves[node], fraction * self.vddd, "fall", start, start + 5e-9) - start
+
+    def edges(self, index):
+        """Comparators' and MDAC's switch openings and the comparators' latch clocks, after the clk pin."""
+        start = self.clock_fall(index)
+        switches = [self.edge(f"xdut.xcore.smp{k}", index, 0.7) for k in COMPARATORS]
+        mdac = self.edge("xdut.phi1e", index, 0.5)
+        middles = [self.edge(f"xdut.xcore.smp{k}", index, 0.5) for k in COMPARATORS]
+        latches = [first_after(self.time, self.waves[f"xdut.xcore.xcmp{k}.latclk"], self.vddd / 4, "rise",
+                               start, start + 10e-9) - start for k in COMPARATORS]
+        return {"switches": np.array(switches), "mdac": mdac, "middle": float(np.mean(middles)),
+                "latches": np.array(latches)}
+
+    def held(self, index, comparator):
+        """Top-plate differential of a comparator as its latch clock rises through a quarter of vddd."""
+        start = self.clock_fall(index)
+        node = f"xdut.xcore.xcmp{comparator}"
+        read = first_after(self.time, self.waves[f"{node}.latclk"], self.vddd / 4, "rise", start, start + 10e-9)
+        difference = self.waves[f"{node}.tp"] - self.waves[f"{node}.tn"]
+        return float(value_at(self.time, difference, read)[0])
+
+    def complete(self, index):
+        if index >= self.found["sample"].size:
+            raise MeasurementError(f"conversion {index} is not complete")
+
+    def decision(self, index, comparator):
+        self.complete(index)
+        return int(self.found["bits"][index, comparator])
+
+    def mdac(self, index, eps):
+        self.complete(index)
+        read = self.found["read"][index] - conversion.BEFORE_RISE
+        vref = float(value_at(self.time, self.waves["vrefp"] - self.waves["vrefn"], read)[0])
+        return float(mdac_value(self.found["residue"][index], self.found["bits"][index], vref, eps))
+
+    def gain_error(self, indices, levels):
+        self.complete(max(indices))
+        return gain_error(levels, self.found["residue"][list(indices)], self.found["bits"][list(indices)])
 
 
-def flip_skews(stage, count, centre, span, steps, repeat=False):
-    """Ramp-method skew of the first count comparators of ORDER.
+def plan_ramps(stage, first, comparators, centres, half_span):
+    """Three ramps a comparator from conversion first on: rising early and late, then falling early."""
+    delays = {}
+    index = first
+    for comparator in comparators:
+        early, late = centres[comparator] - half_span, centres[comparator] + half_span
+        for sign, delay in ((1, early), (1, late), (-1, early)):
+            stage.plan[index] = ("ramp", comparator, sign, delay)
+            delays[index] = delay
+            index += 1
+    return delays
 
-    The bisection transients need only the comparators' decisions, so they lead with one conversion that
-    charges the bootstraps, and every test shares each transient. A last transient with settling
-    conversions converts each test at the middle of its final bracket, and the settled residues give the
-    MDAC's samples at the flips. With repeat, the last bisection transient is run twice and must agree.
+
+class SkewRun:
+    def __init__(self, stage, log):
+        self.stage, self.log = stage, log
+        self.eps = None
+
+    def triple(self, record, first, comparator):
+        indices = [first, first + 1, first + 2]
+        kinds = [self.stage.plan[i] for i in indices]
+        delays = [kind[3] for kind in kinds]
+        if [kind[2] for kind in kinds] != [1, 1, -1] or any(kind[1] != comparator for kind in kinds):
+            raise MeasurementError(f"conversions {indices} are not the ramps of comparator {comparator}")
+        held = [record.held(i, comparator) for i in indices]
+        decisions = [record.decision(i, comparator) for i in indices]
+        values = [record.mdac(i, self.eps) for i in indices]
+        for i, delay, h, d, v in zip(indices, delays, held, decisions, values):
+            self.log(f"conversion {i} comparator {comparator} {'rising' if self.stage.plan[i][2] > 0 else 'falling'} "
+                     f"delay {delay * 1e12:8.2f} ps held {h * 1e3:+8.3f} mV decision {d} mdac {v * 1e3:+9.4f} mV")
+        fit = held_instant(*zip(delays, held))
+        mdac = held_instant(*zip(delays, values))
+        gain = mdac["slope"] / SLOPE
+        self.log(f"comparator {comparator}: instant {fit['instant'] * 1e12:.2f} ps, alpha {fit['slope'] / SLOPE:.4f}, "
+                 f"MDAC instant {mdac['instant'] * 1e12:.2f} ps, gain {gain:.4f}")
+        check_decisions(fit, list(zip(delays, held, decisions, [True, True, False])), POLARITY)
+        if not 0.8 < gain < 1.2:
+            raise MeasurementError(f"the MDAC follows the ramp with a gain of {gain:.3f}")
+        return fit["instant"], mdac["instant"]
+
+
+def windows_at(switches, mdac, latches):
+    instants = [(np.min(switches), AROUND["switch"]), (np.max(switches), AROUND["switch"]), (mdac, AROUND["mdac"])]
+    return instants + [(np.min(latches), AROUND["latch"]), (np.max(latches), AROUND["latch"])]
+
+
+def pick_code(stage, run, log):
+    """Code nearest zero skew from the delays at codes 0, 32 and 63 and comparator 2's skew at code 32.
+
+    Conversion 0 settles the common-mode feedback, conversions 1 and 2 hold the DC inputs that give the
+    gain error, and conversions 3 to 5 ramp through comparator 2's threshold at code 32. The instants of
+    all six comparators at the chosen code follow from their edges, and the fine windows are set there.
     """
-    tests = TESTS[:2 * count]
-    finders = [FlipSearch(-span, span, steps) for _ in tests]
-    done = False
-    while not done:
-        done = all(finder.finished for finder in finders)
-        if done and not repeat:
-            break
-        delays = [finder.next_delay() for finder in finders]
-        found = stage.run_tests(tests, centre, delays, lead=1)
-        for (comparator, rising), finder, delay, bits in zip(tests, finders, delays, found["bits"][1:]):
-            finder.record(delay, int(bits[comparator]))
-            stage.record(f"run {stage.runs} comparator {comparator} {'rising' if rising else 'falling'} "
-                         f"delay {delay * 1e12:8.2f} ps decision {bits[comparator]}")
-    for finder in finders:
-        if finder.repeats:
-            raise MeasurementError(f"a repeated point gave another answer: {finder.repeats[0]}")
+    stage.plan[0] = ("dc", 0.0)
+    stage.plan[1], stage.plan[2] = ("dc", DC_LEVELS[0]), ("dc", DC_LEVELS[1])
+    stage.codes[0], stage.codes[1], stage.codes[2] = 0, 63, 32
+    time, waves = stage.run_until(fall_of(2) + 10e-9)
+    record = Record(time, waves, stage.vddd)
+    edges = {0: record.edges(0), 63: record.edges(1), 32: record.edges(2)}
+    latest = max(np.max(edges[c]["latches"]) for c in edges)
+    if latest > RAMP_END - 0.15e-9:
+        raise MeasurementError(f"a latch fires {latest * 1e12:.0f} ps after the clk pin's fall, too near the ramps' end")
 
-    flips = [finder.flip_delay() for finder in finders]
-    found = stage.run_tests(tests, centre, flips, lead=SETTLING)
-    samples = mdac_sample(found["residue"], found["bits"], VREF)[SETTLING:]
-    for (comparator, rising), flip, sample in zip(tests, flips, samples):
-        stage.record(f"flip comparator {comparator} {'rising' if rising else 'falling'} "
-                     f"delay {flip * 1e12:8.2f} ps sample {sample:+.6f}")
-    skews = {comparator: ramp_skew(samples[2 * k], samples[2 * k + 1], SLOPE)
-             for k, comparator in enumerate(ORDER[:count])}
-    return skews, float(np.mean(flips))
+    # comparator 2 at code 32, its instant first guessed from its switch's edge
+    switches = edges[32]["switches"]
+    stage.set_windows(windows_at(edges[32]["switches"], edges[32]["mdac"], edges[32]["latches"]))
+    for index in range(3, 6):
+        stage.codes[index] = 32
+    plan_ramps(stage, 3, [2], {2: switches[2] - INPUT_LAG}, FIRST_HALF_SPAN)
+    time, waves = stage.run_until(6 * PERIOD + PAUSE)
+    record = Record(time, waves, stage.vddd)
+    run.eps = record.gain_error([1, 2], DC_LEVELS)
+    comparator32, mdac32 = run.triple(record, 3, 2)
+    step = (edges[63]["middle"] - edges[0]["middle"]) / 63
+    skew32 = comparator32 - mdac32
+    code = aligned_code(32, skew32, step)
+    log(f"code 32: comparator 2 skew {skew32 * 1e12:.2f} ps, step {step * 1e12:.3f} ps, code {code}")
 
+    def at_code(values):
+        if code <= 32:
+            return values[0] + (values[32] - values[0]) * code / 32
+        return values[32] + (values[63] - values[32]) * (code - 32) / 31
 
-def transistor_code(stage):
-    """Code nearest zero skew, from the delays at codes 0, 32 and 63 and the skew at code 32 of one comparator.
-
-    The coarse search brackets ±64 ps about a point EARLY ahead of the sampling edge's midpoint, widening
-    when it must, stops at 16 ps, finer than a code, and runs its last transient twice. It also gives the
-    mean flip delay, which centres the fine search.
-    """
-    delay = {code: stage.delays(code) for code in (0, 63, 32)}
-    for code, (sampling, mdac) in delay.items():
-        stage.record(f"code {code}: sampling edge {sampling * 1e12:.2f} ps, phi1e {mdac * 1e12:.2f} ps after the clk pin")
-    step = (delay[63][0] - delay[0][0]) / 63
-    if not step > 0:
-        raise MeasurementError("the delay line does not delay")
-    coarse, flip = flip_skews(stage, 1, delay[32][0] + EARLY, span=64e-12, steps=3, repeat=True)
-    flip += EARLY
-    skew32 = float(np.mean(list(coarse.values())))
-    code = int(min(63, max(0, round(32 - skew32 / step))))
-    print(f"delay_code0_ps = {delay[0][0] * 1e12:.2f}")
-    print(f"delay_code32_ps = {delay[32][0] * 1e12:.2f}")
-    print(f"delay_code63_ps = {delay[63][0] * 1e12:.2f}")
-    print(f"phi1e_delay_ps = {delay[32][1] * 1e12:.2f}")
-    print(f"skew_code32_ps = {skew32 * 1e12:.2f}")
-    print(f"code = {code}")
-    return code, delay[32], delay[32][0] + flip
+    switches = at_code({c: edges[c]["switches"] for c in edges})
+    offset = comparator32 - edges[32]["switches"][2]
+    stage.set_windows(windows_at(switches, at_code({c: edges[c]["mdac"] for c in edges}),
+                                 at_code({c: edges[c]["latches"] for c in edges})))
+    return {"code": code, "step": step, "skew32": skew32, "edges": edges,
+            "centres": {k: switches[k] + offset for k in COMPARATORS}}
 
 
-def skew():
-    stage = Stage("skew", 32, RAMP_SOURCES)
+def print_code(picked, eps):
+    for code in (0, 32, 63):
+        print(f"delay_code{code}_ps = {picked['edges'][code]['middle'] * 1e12:.2f}")
+    print(f"skew_code32_ps = {picked['skew32'] * 1e12:.2f}")
+    print(f"gain_error_pct = {eps * 100:.4f}")
+    print(f"code = {picked['code']}")
+
+
+def child_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def skew_bench():
+    # the floor's second pass runs at the corners, not in mismatch samples, to halve their cost
+    nominal = not os.environ.get("SIGNOFF_SEED")
+    passes = 2 if nominal else 1
+    stage = Stage("skew", FIRST_TRIM + 18 * passes)
+    log_file = open(os.path.join(stage.folder, "ramps.log"), "w")
+
+    def log(line):
+        log_file.write(line + "\n")
+        log_file.flush()
+
+    run = SkewRun(stage, log)
     try:
-        code, at32, flip32 = transistor_code(stage)
-        sampling, _ = stage.delays(code)
-        skews, _ = flip_skews(stage, 6, flip32 + sampling - at32[0], span=64e-12, steps=4)
+        picked = pick_code(stage, run, log)
+        results = []
+        for repeat in range(passes):
+            first = FIRST_TRIM + 18 * repeat
+            for index in range(first, first + 18):
+                stage.codes[index] = picked["code"]
+            plan_ramps(stage, first, COMPARATORS, picked["centres"], HALF_SPAN)
+            stage.shift = FLOOR_SHIFT * repeat
+            time, waves = stage.run_until(min((first + 18) * PERIOD + PAUSE, stage.stop))
+            record = Record(time, waves, stage.vddd)
+            skews = {}
+            for k in COMPARATORS:
+                instant, mdac = run.triple(record, first + 3 * k, k)
+                skews[k] = instant - mdac
+            results.append(skews)
+            log(f"pass {repeat}: " + " ".join(f"{skews[k] * 1e12:.2f}" for k in COMPARATORS) + " ps")
     finally:
         stage.close()
-    for comparator in range(6):
-        print(f"skew_c{comparator}_ps = {skews[comparator] * 1e12:.2f}")
+        log_file.close()
+
+    skews = results[0]
+    print_code(picked, run.eps)
+    for k in COMPARATORS:
+        print(f"skew_c{k}_ps = {skews[k] * 1e12:.2f}")
     print(f"skew_ps = {abs(worst(skews.values())) * 1e12:.2f}")
+    print(f"aligned_code = {aligned_code(picked['code'], centre(skews.values()), picked['step'])}")
+    if nominal:
+        print(f"skew_floor_ps = {largest_change(results[0], results[1]) * 1e12:.3f}")
+    print(f"cpu_minutes = {child_minutes():.2f}")
 
 
-def convert():
-    stage = Stage("convert_trim", 32, RAMP_SOURCES)
+SINE_CONVERSIONS = 100
+
+
+def convert_bench():
+    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS)
+    log_file = open(os.path.join(stage.folder, "ramps.log"), "w")
+
+    def log(line):
+        log_file.write(line + "\n")
+        log_file.flush()
+
+    run = SkewRun(stage, log)
     try:
-        code, reference, _ = transistor_code(stage)
+        picked = pick_code(stage, run, log)
+        for index in range(FIRST_TRIM, FIRST_TRIM + SINE_CONVERSIONS):
+            stage.codes[index] = picked["code"]
+            stage.plan[index] = ("sine",)
+        stage.start_sine(FIRST_TRIM)
+        time, waves = stage.run_until(stage.stop)
+        record = Record(time, waves, stage.vddd)
     finally:
         stage.close()
+        log_file.close()
 
-    sine = "vinp vinp_s 0 sin(0.9 0 47.3meg)\nvinn vinn_s 0 sin(0.9 0 47.3meg)"
-    stage = Stage("convert", 32, sine)
-    try:
-        # a second process must draw the same mismatch as the first, so one delay is measured again,
-        # with the input held at its common mode as in the first
-        again = stage.delays(32)
-        if abs(again[0] - reference[0]) > 0.5e-12:
-            raise MeasurementError(f"the sine run's delay at code 32 differs: {again[0]} against {reference[0]}")
-        stage.session.command("alter @vinp[sin] = [ 0.9 0.25 47.3meg ]")
-        stage.session.command("alter @vinn[sin] = [ 0.9 -0.25 47.3meg ]")
-        stage.set_code(code)
-        found = stage.convert((SETTLING + 100) * PERIOD + 5e-9, "sine")
-    finally:
-        stage.close()
-    if found["sample"].size != SETTLING + 100:
-        raise MeasurementError(f"{found['sample'].size} conversions instead of {SETTLING} + 100")
-    found = {key: value[SETTLING:] for key, value in found.items()}
-    errors = conversion.gross_errors(found["vin"], found["bits"], found["residue"], VREF)
+    found = {key: value[FIRST_TRIM:] for key, value in record.found.items()}
+    if found["sample"].size != SINE_CONVERSIONS:
+        raise MeasurementError(f"{found['sample'].size} sine conversions instead of {SINE_CONVERSIONS}")
+    draw(found, os.path.join(stage.folder, "convert.png"))
+    print_code(picked, run.eps)
     print(f"conversions = {found['sample'].size}")
-    print(f"gross_errors = {errors}")
     print(f"residue_peak_v = {np.max(np.abs(found['residue'])):.5f}")
+    print(f"cpu_minutes = {child_minutes():.2f}")
+
+
+def draw(found, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+
+    figure, axes = plot.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=80)
+    number = np.arange(found["sample"].size)
+    axes[0].plot(number, found["vin"], ".", markersize=3)
+    axes[0].set_ylabel("input (V)")
+    axes[1].step(number, found["bits"].sum(axis=1) - 3, where="mid")
+    axes[1].set_ylabel("code D")
+    axes[2].plot(number, found["residue"], ".", markersize=3)
+    for level in (-VREF, VREF):
+        axes[2].axhline(level, color="grey", linewidth=0.8)
+    axes[2].set_ylabel("residue (V)")
+    axes[2].set_xlabel("conversion")
+    figure.suptitle(f"47.3 MHz full-scale sine at 10 MS/s, schematic, {os.environ.get('SIGNOFF_CORNER', '')}")
+    figure.tight_layout()
+    figure.savefig(path)
+    plot.close(figure)
 
 
 def main(argv):
-    benches = {"skew": skew, "convert": convert}
+    benches = {"skew": skew_bench, "convert": convert_bench}
     if len(argv) != 2 or argv[1] not in benches:
         print("usage: python3 -m quillo.stagebench {skew|convert}", file=sys.stderr)
         return 2
