@@ -80,9 +80,8 @@ class Stage:
         self.plan, self.codes = {}, {}
         self.names = waves_of()
         self.started = False
-        self.windows = [(1.2e-9, 1.2e-9 + 3 * SPACING * BREAK_SOURCES)]
+        self.windows = [(1.2e-9, 1.2e-9 + 3 * SPACING * (BREAK_SOURCES - 1))]
         self.shift = 0.0
-        self.kicks = []
 
         # Every corner of the input and code waveforms falls on a corner of vedges, because a pwl source
         # that is altered during a run no longer sets breakpoints at its own corners.
@@ -93,8 +92,9 @@ class Stage:
                  f"vedges edges 0 pulse(0 1m {number(change)} 200p {number(RAMP_START + RAMP_END)} "
                  f"{number(ramp - change - 0.2e-9)} {number(PERIOD)})", "redges edges 0 1meg"]
         lines += [f"vc{bit} c{bit}_s 0 pwl(0 0 1 0)" for bit in range(6)]
-        for index, delay in enumerate(self.break_delays()):
-            lines += [f"vbreak{index} break{index} 0 {self.break_pulse(delay)}", f"rbreak{index} break{index} 0 1meg"]
+        for index, (delay, step) in enumerate(self.break_sources()):
+            lines += [f"vbreak{index} break{index} 0 {self.break_pulse(delay, step)}",
+                      f"rbreak{index} break{index} 0 1meg"]
         self.session = Session(stage_deck(f"quillo {name}", "\n".join(lines), trim=False), self.folder, name)
         self.session.command("option gminsteps=0")
         self.session.command("save " + " ".join(f"v({node})" for node in self.names))
@@ -140,20 +140,32 @@ class Stage:
             level = value
         return points
 
-    def break_pulse(self, delay):
-        return (f"pulse(0 1m {number(delay)} {SPACING:.3e} {SPACING:.3e} {SPACING:.3e} {number(PERIOD)})")
+    def break_sources(self):
+        """Delays and steps of pulse sources whose corners cover each window at SPACING.
 
-    def break_delays(self):
-        # a source's last corner is the next one's first, so one breakpoint at a window's start restarts
-        # the chain of every source in the window after an alter
-        delays, self.kicks = [], []
+        A source's last corner is the next one's first, and coarse sources bridge from the ramps' start,
+        a corner of vedges, to each window. A pulse source that is altered during a run sets its next
+        breakpoint only when the run lands exactly on one of its corners, and the chain makes sure it does.
+        """
+        sources = []
+        reached = -RAMP_START
         for start, stop in self.windows:
-            self.kicks.append(FIRST_FALL + start + self.shift * SPACING)
-            for first in np.arange(start, stop - 0.5 * SPACING, 3 * SPACING):
-                delays.append(FIRST_FALL + first + self.shift * SPACING)
-        if len(delays) > BREAK_SOURCES:
-            raise MeasurementError(f"the fine windows {self.windows} need {len(delays)} breakpoint sources")
-        return delays + [delays[-1]] * (BREAK_SOURCES - len(delays))
+            start += self.shift * SPACING
+            stop += self.shift * SPACING
+            if start - reached > 3 * SPACING:
+                sources.append((reached, (start - reached) / 3))
+            elif start > reached:
+                start = reached
+            count = max(1, math.ceil((stop - start) / (3 * SPACING)))
+            sources += [(start + 3 * SPACING * i, SPACING) for i in range(count)]
+            reached = start + 3 * SPACING * count
+        if len(sources) > BREAK_SOURCES:
+            raise MeasurementError(f"the fine windows {self.windows} need {len(sources)} breakpoint sources")
+        sources += [sources[-1]] * (BREAK_SOURCES - len(sources))
+        return [(FIRST_FALL + delay, step) for delay, step in sources]
+
+    def break_pulse(self, delay, step):
+        return f"pulse(0 1m {number(delay)} {number(step)} {number(step)} {number(step)} {number(PERIOD)})"
 
     def apply(self):
         def pwl(points, scale, offset):
@@ -164,9 +176,9 @@ class Stage:
         self.session.command(f"alter @vinn[pwl] = [ {pwl(points, -0.5, 0.9)} ]")
         for bit in range(6):
             self.session.command(f"alter @vc{bit}[pwl] = [ {pwl(self.code_points(bit), 1, 0)} ]")
-        for index, delay in enumerate(self.break_delays()):
-            self.session.command(f"alter @vbreak{index}[pulse] = [ 0 1m {number(delay)} {SPACING:.3e} {SPACING:.3e} "
-                                 f"{SPACING:.3e} {number(PERIOD)} ]")
+        for index, (delay, step) in enumerate(self.break_sources()):
+            vector = " ".join(number(value) for value in (delay, step, step, step, PERIOD))
+            self.session.command(f"alter @vbreak{index}[pulse] = [ 0 1m {vector} ]")
 
     def start_sine(self, index):
         # the sine starts at a zero crossing, as the track phase's inputs change
@@ -190,14 +202,6 @@ class Stage:
         """Simulate to until and return the waveforms so far."""
         self.apply()
         self.session.command("delete all")
-        if self.started:
-            # one breakpoint at each window's first corner in the next period restarts its sources
-            now = self.time_now()
-            kicks = sorted(kick + PERIOD * math.ceil((now - kick) / PERIOD + 1e-9) for kick in self.kicks)
-            for kick in kicks:
-                self.session.command(f"stop when time = {number(kick)}")
-                self.session.command("resume")
-                self.session.command("delete all")
         if until < self.stop:
             self.session.command(f"stop when time = {number(until)}")
         if self.started:
@@ -211,12 +215,6 @@ class Stage:
         if time[-1] < min(until, self.stop) - 1e-12:
             raise MeasurementError(f"the transient ended at {time[-1]:.4e} s, before {until:.4e} s")
         return time, waves
-
-    def time_now(self):
-        for line in self.session.command("print time[length(time)-1]"):
-            if "=" in line and "time" in line:
-                return float(line.split("=")[1])
-        raise MeasurementError("ngspice did not report the time")
 
     def close(self):
         self.session.close()
@@ -321,12 +319,14 @@ class SkewRun:
         return fit["instant"], mdac["instant"]
 
 
-def windows_at(switches, mdac, latches):
+def windows_at(switches, mdac, latches=None):
     instants = [(np.min(switches), AROUND["switch"]), (np.max(switches), AROUND["switch"]), (mdac, AROUND["mdac"])]
+    if latches is None:
+        return instants
     return instants + [(np.min(latches), AROUND["latch"]), (np.max(latches), AROUND["latch"])]
 
 
-def pick_code(stage, run, log):
+def pick_code(stage, run, log, held=True):
     """Code nearest zero skew from the delays at codes 0, 32 and 63 and comparator 2's skew at code 32.
 
     Conversion 0 settles the common-mode feedback, conversions 1 and 2 hold the DC inputs that give the
@@ -352,6 +352,7 @@ def pick_code(stage, run, log):
     time, waves = stage.run_until(6 * PERIOD + PAUSE)
     record = Record(time, waves, stage.vddd)
     run.eps = record.gain_error([1, 2], DC_LEVELS)
+    log(f"gain error {run.eps * 100:.4f} %")
     comparator32, mdac32 = run.triple(record, 3, 2)
     step = (edges[63]["middle"] - edges[0]["middle"]) / 63
     skew32 = comparator32 - mdac32
@@ -365,8 +366,8 @@ def pick_code(stage, run, log):
 
     switches = at_code({c: edges[c]["switches"] for c in edges})
     offset = comparator32 - edges[32]["switches"][2]
-    stage.set_windows(windows_at(switches, at_code({c: edges[c]["mdac"] for c in edges}),
-                                 at_code({c: edges[c]["latches"] for c in edges})))
+    latches = at_code({c: edges[c]["latches"] for c in edges}) if held else None
+    stage.set_windows(windows_at(switches, at_code({c: edges[c]["mdac"] for c in edges}), latches))
     return {"code": code, "step": step, "skew32": skew32, "edges": edges,
             "centres": {k: switches[k] + offset for k in COMPARATORS}}
 
@@ -441,7 +442,8 @@ def convert_bench():
 
     run = SkewRun(stage, log)
     try:
-        picked = pick_code(stage, run, log)
+        # the sine conversions read no held sample, so they need no fine steps at the latches
+        picked = pick_code(stage, run, log, held=False)
         for index in range(FIRST_TRIM, FIRST_TRIM + SINE_CONVERSIONS):
             stage.codes[index] = picked["code"]
             stage.plan[index] = ("sine",)
