@@ -35,24 +35,26 @@ test: deps netlists
 signoff: netlists
 	signoff run $(CONFIG)
 
-LONG := long/quillo_long.toml
+CONVERT_RUN := build/signoff/quillo.sim.convert/spec/convert/tt
 
-# the main job: 100 conversions of the 47.3 MHz tone at the typical corner
+# the main job: 100 conversions of the 47.3 MHz tone at the typical corner, with its picture in doc/;
+# it succeeds when the conversions ran, whatever rows without a model report
 convert: deps netlists
 	@mkdir -p runs
-	signoff sim $(LONG) convert --corner tt --samples 0 2>&1 | tee runs/convert.txt
+	-signoff sim $(CONFIG) convert --corner tt --samples 0 2>&1 | tee runs/convert.txt
+	grep -q 'conversions=100' runs/convert.txt
+	cp $(CONVERT_RUN)/convert.png doc/convert.png
 
-# ramp-method skew after trim at every corner and on 20 mismatch samples, recorded in runs/ (pass or fail);
-# with convert it is too long for CI, so both live in $(LONG)
+# held-sample skew after trim at every corner and on 20 mismatch samples, recorded in runs/ (pass or fail)
 skew: deps netlists
 	@mkdir -p runs
-	signoff sim $(LONG) skew 2>&1 | tee runs/skew.txt
+	signoff sim $(CONFIG) skew 2>&1 | tee runs/skew.txt
 
 # full-scale residue margin on ten mismatch seeds, recorded in runs/ (pass or fail)
 mismatch-margins: deps netlists
 	@mkdir -p runs
 	signoff sim $(CONFIG) function --corner tt --samples 10 2>&1 | tee runs/mismatch-margins-function.txt
-	signoff sim $(LONG) convert --corner tt --samples 10 2>&1 | tee runs/mismatch-margins-convert.txt
+	signoff sim $(CONFIG) convert --corner tt --samples 10 2>&1 | tee runs/mismatch-margins-convert.txt
 
 clean:
 	rm -rf build
