@@ -399,7 +399,7 @@ def skew_bench():
     run = SkewRun(stage, log)
     try:
         picked = pick_code(stage, run, log)
-        results = []
+        results, spreads = [], []
         for repeat in range(passes):
             first = FIRST_TRIM + 18 * repeat
             for index in range(first, first + 18):
@@ -414,6 +414,9 @@ def skew_bench():
                 skews[k] = instant - mdac
             results.append(skews)
             log(f"pass {repeat}: " + " ".join(f"{skews[k] * 1e12:.2f}" for k in COMPARATORS) + " ps")
+            edges = [record.edges(index) for index in range(first, first + 18)]
+            spreads.append(max(np.ptp([e["mdac"] for e in edges]),
+                               max(np.ptp([e["switches"][k] for e in edges]) for k in COMPARATORS)))
     finally:
         stage.close()
         log_file.close()
@@ -424,6 +427,9 @@ def skew_bench():
         print(f"skew_c{k}_ps = {skews[k] * 1e12:.2f}")
     print(f"skew_ps = {abs(worst(skews.values())) * 1e12:.2f}")
     print(f"aligned_code = {aligned_code(picked['code'], centre(skews.values()), picked['step'])}")
+    # the clock edges at the trim code should not move from one conversion to the next, so their spread
+    # shows the time step's error in every run, the mismatch samples too
+    print(f"edge_spread_ps = {max(spreads) * 1e12:.2f}")
     if nominal:
         print(f"skew_floor_ps = {largest_change(results[0], results[1]) * 1e12:.3f}")
     print(f"cpu_minutes = {child_minutes():.2f}")
