@@ -97,6 +97,9 @@ class Stage:
                       f"rbreak{index} break{index} 0 1meg"]
         self.session = Session(stage_deck(f"quillo {name}", "\n".join(lines), trim=False), self.folder, name)
         self.session.command("option gminsteps=0")
+        # The default chgtol of 1e-14 C is about the whole charge of the clock path's small nodes, so the
+        # time step did not follow their edges, and the skew moved by 33 ps with the breakpoints alone.
+        self.session.command("option chgtol=1e-16")
         self.session.command("save " + " ".join(f"v({node})" for node in self.names))
 
     # stimulus
