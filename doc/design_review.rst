@@ -138,3 +138,107 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - ``vdda_ripple_floor`` (project row ``analog_ripple_floor``, at most 0.05 mVpp) and
        ``vddd_ripple`` (``digital_ripple_floor``, at most 2 ps, and ``digital_ripple_floor_share``, at
        most a quarter of the margin). ``skew`` prints ``skew_floor_ps``.
+   * - F2
+     - serious
+     - At tt the skew at code 32 was -254 ps and the code nearest zero skew was 49, two codes from the
+       search's clamp at 51.
+     - The fixed delay ahead of ``phi1e`` is set so that code 32 aligns at tt.
+     - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
+       corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``long/quillo_long.toml``.
+   * - F3
+     - moderate
+     - ``phi1e`` came 1544, 1516 and 1527 ps after the ``clk`` pin at codes 0, 32 and 63.
+     - The coupling from the code to the MDAC's instant is removed in the clock generator.
+     - ``delay`` prints ``mdac_spread_ps``, held by the project row ``mdac_instant_spread`` (2 ps).
+   * - F4
+     - serious
+     - ``digital_ripple`` was 33.6 ps at slow, the sampling edge following ``vddd`` by 1.34 ps/mV.
+     - The starving current of the delay line and of the ``phi1e`` replica is proportional to ``vddd``.
+     - ``digital_ripple`` at every corner, with ``mdac_shift_ps`` printed beside it.
+   * - F5
+     - serious
+     - A fresh CI run took 136 CPU-minutes of benches with ``skew`` and ``convert`` left out, and both
+       as built would add some 220 more.
+     - ``convert`` runs in ``signoff/quillo.toml``. The whole-stage decks start from a short transient
+       operating point and take a 2 ns largest step outside their windows.
+     - The README records the CPU-minutes of each bench and of the whole run. ``skew`` stays outside CI
+       until its cost and floor allow it (pending).
+   * - F6
+     - moderate
+     - Bisecting decisions costs some 70 conversions a skew run and is not repeatable near the flip.
+     - ``skew`` reads each comparator's held sample on three ramps and reads the MDAC with the stage's
+       own gain error and the reference at its pins.
+     - ``tests/test_skew.py``, with a case whose ``D`` changes between the rising and falling
+       conversion; ``skew`` prints ``skew_floor_ps`` (project row ``skew_floor``, 2 ps).
+   * - F7
+     - moderate
+     - ``make convert``, the main job, took about an hour and exited 1.
+     - The main job runs ``convert`` at tt in one ngspice process, exits 0 when the 100 conversions ran,
+       and draws input, code and residue into ``doc/convert.png``.
+     - A recorded run of the main job (``runs/convert.txt``).
+   * - F8
+     - serious
+     - The DC full-scale margin is 0.45 mV at tt, and no mismatch run had looked at it.
+     - None in the plan.
+     - ``make mismatch-margins`` on 10 samples, recorded in ``runs/``.
+   * - F9
+     - moderate
+     - The out-of-range release was hand-written transistors in ``spice/core.spice``, which no block
+       bench saw.
+     - The release is part of ``clock_gen``'s schematic, and the decoder sits in the top cell.
+     - ``delay`` and ``oor`` at every corner; LVS of the drawn core once it is drawn.
+   * - F10
+     - serious
+     - One bootstrap device saw up to vin + vdda (about 3 V at fast) across its gate every period.
+     - The booster keeps every terminal pair of every bootstrap and MDAC switch device within 1.95 V.
+     - ``function`` prints ``max_device_v``, held by the project row ``switch_voltage`` at every corner.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - G1
+     - serious
+     - Counted in full, the plan's benches came to 390 to 590 CPU-minutes against the 240 budget.
+     - Floors at the three corners only, one ngspice process for each command's whole-stage work, and
+       the cost of a windowed conversion measured before sizing.
+     - The README records the CPU-minutes of each bench and of the whole run.
+   * - G2
+     - serious
+     - The digital-ripple shifts followed a starving current of (vddd - V_GS)/R, and nine conversions
+       sampled the 1.3 MHz ripple 46.8° apart.
+     - The starving current is proportional to ``vddd``. ``vddd_ripple`` places its judged sampling
+       edges at 86.4, 133.2, 180, 226.8 and 273.6° of the ripple, crest and trough within 3.6°.
+     - ``digital_ripple`` at every corner, with ``mdac_shift_ps`` beside it.
+   * - G3
+     - serious
+     - The aligned code was 49 at tt, and the comparator front end does not track the ``phi1e``
+       replica over the crossings.
+     - The delay ahead of ``phi1e`` is set so that code 32 aligns at tt.
+     - ``aligned_code`` and ``aligned_code_typical`` in ``long/quillo_long.toml``; the crossed-corner
+       run once it is repeated.
+   * - G4
+     - serious
+     - ``phi1e`` moved 28 ps with the code, and an MDAC instant 4.8 ps off costs the whole 2 mV rms
+       of ``model_agreement``.
+     - As F3.
+     - ``mdac_instant_spread`` (2 ps) on ``delay``.
+   * - G5
+     - serious
+     - A floor of a quarter of the limit means nothing for a limit of 0 and too much for a tight one.
+     - Each floor is held below a quarter of its figure's margin and below a cap.
+     - ``digital_ripple_floor`` and ``digital_ripple_floor_share``, ``analog_ripple_floor``,
+       ``skew_floor``. The delay bench's floor is not printed yet (pending).
+   * - G6
+     - moderate
+     - Reading the MDAC as (vres + D Vref)/4 moves its instant by 1.3 to 1.7 ps when ``D`` changes.
+     - The read is vres / (4 (1 - ε)) + D Vref_pins / 4 with the stage's own gain error.
+     - ``tests/test_skew.py``.
