@@ -1,7 +1,10 @@
 clock_gen phi1e supply sensitivity
 .csparam vddd={vddd}
 
-* one clk source at fixed levels, three copies at vddd - 50 mV, vddd, vddd + 50 mV
+* the analog supply feeds nothing here; it is set so that the corner states both supplies
+vdda vdda 0 {vdd}
+
+* one clk source at fixed levels, three copies at vddd - 50 mV, vddd, vddd + 50 mV, at code 63
 vclk clk_src 0 pulse(1.8 0 49.9n 200p 200p 49.8n 100n)
 vlo lo_src 0 0
 
@@ -9,11 +12,11 @@ vlo lo_src 0 0
 vhi hi_src 0 {vsup}
 rclk clk_src clk 50
 rc5 hi_src c5 50
-rc4 lo_src c4 50
-rc3 lo_src c3 50
-rc2 lo_src c2 50
-rc1 lo_src c1 50
-rc0 lo_src c0 50
+rc4 hi_src c4 50
+rc3 hi_src c3 50
+rc2 hi_src c2 50
+rc1 hi_src c1 50
+rc0 hi_src c0 50
 vdd vddd 0 {vsup}
 xclk clk dl_in dl_out phi1e phi1 phi2 smp0 smp1 smp2 smp3 smp4 smp5 sub_tap sub_lat
 + oor_smp oor_tap oor_lat oor_clk vddd 0 clock_gen
