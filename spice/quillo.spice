@@ -3,7 +3,9 @@
 + d0 d1 d2 d3 d4 d5 oor_hi oor_lo vdda vddd vss
 
 xcore vinp vinn voutp voutn vcm t3 t5 t7 t9 t11 t13 clk c0 c1 c2 c3 c4 c5
-+ phi1e phi1 phi2 dp0 dp1 dp2 dm0 dm1 dm2 dn0 dn1 dn2 d0 d1 d2 d3 d4 d5 oor_hi oor_lo vddd vss core
++ phi1e phi1 phi2 oor_clk d0 d1 d2 d3 d4 d5 oorh oorl vddd vss core
+xdecoder d0 d1 d2 d3 d4 d5 oorh oorl phi2 oor_clk dp0 dp1 dp2 dm0 dm1 dm2 dn0 dn1 dn2
++ oor_hi oor_lo vddd vss decoder
 
 xmdac vinp vinn gatep gaten topp topn voutp voutn vrefp vcm vrefn vcmi phi1e phi2
 + dp0 dp1 dp2 dm0 dm1 dm2 dn0 dn1 dn2 vdda vss mdac
