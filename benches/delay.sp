@@ -7,18 +7,19 @@ vdda vdda 0 {vdd}
 vclk clk_src 0 pulse({vddd} 0 49.9n 200p 200p 49.8n 100n)
 rclk clk_src clk 50
 
-* clk falls at k*100 ns + 50 ns with code k, which settles 80 ns earlier
-vc0 c0_src 0 pulse(0 {vddd} 70n 200p 200p 99.8n 200n)
+* clk falls at k*100 ns + 150 ns with code k, which settles 80 ns earlier. The fall at 50 ns follows the
+* operating point rather than a period, and phi1e came 17 ps later there, so it is left out.
+vc0 c0_src 0 pulse(0 {vddd} 170n 200p 200p 99.8n 200n)
 rc0 c0_src c0 50
-vc1 c1_src 0 pulse(0 {vddd} 170n 200p 200p 199.8n 400n)
+vc1 c1_src 0 pulse(0 {vddd} 270n 200p 200p 199.8n 400n)
 rc1 c1_src c1 50
-vc2 c2_src 0 pulse(0 {vddd} 370n 200p 200p 399.8n 800n)
+vc2 c2_src 0 pulse(0 {vddd} 470n 200p 200p 399.8n 800n)
 rc2 c2_src c2 50
-vc3 c3_src 0 pulse(0 {vddd} 770n 200p 200p 799.8n 1600n)
+vc3 c3_src 0 pulse(0 {vddd} 870n 200p 200p 799.8n 1600n)
 rc3 c3_src c3 50
-vc4 c4_src 0 pulse(0 {vddd} 1570n 200p 200p 1599.8n 3200n)
+vc4 c4_src 0 pulse(0 {vddd} 1670n 200p 200p 1599.8n 3200n)
 rc4 c4_src c4 50
-vc5 c5_src 0 pulse(0 {vddd} 3170n 200p 200p 3199.8n 6400n)
+vc5 c5_src 0 pulse(0 {vddd} 3270n 200p 200p 3199.8n 6400n)
 rc5 c5_src c5 50
 
 xclk clk dl_in dl_out phi1e phi1 phi2 smp0 smp1 smp2 smp3 smp4 smp5 sub_tap sub_lat
@@ -48,17 +49,18 @@ xcoc oor_clk 0 sky130_fd_pr__cap_mim_m3_1 W=2.05 L=2.05 MF=1
 
 .control
 save clk smp0 smp5 phi1e phi1 sub_tap
-tran 1n 6355n
+tran 1n 6455n
 let vh = vddd/2
 let delay0 = vector(64)
 let delay5 = vector(64)
+let mdac = vector(64)
 let margin = vector(64)
 let missing = 0
 
 * one measure per clk fall, taken as a trig/targ difference because absolute times near 6 us come back rounded to 1 ps
 let k = 0
 while k < 64
-  let a = k*100n + 49.5n
+  let a = k*100n + 149.5n
   let d0 = -1
   let d5 = -1
   meas tran d0 trig v(clk) val=$&vh fall=1 td=$&a targ v(smp0) val=$&vh fall=1 td=$&a
@@ -83,14 +85,12 @@ while k < 64
   let margin[k] = (dt - latest)*1e12
   let delay0[k] = d0*1e12
   let delay5[k] = d5*1e12
-  if k = 32
-    let de = -1
-    meas tran de trig v(clk) val=$&vh fall=1 td=$&a targ v(phi1e) val=$&vh fall=1 td=$&a
-    if de <= 0 or de > 5n
-      let missing = missing + 1
-    end
-    let phi1e_delay_ps = de*1e12
+  let de = -1
+  meas tran de trig v(clk) val=$&vh fall=1 td=$&a targ v(phi1e) val=$&vh fall=1 td=$&a
+  if de <= 0 or de > 5n
+    let missing = missing + 1
   end
+  let mdac[k] = de*1e12
   let k = k + 1
 end
 
@@ -114,6 +114,8 @@ let mean_step_ps = range_ps/63
 let delay_code0_ps = delay0[0]
 let delay_code32_ps = delay0[32]
 let delay_code63_ps = delay0[63]
+let phi1e_delay_ps = mdac[32]
+let mdac_spread_ps = vecmax(mdac) - vecmin(mdac)
 let smp_skew_ps = vecmax(skew)
 let smp5_min_step_ps = vecmin(step5)
 let tap_margin_ps = vecmin(margin)
@@ -122,6 +124,7 @@ let tap_margin_ps = vecmin(margin)
 if missing > 0
   let min_step_ps = -1
   let tap_margin_ps = -1
+  let mdac_spread_ps = 1e6
 end
 
 echo min_step_ps = $&min_step_ps
@@ -132,6 +135,7 @@ echo delay_code0_ps = $&delay_code0_ps
 echo delay_code32_ps = $&delay_code32_ps
 echo delay_code63_ps = $&delay_code63_ps
 echo phi1e_delay_ps = $&phi1e_delay_ps
+echo mdac_spread_ps = $&mdac_spread_ps
 echo smp_skew_ps = $&smp_skew_ps
 echo smp5_min_step_ps = $&smp5_min_step_ps
 echo tap_margin_ps = $&tap_margin_ps
