@@ -15,7 +15,7 @@ vwindow window 0 pwl(0 0 100n 0) r=0
 rwindow window 0 1meg
 
 * three conversions while the clock path's bias settles from the operating point, then five whose
-* sampling edges (about 1.85 ns after the fall of clk at code 63) meet the ripple at 86.4, 133.2, 180,
+* sampling edges (about 2 ns after the fall of clk at code 63) meet the ripple at 86.4, 133.2, 180,
 * 226.8 and 273.6 degrees
 .tran 0.5n 805n 0 2n
 .control
