@@ -260,3 +260,50 @@ at tt, schematic). The edges also settle over the first three conversions after 
 `vddd_ripple` now judges conversions four to eight. The spread follows the clock path's own sensitivity
 and not the time step alone, so it belongs to the clock generator's design. The floor rows stay pending
 until it is found.
+
+## Digital supply moved the sampling edge (digital_ripple at slow)
+
+`digital_ripple` was 33.6 ps at slow. The starving current was (vddd - V_GS)/R, and the detector tripped
+0.1 V below `bias_n`, so the ramp shortened as vddd rose, and the fixed gates added about -0.5 ps/mV at
+code 0 at tt. The starving current is now vddd/2R, set by an amplifier that holds `nset` on a node at
+vddd/2, and its ramp lengthens slightly with vddd, which offsets part of the gates' share. A first bias
+amplifier with a PMOS pair and an NMOS mirror let `nset` follow vddd at 0.41 instead of 0.25, and is now
+a low-Vt NMOS pair with a PMOS load. A replica cascode biased from a vddd-proportional reference moved
+`phi1e` by -1.1 ps/mV, so the cascode stays on the fixed `vref`. `vddd_ripple` then gave 11.48 ps at slow
+(commit 61ba856), 9.22 ps at tt (baa9d6d) and 4.13 ps at fast (8256b03), all schematic, with the
+earlier bench. The `phi1e` path still moves by -0.43 ps/mV at slow on the block (scratch deck on
+61ba856, schematic) against its 0.1 ps/mV budget.
+
+## phi1e's spread over the codes
+
+The delay bench first gave a 16.9 ps spread of `phi1e` over the codes, all of it from the first fall of
+`clk` after the operating point, where `phi1e` is 17 ps late. The bench now leaves that period out and
+gives 0.26 ps at tt (commit 2f99107, schematic). The 28 ps of the review's finding came from timing the
+first fall without breakpoints, as the first skew bench did.
+
+## Out-of-range bench without high events
+
+With alignment moved to about code 32, the sine at codes 8 and 56 gave only two events, none high, and
+`oor` failed for lack of them. It now runs at codes 0 and 63.
+
+## Held-sample skew bench: lost breakpoints, an unsettled first conversion and a 9.6 ps floor
+
+A PWL or pulse source changed with `alter` during a paused run sets its next breakpoint only when the run
+lands on one of its corners, so altered ramps began inside 2 to 5 ns steps and the MDAC's ramp gain read
+0.82 to 0.99. The ramps and code changes now happen at fixed times that a pulse source which is never
+altered marks, and the window sources chain from its corner. The first conversion after the operating
+point was 6.6 mV off and gave a gain error of 4.89 %, so one settling conversion now comes first. The
+clock edges still moved by 35 to 68 ps between conversions with the same stimulus, and moving the
+breakpoints by 3.7 ps moved the skew by up to 32.6 ps. With `chgtol=1e-16` the floor is 9.6 ps at 1.6
+times the CPU time (scratch run at tt on commit 5bd4564 with that option, schematic), against the 2 ps
+row. The rest of the edges' spread is not found, and the code picked at tt moved between 47 and 51 from
+run to run on the circuit before the alignment change.
+
+## Comparator bottom plates still moving when the latch fires
+
+At tt the comparators' top-plate differential still moves by about 0.1 mV/ps when the latch clock
+rises, because the taps are reached 80 to 120 ps before it against about 40 ps of bottom-plate settling,
+so 2 to 6 % of the input-to-tap step is left (held-sample skew runs at tt, schematic). Each decision then
+carries a few percent of the input at the bottom plates' release, about 1.3 ns after the sampling instant.
+The circuit is not changed yet, and the skew bench keeps its ramps linear until after the latches so that
+the effect acts as it would on the sine.
