@@ -29,13 +29,31 @@ vinn vinn_s 0 pwl(
 + 2300.2n 0.715217 2400n 0.715217 2400.2n 0.693478 2500n 0.693478 2500.2n 0.671739 2600n 0.671739
 + 2600.2n 0.650000 )
 
+* gear, because trapezoidal steps rang 0.13 V below ground on phi1 and the device voltages are read at the edges
+.option method=gear
 .tran 0.5n 2.705u
 .control
+* terminals of the bootstrap and MDAC switches, for the device voltages
+save v(vdda) v(vinp) v(vinn) v(xdut.phi1) v(xdut.gatep) v(xdut.gaten) v(xdut.xbootp.top)
++ v(xdut.xbootp.bottom) v(xdut.xbootp.pgate) v(xdut.xbootp.phib) v(xdut.xbootp.phid)
++ v(xdut.xbootp.hold) v(xdut.xbootp.release) v(xdut.xbootp.keep) v(xdut.xbootn.top) v(xdut.xbootn.bottom)
++ v(xdut.xbootn.pgate) v(xdut.xbootn.phib) v(xdut.xbootn.phid) v(xdut.xbootn.hold)
++ v(xdut.xbootn.release) v(xdut.xbootn.keep) v(xdut.xmdac.bp0) v(xdut.xmdac.bp1) v(xdut.xmdac.bp2) v(xdut.xmdac.bp3)
++ v(xdut.xmdac.bn0) v(xdut.xmdac.bn1) v(xdut.xmdac.bn2) v(xdut.xmdac.bn3) v(xdut.topp) v(xdut.topn)
++ v(xdut.phi1e) v(vcmi) v(xdut.phi2) v(xdut.xmdac.phi2b) v(voutp) v(voutn)
 save v(clk) v(vinp_s) v(vinn_s) v(vinp) v(vinn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 + v(oor_hi) v(oor_lo) v(xdut.phi1e) i(vdda) i(vddd) i(vrefp_s) i(vrefn_s) i(vladp_s) i(vladn_s) i(vcm_s) i(vcmi_s)
 run
 wrdata function.txt v(clk) v(vinp_s) v(vinn_s) v(vinp) v(vinn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 + v(oor_hi) v(oor_lo) v(xdut.phi1e) i(vdda) i(vddd) i(vrefp_s) i(vrefn_s) i(vladp_s) i(vladn_s) i(vcm_s) i(vcmi_s)
+set wr_singlescale
+wrdata stress.txt v(vdda) v(vinp) v(vinn) v(xdut.phi1) v(xdut.gatep) v(xdut.gaten) v(xdut.xbootp.top)
++ v(xdut.xbootp.bottom) v(xdut.xbootp.pgate) v(xdut.xbootp.phib) v(xdut.xbootp.phid)
++ v(xdut.xbootp.hold) v(xdut.xbootp.release) v(xdut.xbootp.keep) v(xdut.xbootn.top) v(xdut.xbootn.bottom)
++ v(xdut.xbootn.pgate) v(xdut.xbootn.phib) v(xdut.xbootn.phid) v(xdut.xbootn.hold)
++ v(xdut.xbootn.release) v(xdut.xbootn.keep) v(xdut.xmdac.bp0) v(xdut.xmdac.bp1) v(xdut.xmdac.bp2) v(xdut.xmdac.bp3)
++ v(xdut.xmdac.bn0) v(xdut.xmdac.bn1) v(xdut.xmdac.bn2) v(xdut.xmdac.bn3) v(xdut.topp) v(xdut.topn)
++ v(xdut.phi1e) v(vcmi) v(xdut.phi2) v(xdut.xmdac.phi2b) v(voutp) v(voutn)
 echo "simulated = 1"
 .endc
 .end

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from quillo import conversion
+from quillo import conversion, stress
 from quillo.edges import crossings, peak_shift
 from quillo.ripple import input_referred_ripple, worst_case
 from quillo.skew import mdac_sample
@@ -50,6 +50,14 @@ def function():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"fullscale_margin_mv = {conversion.margin(found['residue'], VREF) * 1e3:.3f}")
     print(f"kick_mv = {np.max(np.abs(kick)) * 1e3:.4f}")
+
+    devices = stress.checked_devices("build/netlist/{cell}.spice", "spice/quillo.spice")
+    stress_time, stress_waves = stress.load_columns(run_file("stress.txt"), stress.NODES)
+    volts, device, pair = stress.largest_pair(stress_time, stress_waves, devices, found["sample"][0], found["read"][-1])
+    print(f"max_device_v = {volts:.4f}")
+    print(f"max_device = {device}")
+    print(f"max_device_pair = {stress.PAIRS.index(pair)}")
+    print(f"{devices[device][0]} {pair} sets max_device_v", file=sys.stderr)
 
 
 def converted(name, vddd):
