@@ -10,10 +10,10 @@ C {devices/opin.sym} -250 -1340 0 0 {name=p3 lab=gate}
 C {devices/iopin.sym} -250 -1310 0 0 {name=p4 lab=vdda}
 C {devices/iopin.sym} -250 -1280 0 0 {name=p5 lab=vss}
 T {boost capacitor} 160 -1210 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1100 0 0 {name=C1 model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1100 0 0 {name=C1 model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -1130 0 1 {name=l1 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 200 -1070 0 1 {name=l2 sig_type=std_logic lab=bottom}
-T {1.2 pF. gate node 65 fF and top node 25 fF, 1.2/(1.2+0.09) = 0.93 of vdda} 170 -1055 0 0 0.2 0.2 {layer=4}
+T {1.5 pF. the switches' wells on vin take more gate charge, and 1.2 pF left 0.889 of vdda at fast} 170 -1055 0 0 0.2 0.2 {layer=4}
 T {precharge while phi is low} 160 -980 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -870 0 0 {name=M1n
 W=0.5
