@@ -33,6 +33,7 @@ vinn vinn_s 0 pwl(
 .option method=gear
 .tran 0.5n 2.705u
 .control
+optran 0 0 0 10n 1u 0
 * terminals of the bootstrap and MDAC switches, for the device voltages
 save v(vdda) v(vinp) v(vinn) v(xdut.phi1) v(xdut.gatep) v(xdut.gaten) v(xdut.xbootp.top)
 + v(xdut.xbootp.bottom) v(xdut.xbootp.pgate) v(xdut.xbootp.phib) v(xdut.xbootp.phid)
