@@ -86,12 +86,17 @@ RIPPLE_CASES = {"dc_low": slice(_first, _first + 5), "dc_mid": slice(_first + 5,
 RIPPLE_CONVERSIONS = _first + 21
 
 
-def vdda_ripple():
+def converted_pair(first, second, count):
+    """Two runs of one stimulus, each of which must have converted count samples."""
     vddd = float(environment("SIGNOFF_VDDD"))
-    without = converted("ripple_without.txt", vddd)
-    with_ripple = converted("ripple_with.txt", vddd)
-    if without["sample"].size != RIPPLE_CONVERSIONS or with_ripple["sample"].size != RIPPLE_CONVERSIONS:
-        raise MeasurementError(f"the runs did not both convert {RIPPLE_CONVERSIONS} samples")
+    runs = converted(first, vddd), converted(second, vddd)
+    if any(run["sample"].size != count for run in runs):
+        raise MeasurementError(f"the runs did not both convert {count} samples")
+    return runs
+
+
+def vdda_ripple():
+    without, with_ripple = converted_pair("ripple_without.txt", "ripple_with.txt", RIPPLE_CONVERSIONS)
     figures = {}
     for case, conversions in RIPPLE_CASES.items():
         figures[case] = input_referred_ripple(
@@ -105,11 +110,7 @@ FLOOR_CONVERSIONS = conversion.SETTLING + 6
 
 
 def vdda_ripple_floor():
-    vddd = float(environment("SIGNOFF_VDDD"))
-    first = converted("floor_first.txt", vddd)
-    shifted = converted("floor_shifted.txt", vddd)
-    if first["sample"].size != FLOOR_CONVERSIONS or shifted["sample"].size != FLOOR_CONVERSIONS:
-        raise MeasurementError(f"the runs did not both convert {FLOOR_CONVERSIONS} samples")
+    first, shifted = converted_pair("floor_first.txt", "floor_shifted.txt", FLOOR_CONVERSIONS)
     floor = input_referred_ripple(shifted["input_referred"][conversion.SETTLING:],
                                   first["input_referred"][conversion.SETTLING:], gain=1.0)
     print(f"ripple_floor_mvpp = {floor * 1e3:.4f}")

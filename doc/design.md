@@ -35,3 +35,42 @@ residue at that edge, fire 2 ns later and report the previous conversion on `oor
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | `quillo.toml`, the locked limits and the pending list |
 | `doc/` | The design review table and the design failures |
+
+## Verification
+
+`signoff/quillo.toml` includes the locked limits (`signoff/quillo.limits.toml`), lists the leaf cells,
+whose netlists `make netlists` writes from the xschem sources, and runs the benches below at the three
+corners (tt 1.8 V 27 °C; ss 1.71 V -40 °C with high passives; ff 1.89 V 85 °C with low passives), with
+fixed-seed mismatch where a row asks for it. Every whole-stage bench drives the stage through
+`benches/stage.inc` (50 ohm sources with 200 ps edges, the next stage's switch and 0.5 pF a side). Its
+operating point comes from a 1 us transient (`optran`), and it converts three samples before any that it
+judges, while the common-mode feedback settles.
+
+| Bench | Rows | What it does |
+|---|---|---|
+| `function` | `function_typical`, `function_corners`, `power`, `switch_voltage` | 24-step staircase from -Vref to +Vref at code 32; also prints the full-scale margin of the residue, the differential kick at the input pins and the largest terminal voltage of a bootstrap or MDAC switch device |
+| `settling` | `settling` | Worst residue steps, converted with the normal and a four-times-longer amplify phase |
+| `delay` | `delay_monotonic`, `delay_step`, `delay_range`, `tap_after_sample`, `mdac_instant_spread` | Clock generator and delay line with estimated comparator loads, code stepped each period |
+| `vddd_ripple` | `digital_ripple`, `digital_ripple_floor`, `digital_ripple_floor_share` | 50 mVpp at 1.3 MHz on `vddd` at code 63, judged on five sampling edges that meet the ripple from crest to trough, against the same run without it; a third run without ripple, its breakpoints moved by half a step, gives the floor |
+| `vdda_ripple` | `analog_ripple`, `analog_ripple_mismatch` | 20 mVpp at 1 MHz on `vdda`, three DC inputs and a full-scale 47.3 MHz sine |
+| `vdda_ripple_floor` | `analog_ripple_floor` | The sine case of `vdda_ripple` twice without ripple, the breakpoints moved by half a step, at the corners only |
+| `oor` | `oor_events` | Full-scale 47.3 MHz sine at codes 0 and 63; each qualified out-of-range output against the residue and code of its conversion |
+| `loop` | `opamp_dm_stability`, `opamp_cm_stability`, `opamp_reset_stability` | `.ac` loop gains of the op-amp with the MDAC around it |
+| `startup` | `startup` | Bias reference and clocked op-amp after supply ramps of 100 ns and 10 us from 0 V |
+| `convert` | `residue_after_trim`, `model_agreement` | Picks the trim code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine in the same ngspice process |
+
+The ripple benches force fine time steps in a window around each sampling instant, with a PWL source whose
+corners the control section sets every 50 ps. Outside the windows the largest step is 2 ns.
+
+`skew` (`long/quillo_long.toml`, `make skew`) is the held-sample ramp method of the plan. In one paused
+transient it measures the stage's gain error and the clock edges, picks the code from the skew of one
+comparator at code 32, and then fires three ramps through each comparator's threshold at that code. Each
+comparator's held sample (its top-plate differential when its latch clock rises) on a rising and a falling
+ramp at one delay and a second rising ramp at another delay gives its sampling instant, and the settled
+residue of the same conversions gives the MDAC's, read as vres / (4 (1 - ε)) + D Vref / 4. At the corners a
+second pass with the breakpoints moved gives `skew_floor_ps`. It costs 8 to 19 CPU-minutes a run, so it
+runs outside CI.
+
+`make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the full-scale
+margins in `runs/`. `make crossed-corners` runs the block benches of `benches/blocks/` with `delay`,
+`loop` and `startup` at the crossings that the three corners leave out (`doc/runs.md`).
