@@ -3,6 +3,23 @@
 These runs are too long for CI, or were made once to answer a question, and are recorded in `runs/` with
 their output, failures too. Every figure comes from the schematic, with estimated wire loads.
 
+## MDAC under analog supply ripple
+
+`benches/blocks/mdac_ripple.sp` drives the MDAC and both bootstraps with the full-scale 47.3 MHz sine through
+50 ohm, with clocks from kit inverters timed like the clock generator at code 32, and compares the held
+sample with and without 20 mVpp at 1 MHz on vdda over 10 conversions. A third run without ripple, its 5 ps
+breakpoints moved by 2 ps, gives the floor. `signoff sim crossed/quillo_crossed.toml mdac_ripple` on commit
+0e738f9 (schematic) gave these figures, against 0.2 mVpp for the ripple and 0.05 mVpp for the floor:
+
+| Corner | Ripple (mVpp) | Floor (mVpp) |
+|---|---|---|
+| tt | 0.0203 | 0.0014 |
+| slow | 0.0371 | 0.0007 |
+| fast | 0.0144 | 0.0020 |
+
+The MDAC's own sampling network therefore moves by a tenth of the whole stage's `analog_ripple`, whose
+sine case is set by the clock path's edge spread (`doc/failures.md`).
+
 ## Crossed corners
 
 `make crossed-corners` runs each block's short bench of `benches/blocks/`, with `delay`, `loop` and `startup`, once
