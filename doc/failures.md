@@ -307,3 +307,28 @@ so 2 to 6 % of the input-to-tap step is left (held-sample skew runs at tt, schem
 carries a few percent of the input at the bottom plates' release, about 1.3 ns after the sampling instant.
 The circuit is not changed yet, and the skew bench keeps its ramps linear until after the latches so that
 the effect acts as it would on the sine.
+
+## Bootstrap devices beyond 1.8 V (switch_voltage)
+
+The MDAC's sampling switches and the booster's M7 and M10 had grounded bulks under a gate at vin + vdda,
+and M4's drain junction saw the same, 2.905 V at fast (`function` at fast on the design of commit
+eb019ae, read from the new deck's device voltages, schematic). The bottom plate of the boost capacitor
+also fell to -0.45 V while the gate charged. The switches now sit in p-wells of their own tied to their
+input, M7 and M10 in a well on the capacitor's bottom plate and M4 in one on its source, each with an
+estimated capacitance to the deep n-well, because the kit's well diode stops ngspice's transient with
+"timestep too small". An added M2b, driven through two slow inverters, holds the bottom plate at ground
+while the gate charges, and a series pair M5c and M5b holds the gate low during the hold phase, where the
+comparators' 0.2 V common-mode kick reaches it through the switches' gate-bulk capacitance. A first try
+that discharged the gate through an NMOS on `pgate` latched at slow, and M5b alone fought the boost. The
+function bench runs with `method=gear`, because trapezoidal steps rang 0.13 V below ground on `phi1` and
+made any peak reading meaningless. The wells lowered the overdrive to 0.889 of vdda at fast, so the boost
+capacitor went from 1.2 to 1.5 pF (0.910 at fast, `mdac_track`, commit 0e738f9, schematic). The largest
+terminal voltage is now 1.853 V at tt, 1.808 V at slow and 1.942 V at fast (`function`, commit 0e738f9,
+schematic).
+
+The full-scale residue margin fell with these changes, from 0.307 to 0.246 mV at tt and from 1.089 to
+0.924 mV at slow (`function`, same deck before and after, schematic), and the residues moved in proportion
+to the input, so the stage's gain came closer to four. The switches' lost body effect is the likely cause,
+not confirmed. With the clock path's alignment change merged too, the margin at tt is 0.021 mV in the
+signoff run of commit cfd09da (schematic), with no gross error. The cause is not found and it stands on the
+pending list.
