@@ -72,7 +72,7 @@ class Stage:
     which keeps the parsed circuit, its mismatch draw and its settled state.
     """
 
-    def __init__(self, name, conversions):
+    def __init__(self, name, conversions, fine_charge=True):
         self.vddd = float(environment("SIGNOFF_VDDD"))
         self.folder = environment("SIGNOFF_DIR")
         self.name = name
@@ -99,7 +99,9 @@ class Stage:
         self.session.command("option gminsteps=0")
         # The default chgtol of 1e-14 C is about the whole charge of the clock path's small nodes, so the
         # time step did not follow their edges, and the skew moved by 33 ps with the breakpoints alone.
-        self.session.command("option chgtol=1e-16")
+        # It costs 1.6 times the CPU time, which the 100 sine conversions of convert cannot afford.
+        if fine_charge:
+            self.session.command("option chgtol=1e-16")
         self.session.command("save " + " ".join(f"v({node})" for node in self.names))
 
     # stimulus
@@ -442,7 +444,7 @@ SINE_CONVERSIONS = 100
 
 
 def convert_bench():
-    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS)
+    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS, fine_charge=False)
     log_file = open(os.path.join(stage.folder, "ramps.log"), "w")
 
     def log(line):

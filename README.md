@@ -30,7 +30,68 @@ outside CI in `doc/runs.md`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (estimated wire loads, no layout yet), from the whole
+`signoff run` of commit cfd09da made by `.ci/run` on a fresh clone, unless its line names another run.
+That run ended with its spec check OPEN: every row that it missed stands on the pending list
+(`signoff/pending`) with its reason. Rows marked (project) are the project's own.
+
+| Row | Limit | tt | slow | fast | |
+|---|---|---|---|---|---|
+| `function_typical`, `function_corners` | 0 gross errors | 0 | 0 | 0 | met |
+| `power` | ≤ 5 mW | 2.31 | | | met |
+| `switch_voltage` (project) | ≤ 1.95 V | 1.851 | 1.810 | 1.942 | met |
+| `settling` | ≤ 1 mV | 0.072 | 0.056 | 0.076 | met |
+| `digital_ripple` | ≤ 25 ps | 3.79 | 13.56 | 12.27 | met |
+| `digital_ripple_floor` (project) | ≤ 2 ps | 4.58 | 2.24 | 2.26 | pending |
+| `digital_ripple_floor_share` (project) | ≤ 0.25 | 0.216 | 0.196 | 0.178 | met |
+| `analog_ripple` | ≤ 0.2 mVpp | 0.259 | 2.70 | 1.07 | pending |
+| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.37 to 4.90 | | | pending |
+| `analog_ripple_floor` (project) | ≤ 0.05 mVpp | 1.55 | 0.67 | 0.89 | pending |
+| `opamp_dm_stability` | ≥ 60° | 91.8 | 94.5 | 91.2 | met |
+| `opamp_cm_stability` | ≥ 45° | 103.4 | 103.0 | 103.8 | met |
+| `opamp_reset_stability` | ≥ 45° | 58.3 | 54.1 | 54.3 | met |
+| `startup` | 0 blocks | 0 | 0 | 0 | met |
+| `oor_events` (project) | 0 conversions | 0 | 0 | 0 | met |
+| `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.80, 16.14, 1006 | 16.40, 16.86, 1049 | 14.64, 14.84, 929 | met |
+| `tap_after_sample` (project) | ≥ 0 ps | 309 | 422 | 247 | met |
+| `mdac_instant_spread` (project) | ≤ 2 ps | 0.26 | 0.30 | 0.22 | met |
+| `residue_after_trim` | ≤ 0.5 V | time-out (1) | no code (1) | no operating point (1) | pending |
+| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | outside CI (2) | | | pending |
+| `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
+
+(1) `convert` did not finish its 100 conversions at tt within its 60 minutes. At slow its code pick
+stopped, because the interpolated flip of comparator 2 fell outside its rising ramps, and at fast its
+operating point fell back to a transient one, which the bench refuses. `make convert` at tt on commit
+5bd4564, before the alignment change, gave 0.49329 V at code 51 (`runs/convert.txt`).
+(2) A run of `skew` at tt (scratch, commit 5bd4564 with `chgtol=1e-16`, before the alignment change)
+gave 54.8 ps with a floor of 9.6 ps against the 2 ps of its project row. It costs 8 to 19 CPU-minutes
+a run, so its 23 runs stay outside CI (`make skew`).
+
+The analog-ripple figures are set by the sine case and lie within a few times their own floor, which
+comes from the clock path's edges moving between identical conversions (`doc/failures.md`), so the
+stage's real supply ripple is not resolved. The MDAC's sampling network alone moves by 0.014 to
+0.037 mVpp (`doc/runs.md`). At full scale the residue's margin to ±Vref is 0.021 mV at tt, 0.674 mV at slow
+and 0.590 mV at fast, and the differential kick at the input pins at `phi1e`'s midpoint is 0.32, 0.96 and
+0.06 mV against the plan's 0.3 mV.
+
+The run's benches took these minutes, each run's from its first file to its last, with eight runs at
+once on eight cores, where a run has about one core. They come to about 430 CPU-minutes with the
+planted fault, against the 240 that the whole run must stay within, so on a two-core machine the run
+would take some three and a half hours (pending).
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| `function` | 3 | 36.3 |
+| `settling` | 3 | 30.6 |
+| `vdda_ripple` | 11 | 156.3 |
+| `vdda_ripple_floor` | 3 | 22.9 |
+| `vddd_ripple` | 3 | 33.5 |
+| `oor` | 3 | 32.0 |
+| `delay` | 3 | 30.5 |
+| `loop` | 3 | 0.1 |
+| `startup` | 3 | 4.1 |
+| `convert` | 3 | 68.9 (60 of them the time-out at tt) |
+| fault `swapped_taps` (`function` at tt) | 1 | about 12 |
 
 ## Set-up
 
