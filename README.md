@@ -74,10 +74,10 @@ stage's real supply ripple is not resolved. The MDAC's sampling network alone mo
 and 0.590 mV at fast, and the differential kick at the input pins at `phi1e`'s midpoint is 0.32, 0.96 and
 0.06 mV against the plan's 0.3 mV.
 
-The run's benches took these minutes, each run's from its first file to its last, with eight runs at
-once on eight cores, where a run has about one core. They come to about 430 CPU-minutes with the
-planted fault, against the 240 that the whole run must stay within, so on a two-core machine the run
-would take some three and a half hours (pending).
+That `.ci/run` took 70 minutes on eight cores and 356 CPU-minutes of user time, against the 240 that the
+whole run must stay within, so on a two-core machine it would take some three hours (pending). Its
+benches took these minutes, each run's from its first file to its last, with eight runs at once, where a
+run has about one core.
 
 | Bench | Runs | Minutes |
 |---|---|---|
