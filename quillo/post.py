@@ -119,8 +119,9 @@ def vdda_ripple_floor():
 EDGES = ["clk", "phi1e"] + [f"smp{i}" for i in range(6)]
 # the specification's digital_ripple row
 DIGITAL_RIPPLE_LIMIT = 25e-12
-# three falls of clk while the clock path's bias settles, and five that are judged
-EDGE_CONVERSIONS = 8
+# falls of clk while the clock path's bias settles, and then five that are judged
+EDGE_SETTLING = 3
+EDGE_CONVERSIONS = EDGE_SETTLING + 5
 
 
 def edge_falls(name, vddd):
@@ -129,7 +130,7 @@ def edge_falls(name, vddd):
     for edge, found in falls.items():
         if found.size != EDGE_CONVERSIONS:
             raise MeasurementError(f"{name}: {found.size} falls of {edge} instead of {EDGE_CONVERSIONS}")
-    return {edge: found[3:] for edge, found in falls.items()}
+    return {edge: found[EDGE_SETTLING:] for edge, found in falls.items()}
 
 
 def sampling_shift(disturbed, undisturbed):

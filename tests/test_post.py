@@ -28,19 +28,19 @@ def write_edges(path, falls_at, vddd=1.8, step=20e-12):
 
 def test_sampling_shift_finds_a_known_shift_and_keeps_phi1e_apart():
     delays = [1.80e-9] * 6
-    undisturbed = {name: falls[3:] for name, falls in edges(1.5e-9, delays).items()}
+    undisturbed = {name: falls[post.EDGE_SETTLING:] for name, falls in edges(1.5e-9, delays).items()}
     moved = [1.80e-9] * 6
     moved[4] = 1.80e-9 + 21e-12
-    disturbed = {name: falls[3:] for name, falls in edges(1.5e-9 - 3e-12, moved).items()}
+    disturbed = {name: falls[post.EDGE_SETTLING:] for name, falls in edges(1.5e-9 - 3e-12, moved).items()}
     shift, mdac_shift = post.sampling_shift(disturbed, undisturbed)
     assert shift == pytest.approx(21e-12, abs=1e-15)
     assert mdac_shift == pytest.approx(3e-12, abs=1e-15)
 
 
 def test_sampling_shift_picks_the_worst_edge_in_both_orders():
-    base = {name: falls[3:] for name, falls in edges(1.5e-9, [1.8e-9] * 6).items()}
+    base = {name: falls[post.EDGE_SETTLING:] for name, falls in edges(1.5e-9, [1.8e-9] * 6).items()}
     for moved in ([1.8e-9 - 9e-12, 1.8e-9 + 4e-12] + [1.8e-9] * 4, [1.8e-9 + 4e-12, 1.8e-9 - 9e-12] + [1.8e-9] * 4):
-        disturbed = {name: falls[3:] for name, falls in edges(1.5e-9, moved).items()}
+        disturbed = {name: falls[post.EDGE_SETTLING:] for name, falls in edges(1.5e-9, moved).items()}
         assert post.sampling_shift(disturbed, base)[0] == pytest.approx(9e-12, abs=1e-15)
 
 
@@ -48,7 +48,7 @@ def test_edge_falls_reads_edges_after_the_settling_falls(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_edges(tmp_path / "edges.txt", edges(1.5e-9, [1.8e-9 + 2e-12 * i for i in range(6)]))
     found = post.edge_falls("edges.txt", 1.8)
-    assert found["smp5"].size == post.EDGE_CONVERSIONS - 3
+    assert found["smp5"].size == post.EDGE_CONVERSIONS - post.EDGE_SETTLING
     assert np.allclose(found["smp5"] - found["clk"], 1.81e-9, atol=0.5e-12)
     assert np.allclose(found["phi1e"] - found["clk"], 1.5e-9, atol=0.5e-12)
 
