@@ -32,6 +32,8 @@ outside CI in `doc/runs.md`.
 
 Every figure below comes from the schematic (estimated wire loads, no layout yet), from the whole
 `signoff run` of commit cfd09da made by `.ci/run` on a fresh clone, unless its line names another run.
+Later commits change the documents and the pending list, the ripple benches' post scripts (the same
+figures when rerun on that run's waveforms) and `convert`, which no longer tightens `chgtol`.
 That run ended with its spec check OPEN: every row that it missed stands on the pending list
 (`signoff/pending`) with its reason. Rows marked (project) are the project's own.
 
