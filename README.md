@@ -66,7 +66,7 @@ stopped, because the interpolated flip of comparator 2 fell outside its rising r
 operating point fell back to a transient one, which the bench refuses. Without the tightened `chgtol`,
 the command that `make convert` runs (`signoff sim signoff/quillo.toml convert --corner tt --samples 0`,
 tree of commit d37e2c9) took 29 CPU-minutes and gave 0.49537 V at code 44 (`runs/convert.txt`, with its
-picture in `doc/convert.png`). Slow and fast failed there as in the signoff run.
+picture in `doc/convert.png`). Slow and fast, run the same way, failed as in the signoff run.
 (2) A run of `skew` at tt (scratch, commit 5bd4564 with `chgtol=1e-16`, before the alignment change)
 gave 54.8 ps with a floor of 9.6 ps against the 2 ps of its project row. It costs 8 to 19 CPU-minutes
 a run, so its 23 runs stay outside CI (`make skew`).
