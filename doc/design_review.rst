@@ -143,7 +143,8 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - At tt the skew at code 32 was -254 ps and the code nearest zero skew was 49, two codes from the
        search's clamp at 51.
      - The fixed delays ahead of ``phi1e`` and of the sampling clocks were moved to align code 32 at
-       tt. The held-sample measurement still puts alignment near code 44 at tt (pending).
+       tt. The held-sample measurement of ``convert`` at tt still puts alignment near code 44 (tree of
+       commit d37e2c9, schematic, ``runs/convert.txt``), so the finding stays open (pending).
      - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
        corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``long/quillo_long.toml``.
    * - F3
