@@ -1,5 +1,6 @@
 import os
 import sys
+import tomllib
 
 import numpy as np
 
@@ -10,6 +11,7 @@ from quillo.skew import mdac_sample
 from quillo.waveform import MeasurementError, environment, load, value_at
 
 VREF = 0.5
+LIMITS = "signoff/quillo.limits.toml"
 REFERENCES = {"vrefp_s": 1.15, "vrefn_s": 0.65, "vladp_s": 1.15, "vladn_s": 0.65, "vcm_s": 0.9, "vcmi_s": 0.5}
 
 
@@ -117,8 +119,6 @@ def vdda_ripple_floor():
 
 
 EDGES = ["clk", "phi1e"] + [f"smp{i}" for i in range(6)]
-# the specification's digital_ripple row
-DIGITAL_RIPPLE_LIMIT = 25e-12
 # falls of clk while the clock path's bias settles, and then five that are judged
 EDGE_SETTLING = 3
 EDGE_CONVERSIONS = EDGE_SETTLING + 5
@@ -149,7 +149,20 @@ def vddd_ripple():
     print(f"mdac_shift_ps = {mdac_shift * 1e12:.3f}")
     print(f"shift_floor_ps = {floor * 1e12:.3f}")
     print(f"mdac_shift_floor_ps = {mdac_floor * 1e12:.3f}")
-    print_floor_share("shift_floor_share", floor, shift, DIGITAL_RIPPLE_LIMIT)
+    print_floor_share("shift_floor_share", floor, shift, spec_limit("digital_ripple", "max") * 1e-12)
+
+
+def spec_limit(row, bound, path=LIMITS):
+    """A bound of one row of the locked limits, in the row's own unit."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: {error}")
+    found = [spec[bound] for spec in rows if spec.get("name") == row and bound in spec]
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: no single {bound} of row {row}")
+    return float(found[0])
 
 
 def print_floor_share(name, floor, figure, limit):

@@ -71,3 +71,18 @@ def test_floor_share_is_the_floor_over_the_margin(capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no margin" in captured.err
+
+
+def test_spec_limit_reads_the_locked_row_and_fails_when_absent(tmp_path):
+    assert post.spec_limit("digital_ripple", "max") == 25
+    assert post.spec_limit("delay_range", "min") == 800
+    with pytest.raises(MeasurementError):
+        post.spec_limit("digital_ripple", "min")
+    with pytest.raises(MeasurementError):
+        post.spec_limit("nokit_row", "max")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(MeasurementError):
+        post.spec_limit("digital_ripple", "max", path=str(garbled))
+    with pytest.raises(MeasurementError):
+        post.spec_limit("digital_ripple", "max", path=str(tmp_path / "absent.toml"))
