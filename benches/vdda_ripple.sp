@@ -18,28 +18,13 @@ vinn vinn_dc 0 pwl(
 vsinp vinp_s vinp_dc sin(0 0.25 47.3meg {18*per})
 vsinn vinn_s vinn_dc sin(0 -0.25 47.3meg {18*per})
 
-* breakpoints near each clk fall, filled in by the control section, because the sine case's samples are
-* taken there and a coarse step at the sampling instant moves the sample between the two runs
-vwindow window 0 pwl(0 0 100n 0) r=0
-rwindow window 0 1meg
+* fine steps for the sine case, whose samples move with the MDAC's and the comparators' edges
+.param pace_centre=1.0n pace_width=1.2n pace_from={18*per-10n}
+.include $ROOT/benches/pace.inc
 
 .tran 0.5n {24*per+5n} 0 2n
 .control
 optran 0 0 0 10n 1u 0
-
-* a corner every 50 ps from 0.9 to 1.9 ns after each fall of clk, around the MDAC's instant
-let wstep = 50p
-let wcount = 20
-let wpoints = vector(2*wcount + 4)
-let k = 0
-while k < wcount
-  let i = 2*k + 2
-  let wpoints[i] = 50.9n + k*wstep
-  let wpoints[i+1] = 1m*(k - 2*floor(k/2))
-  let k = k + 1
-end
-let wpoints[2*wcount+2] = 100n
-alter @vwindow[pwl] = wpoints
 
 save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 run

@@ -73,11 +73,15 @@ def settling():
     vddd = float(environment("SIGNOFF_VDDD"))
     normal = converted("settling_normal.txt", vddd)
     long = converted("settling_long.txt", vddd)
-    if normal["sample"].size != long["sample"].size:
-        raise MeasurementError("the two runs converted different numbers of samples")
+    shifted = converted("settling_shifted.txt", vddd)
+    if not normal["sample"].size == long["sample"].size == shifted["sample"].size:
+        raise MeasurementError("the three runs converted different numbers of samples")
     error = np.abs(normal["input_referred"] - long["input_referred"])[conversion.SETTLING:]
+    floor = np.abs(normal["input_referred"] - shifted["input_referred"])[conversion.SETTLING:]
     print(f"conversions = {error.size}")
     print(f"error_mv = {error.max() * 1e3:.4f}")
+    print(f"error_floor_mv = {floor.max() * 1e3:.4f}")
+    print_floor_share("error_floor_share", floor.max(), error.max(), spec_limit("settling", "max") * 1e-3)
     print(f"fullscale_residue_v = {np.max(np.abs(normal['residue'][conversion.SETTLING:])):.4f}")
 
 

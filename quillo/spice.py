@@ -3,7 +3,8 @@ import subprocess
 
 from quillo.waveform import MeasurementError
 
-FAILURES = ("error", "timestep too small", "aborted", "singular matrix", "source stepping failed", "transient op")
+FAILURES = ("error", "timestep too small", "aborted", "singular matrix", "source stepping failed",
+            "transient op failed")
 
 
 def stage_deck(title, body, root=None, trim=True):

@@ -30,15 +30,14 @@ HALF_SPAN = 150e-12
 # so the first guess of its instant lies ahead of the edge that opens the switch
 INPUT_LAG = 200e-12
 DC_LEVELS = (-0.04, 0.04)
-# conversions before those at the trim code
+# conversions before those at the trim code, and one more triple of ramps that the code pick may need
 FIRST_TRIM = 6
+SPARE = 3
 
-# fine time steps around the comparators' switch openings (their clock at 0.7 of vddd), the MDAC's
-# (phi1e at half vddd) and the latch clocks where the held samples are read
-SPACING = 10e-12
-AROUND = {"switch": 80e-12, "mdac": 80e-12, "latch": 40e-12}
-BREAK_SOURCES = 20
-FLOOR_SHIFT = 0.37
+# fine time steps from each clk fall to the latest sampling edge (benches/pace.inc), and the pacing tone's
+# shift in ps for the floor's second pass, half its period
+PACE = ".param pace_centre=1.3n pace_width=1.5n pace_from=10n"
+FLOOR_SHIFT = 50
 
 # inputs and codes change this long after the clk rise that starts a conversion's track phase,
 # and the transient pauses before it
@@ -68,20 +67,19 @@ def number(value):
 class Stage:
     """The whole stage in one ngspice process and one transient, paused to plan what follows.
 
-    The input, the code pins and the breakpoint sources change with alter while the transient is paused,
+    The input, the code pins and the pacing tone's phase change with alter while the transient is paused,
     which keeps the parsed circuit, its mismatch draw and its settled state.
     """
 
-    def __init__(self, name, conversions, fine_charge=True):
+    def __init__(self, name, conversions, fine=True):
         self.vddd = float(environment("SIGNOFF_VDDD"))
         self.folder = environment("SIGNOFF_DIR")
         self.name = name
-        self.stop = conversions * PERIOD + 1e-9
+        self.stop = (conversions + SPARE) * PERIOD + 1e-9
         self.plan, self.codes = {}, {}
         self.names = waves_of()
         self.started = False
-        self.windows = [(1.2e-9, 1.2e-9 + 3 * SPACING * (BREAK_SOURCES - 1))]
-        self.shift = 0.0
+        self.shift = 0
 
         # Every corner of the input and code waveforms falls on a corner of vedges, because a pwl source
         # that is altered during a run no longer sets breakpoints at its own corners.
@@ -92,16 +90,15 @@ class Stage:
                  f"vedges edges 0 pulse(0 1m {number(change)} 200p {number(RAMP_START + RAMP_END)} "
                  f"{number(ramp - change - 0.2e-9)} {number(PERIOD)})", "redges edges 0 1meg"]
         lines += [f"vc{bit} c{bit}_s 0 pwl(0 0 1 0)" for bit in range(6)]
-        for index, (delay, step) in enumerate(self.break_sources()):
-            lines += [f"vbreak{index} break{index} 0 {self.break_pulse(delay, step)}",
-                      f"rbreak{index} break{index} 0 1meg"]
+        lines += [PACE, f".include {os.path.join(os.getcwd(), 'benches', 'pace.inc')}"]
         self.session = Session(stage_deck(f"quillo {name}", "\n".join(lines), trim=False), self.folder, name)
         self.session.command("option gminsteps=0")
-        # The default chgtol of 1e-14 C is about the whole charge of the clock path's small nodes, so the
-        # time step did not follow their edges, and the skew moved by 33 ps with the breakpoints alone.
-        # It costs 1.6 times the CPU time, which the 100 sine conversions of convert cannot afford.
-        if fine_charge:
-            self.session.command("option chgtol=1e-16")
+        # the whole stage's operating point fails its Newton, gmin and source steps, so it is a 1 us transient
+        self.session.command("optran 0 0 0 10n 1u 0")
+        # The code pick needs its instants to a few ps, which the pacing tone gives at the default
+        # tolerances, and only the skew's own floor needs those of benches/pace.inc.
+        if not fine:
+            self.session.command("option trtol=7 chgtol=1e-14")
         self.session.command("save " + " ".join(f"v({node})" for node in self.names))
 
     # stimulus
@@ -145,33 +142,6 @@ class Stage:
             level = value
         return points
 
-    def break_sources(self):
-        """Delays and steps of pulse sources whose corners cover each window at SPACING.
-
-        A source's last corner is the next one's first, and coarse sources bridge from the ramps' start,
-        a corner of vedges, to each window. A pulse source that is altered during a run sets its next
-        breakpoint only when the run lands exactly on one of its corners, and the chain makes sure it does.
-        """
-        sources = []
-        reached = -RAMP_START
-        for start, stop in self.windows:
-            start += self.shift * SPACING
-            stop += self.shift * SPACING
-            if start - reached > 3 * SPACING:
-                sources.append((reached, (start - reached) / 3))
-            elif start > reached:
-                start = reached
-            count = max(1, math.ceil((stop - start) / (3 * SPACING)))
-            sources += [(start + 3 * SPACING * i, SPACING) for i in range(count)]
-            reached = start + 3 * SPACING * count
-        if len(sources) > BREAK_SOURCES:
-            raise MeasurementError(f"the fine windows {self.windows} need {len(sources)} breakpoint sources")
-        sources += [sources[-1]] * (BREAK_SOURCES - len(sources))
-        return [(FIRST_FALL + delay, step) for delay, step in sources]
-
-    def break_pulse(self, delay, step):
-        return f"pulse(0 1m {number(delay)} {number(step)} {number(step)} {number(step)} {number(PERIOD)})"
-
     def apply(self):
         def pwl(points, scale, offset):
             return " ".join(f"{number(t)} {offset + scale * v:.7f}" for t, v in points)
@@ -181,25 +151,15 @@ class Stage:
         self.session.command(f"alter @vinn[pwl] = [ {pwl(points, -0.5, 0.9)} ]")
         for bit in range(6):
             self.session.command(f"alter @vc{bit}[pwl] = [ {pwl(self.code_points(bit), 1, 0)} ]")
-        for index, (delay, step) in enumerate(self.break_sources()):
-            vector = " ".join(number(value) for value in (delay, step, step, step, PERIOD))
-            self.session.command(f"alter @vbreak{index}[pulse] = [ 0 1m {vector} ]")
+        self.session.command(f"alter vpace_shift dc = {self.shift}")
 
     def start_sine(self, index):
-        # the sine starts at a zero crossing, as the track phase's inputs change
+        # The sine starts at a zero crossing, as the track phase's inputs change. Its residues need no
+        # timed edge, so the pacing tone stops there.
         begin = index * PERIOD + TRACK_CHANGE
+        self.session.command(f"alter @vpace_on[pwl] = [ 0 0 10n 0 11n 1 {number(begin)} 1 {number(begin + 1e-9)} 0 ]")
         self.session.command(f"alter @vsinep[sin] = [ 0 {VREF / 2} 47.3meg {number(begin)} ]")
         self.session.command(f"alter @vsinen[sin] = [ 0 {-VREF / 2} 47.3meg {number(begin)} ]")
-
-    def set_windows(self, instants):
-        windows = []
-        for instant, around in sorted(instants):
-            start, stop = instant - around, instant + around
-            if windows and start <= windows[-1][1]:
-                windows[-1] = (windows[-1][0], max(stop, windows[-1][1]))
-            else:
-                windows.append((start, stop))
-        self.windows = windows
 
     # simulation
 
@@ -301,7 +261,7 @@ class SkewRun:
         self.stage, self.log = stage, log
         self.eps = None
 
-    def triple(self, record, first, comparator):
+    def fit(self, record, first, comparator):
         indices = [first, first + 1, first + 2]
         kinds = [self.stage.plan[i] for i in indices]
         delays = [kind[3] for kind in kinds]
@@ -318,25 +278,22 @@ class SkewRun:
         gain = mdac["slope"] / SLOPE
         self.log(f"comparator {comparator}: instant {fit['instant'] * 1e12:.2f} ps, alpha {fit['slope'] / SLOPE:.4f}, "
                  f"MDAC instant {mdac['instant'] * 1e12:.2f} ps, gain {gain:.4f}")
-        check_decisions(fit, list(zip(delays, held, decisions, [True, True, False])), POLARITY)
         if not 0.8 < gain < 1.2:
             raise MeasurementError(f"the MDAC follows the ramp with a gain of {gain:.3f}")
+        return fit, mdac, list(zip(delays, held, decisions, [True, True, False]))
+
+    def triple(self, record, first, comparator):
+        fit, mdac, conversions = self.fit(record, first, comparator)
+        check_decisions(fit, conversions, POLARITY)
         return fit["instant"], mdac["instant"]
 
 
-def windows_at(switches, mdac, latches=None):
-    instants = [(np.min(switches), AROUND["switch"]), (np.max(switches), AROUND["switch"]), (mdac, AROUND["mdac"])]
-    if latches is None:
-        return instants
-    return instants + [(np.min(latches), AROUND["latch"]), (np.max(latches), AROUND["latch"])]
-
-
-def pick_code(stage, run, log, held=True):
+def pick_code(stage, run, log):
     """Code nearest zero skew from the delays at codes 0, 32 and 63 and comparator 2's skew at code 32.
 
     Conversion 0 settles the common-mode feedback, conversions 1 and 2 hold the DC inputs that give the
     gain error, and conversions 3 to 5 ramp through comparator 2's threshold at code 32. The instants of
-    all six comparators at the chosen code follow from their edges, and the fine windows are set there.
+    all six comparators at the chosen code follow from their edges.
     """
     stage.plan[0] = ("dc", 0.0)
     stage.plan[1], stage.plan[2] = ("dc", DC_LEVELS[0]), ("dc", DC_LEVELS[1])
@@ -348,17 +305,26 @@ def pick_code(stage, run, log, held=True):
     if latest > RAMP_END - 0.15e-9:
         raise MeasurementError(f"a latch fires {latest * 1e12:.0f} ps after the clk pin's fall, too near the ramps' end")
 
-    # comparator 2 at code 32, its instant first guessed from its switch's edge
+    # comparator 2 at code 32, its instant first guessed from its switch's edge, and once more from the
+    # first triple's flip when that lies outside its rising ramps
     switches = edges[32]["switches"]
-    stage.set_windows(windows_at(edges[32]["switches"], edges[32]["mdac"], edges[32]["latches"]))
-    for index in range(3, 6):
-        stage.codes[index] = 32
-    plan_ramps(stage, 3, [2], {2: switches[2] - INPUT_LAG}, FIRST_HALF_SPAN)
-    time, waves = stage.run_until(6 * PERIOD + PAUSE)
-    record = Record(time, waves, stage.vddd)
-    run.eps = record.gain_error([1, 2], DC_LEVELS)
-    log(f"gain error {run.eps * 100:.4f} %")
-    comparator32, mdac32 = run.triple(record, 3, 2)
+    first, guess = 3, switches[2] - INPUT_LAG
+    while True:
+        for index in range(first, first + 3):
+            stage.codes[index] = 32
+        plan_ramps(stage, first, [2], {2: guess}, FIRST_HALF_SPAN)
+        time, waves = stage.run_until((first + 3) * PERIOD + PAUSE)
+        record = Record(time, waves, stage.vddd)
+        if run.eps is None:
+            run.eps = record.gain_error([1, 2], DC_LEVELS)
+            log(f"gain error {run.eps * 100:.4f} %")
+        fit, _, _ = run.fit(record, first, 2)
+        flip = fit["instant"] + fit["offset"] / fit["slope"]
+        if abs(flip - guess) < FIRST_HALF_SPAN or first > 3:
+            break
+        log(f"flip at {flip * 1e12:.1f} ps, outside the ramps around {guess * 1e12:.1f} ps: ramps once more")
+        first, guess = first + SPARE, flip
+    comparator32, mdac32 = run.triple(record, first, 2)
     step = (edges[63]["middle"] - edges[0]["middle"]) / 63
     skew32 = comparator32 - mdac32
     code = aligned_code(32, skew32, step)
@@ -371,9 +337,7 @@ def pick_code(stage, run, log, held=True):
 
     switches = at_code({c: edges[c]["switches"] for c in edges})
     offset = comparator32 - edges[32]["switches"][2]
-    latches = at_code({c: edges[c]["latches"] for c in edges}) if held else None
-    stage.set_windows(windows_at(switches, at_code({c: edges[c]["mdac"] for c in edges}), latches))
-    return {"code": code, "step": step, "skew32": skew32, "edges": edges,
+    return {"code": code, "step": step, "skew32": skew32, "edges": edges, "next": first + 3,
             "centres": {k: switches[k] + offset for k in COMPARATORS}}
 
 
@@ -406,12 +370,12 @@ def skew_bench():
         picked = pick_code(stage, run, log)
         results, spreads = [], []
         for repeat in range(passes):
-            first = FIRST_TRIM + 18 * repeat
+            first = picked["next"] + 18 * repeat
             for index in range(first, first + 18):
                 stage.codes[index] = picked["code"]
             plan_ramps(stage, first, COMPARATORS, picked["centres"], HALF_SPAN)
             stage.shift = FLOOR_SHIFT * repeat
-            time, waves = stage.run_until(min((first + 18) * PERIOD + PAUSE, stage.stop))
+            time, waves = stage.run_until((first + 18) * PERIOD + PAUSE)
             record = Record(time, waves, stage.vddd)
             skews = {}
             for k in COMPARATORS:
@@ -444,7 +408,7 @@ SINE_CONVERSIONS = 100
 
 
 def convert_bench():
-    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS, fine_charge=False)
+    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS, fine=False)
     log_file = open(os.path.join(stage.folder, "ramps.log"), "w")
 
     def log(line):
@@ -453,19 +417,19 @@ def convert_bench():
 
     run = SkewRun(stage, log)
     try:
-        # the sine conversions read no held sample, so they need no fine steps at the latches
-        picked = pick_code(stage, run, log, held=False)
-        for index in range(FIRST_TRIM, FIRST_TRIM + SINE_CONVERSIONS):
+        picked = pick_code(stage, run, log)
+        first = picked["next"]
+        for index in range(first, first + SINE_CONVERSIONS):
             stage.codes[index] = picked["code"]
             stage.plan[index] = ("sine",)
-        stage.start_sine(FIRST_TRIM)
-        time, waves = stage.run_until(stage.stop)
+        stage.start_sine(first)
+        time, waves = stage.run_until((first + SINE_CONVERSIONS) * PERIOD + PAUSE)
         record = Record(time, waves, stage.vddd)
     finally:
         stage.close()
         log_file.close()
 
-    found = {key: value[FIRST_TRIM:] for key, value in record.found.items()}
+    found = {key: value[first:first + SINE_CONVERSIONS] for key, value in record.found.items()}
     if found["sample"].size != SINE_CONVERSIONS:
         raise MeasurementError(f"{found['sample'].size} sine conversions instead of {SINE_CONVERSIONS}")
     draw(found, os.path.join(stage.folder, "convert.png"))
