@@ -332,3 +332,53 @@ to the input, so the stage's gain came closer to four. The switches' lost body e
 not confirmed. With the clock path's alignment change merged too, the margin at tt is 0.021 mV in the
 signoff run of commit cfd09da (schematic), with no gross error. The cause is not found and it stands on the
 pending list.
+
+## Code 32 behind the MDAC's instant (alignment)
+
+The held-sample pick of the whole stage at tt put comparator 2's instant at code 32 190.2 ps ahead of the
+MDAC's, with a 15.96 ps step, so the aligned code was 44 (scratch run of `pick_code` with `reltol=1e-4
+trtol=1`, tree of commit 3b9bf79, schematic). A scratch deck of the clock generator, the delay line at code
+32, the six comparators and the MDAC with its bootstraps and op-amp, all on ideal ramps at the pins, split
+the skew into three parts (same tree, schematic). Times are from the `clk` pin's fall, edges at half of vddd,
+and the comparators' instants are read from the held sample at their latch clock, as the skew bench does.
+
+| Part | tt | slow | fast |
+|---|---|---|---|
+| Comparator's instant less its `smp` edge | -169.0 ps | -619.6 ps | -103.6 ps |
+| The same, read 1.2 ns after the latch clock | not read | -225.1 ps | -93.5 ps |
+| MDAC's instant less `phi1e`'s fall | -36.0 ps | -27.8 ps | -41.5 ps |
+| `smp` edge less `phi1e`'s fall at code 32 | -39.8 ps | +42.7 ps | -147.8 ps |
+| Sum | -172.8 ps | -549.0 ps | -210.0 ps |
+
+The sum at tt lies 17.4 ps from the whole stage's figure. With ideal ramps the pins carry no lag, while in the
+stage the 50 ohm sources feed the six comparators' sampling capacitors until their switches open, which
+is about 50 ohm times 0.34 pF, 17 ps, more lag at the comparators' instant than at the MDAC's. The real
+comparator loads also delay `smp` by 43 ps and `phi1e` by 15 ps against the estimated loads of the block
+benches.
+
+The fixed load of the delay line (`MCBASE`) is now 20 units instead of 10, which moves every sampling edge by
+about 201 ps at tt (`benches/blocks/clock_gen_timing.sp` at tt, schematic). The replica's alignment units
+were left alone, because fewer of them would shorten the ramp that offsets the supply sensitivity of the
+gates ahead of `phi1e`.
+
+The same pick on the new circuit gives a skew of +37.1 ps at code 32 with a 15.94 ps step, so the aligned code
+is 30 at tt (scratch run as above, on this change, schematic). The sampling edge moved by 201 ps and
+comparator 2's instant by 224.5 ps, while the MDAC's moved by -2.9 ps. The comparators now sample after the
+MDAC, so at their instant the MDAC's capacitors no longer load the pins and their lag is shorter. From the
+parts above, with the fixed load's 18.6 to 21 ps a unit scaled by the step, the aligned code is estimated at 35
+at fast and 53 at slow. The code at slow fails for the reason in the next section.
+
+## Comparator deciding on unsettled bottom plates at slow (aligned code)
+
+At slow the comparators' effective instant lies 620 ps ahead of their `smp` edge, against 225 ps for
+the sample that their top plates hold once the bottom plates have settled on the taps (the table above).
+`sub_tap` rises 3.14 ns after `clk` at slow, the bottom plates then settle on the taps with a time constant of
+about 115 ps, and the latch clock rises at 3.67 ns, when about 10 % of the step from the input to the tap is
+still left. A decision then weighs the input at the bottom plates' release, some 1.9 ns after the sample, and
+on a ramp that looks like an instant 395 ps earlier. At fast the two readings differ by 10 ps, and at tt the settled
+one was not taken. Alignment moves by about 22 codes from tt to slow, and no fixed delay ahead of
+`phi1e` or in the delay line can hold the aligned code within 16 to 47 at both. With the new fixed load the
+aligned code is estimated at 53 at slow, from the parts above. The latch must fire later after the bottom plates'
+move at slow, or the tap switches must settle faster. `phi2` rises 5.44 ns after `clk` at slow, which leaves
+room for a later latch there, but only 0.33 ns separates the latch clock from `phi2` at fast, so the added delay must
+follow the slow corner alone. The comparator is not changed yet.
