@@ -34,6 +34,8 @@ Every figure below comes from the schematic (estimated wire loads, no layout yet
 `signoff run` of commit cfd09da made by `.ci/run` on a fresh clone, unless its line names another run.
 Later commits change the documents and the pending list, the ripple benches' post scripts (the same
 figures when rerun on that run's waveforms) and `convert`, which no longer tightens `chgtol`.
+The delay line's fixed load doubled after that run, which moves every sampling edge by about 200 ps and
+leaves the steps, `phi1e` and the tap margin within a few ps; its `delay` figures are in `doc/failures.md`.
 That run ended with its spec check OPEN: every row that it missed stands on the pending list
 (`signoff/pending`) with its reason. Rows marked (project) are the project's own.
 

@@ -368,6 +368,20 @@ MDAC, so at their instant the MDAC's capacitors no longer load the pins and thei
 parts above, with the fixed load's 18.6 to 21 ps a unit scaled by the step, the aligned code is estimated at 35
 at fast and 53 at slow. The code at slow fails for the reason in the next section.
 
+`signoff sim signoff/quillo.toml delay` on commit e7ebf22 (schematic, estimated loads) gives these figures:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Smallest and largest step | 15.75, 16.11 ps | 16.41, 16.91 ps | 14.62, 14.82 ps |
+| Range, codes 0 to 63 | 1004.1 ps | 1048.8 ps | 926.9 ps |
+| Delay at code 32 | 1736.4 ps | 1921.5 ps | 1553.6 ps |
+| `phi1e` after `clk` | 1603.6 ps | 1693.8 ps | 1544.8 ps |
+| `phi1e` spread over the codes | 0.246 ps | 0.335 ps | 0.213 ps |
+| Tap margin | 303.0 ps | 419.1 ps | 243.0 ps |
+
+The code-32 delay grew by 201, 207 and 184 ps at tt, slow and fast. `benches/blocks/clock_gen_supply.sp` at slow
+on this change gives -0.428 ps/mV for `phi1e` and -0.375 ps/mV for `smp0` at code 63 (schematic).
+
 ## Comparator deciding on unsettled bottom plates at slow (aligned code)
 
 At slow the comparators' effective instant lies 620 ps ahead of their `smp` edge, against 225 ps for
