@@ -132,12 +132,15 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - serious
      - Moving every breakpoint of ``vdda_ripple`` by 13 ps, with no ripple, changed the sine case's
        input-referred residues by 0.63 mVpp at tt, three times the 0.2 mVpp limit.
-     - The ripple benches build fine time steps in a window around each sampling instant in their
-       control sections, and print the same figure from two undisturbed runs whose windows differ by
-       half a step.
-     - ``vdda_ripple_floor`` (project row ``analog_ripple_floor``, at most 0.05 mVpp) and
+     - Breakpoint windows restart ngspice's integration at first order and moved the edges themselves.
+       Every bench that times an edge or reads a sample forces its step with a 10 GHz pacing tone on a
+       capacitor of its own (``benches/pace.inc``, with ``trtol=1``), and prints the same figure from
+       two undisturbed runs whose tones differ by half a period.
+     - ``vdda_ripple_floor`` (project row ``analog_ripple_floor``, at most 0.05 mVpp),
        ``vddd_ripple`` (``digital_ripple_floor``, at most 2 ps, and ``digital_ripple_floor_share``, at
-       most a quarter of the margin). ``skew`` prints ``skew_floor_ps``.
+       most a quarter of the margin), ``delay`` (``delay_floor`` and ``mdac_instant_spread_floor``, at
+       most 0.2 ps) and ``settling`` (``settling_floor_share``, with one breakpoint moved). ``skew``
+       prints ``skew_floor_ps``.
    * - F2
      - serious
      - At tt the skew at code 32 was -254 ps and the code nearest zero skew was 49, two codes from the
@@ -238,7 +241,7 @@ Review of the changed plan
      - A floor of a quarter of the limit means nothing for a limit of 0 and too much for a tight one.
      - Each floor is held below a quarter of its figure's margin and below a cap.
      - ``digital_ripple_floor`` and ``digital_ripple_floor_share``, ``analog_ripple_floor``,
-       ``skew_floor``. The delay bench's floor is not printed yet (pending).
+       ``delay_floor``, ``mdac_instant_spread_floor``, ``settling_floor_share`` and ``skew_floor``.
    * - G6
      - moderate
      - Reading the MDAC as (vres + D Vref)/4 moves its instant by 1.3 to 1.7 ps when ``D`` changes.

@@ -396,3 +396,31 @@ aligned code is estimated at 53 at slow, from the parts above. The latch must fi
 move at slow, or the tap switches must settle faster. `phi2` rises 5.44 ns after `clk` at slow, which leaves
 room for a later latch there, but only 0.33 ns separates the latch clock from `phi2` at fast, so the added delay must
 follow the slow corner alone. The comparator is not changed yet.
+
+## Breakpoint windows that moved the edges they were meant to time
+
+The edge spread of the entry above was the time step after all. ngspice restarts its integration at first
+order at every breakpoint, so a window of breakpoints 50 ps apart integrated the clock path's edges mostly
+with backward Euler, and where each breakpoint fell against an edge set the edge's error. On the
+`clock_gen` and `delay_line` block at code 32 with the whole stage's tolerances (scratch runs at tt on the
+tree of commit 3b9bf79, schematic), moving those breakpoints by 25 ps moved `smp0` by 3.2 ps and `phi1e`
+by up to 1.3 ps, and both wandered by 2.5 to 3.4 ps from one identical period to the next. With no window at
+all the edges wandered by over 100 ps. Tightening `reltol` to 1e-4 with `trtol=1` brought the spread to
+0.13 ps but cost about five times the steps of the whole stage.
+
+The decks now force the step with `benches/pace.inc`: a 10 GHz tone on a 100 pF capacitor of its own, under
+a smooth window from the fall of `clk` to the last timed edge, so that the truncation error of that
+capacitor keeps the step near 3.5 ps there without a single breakpoint. With `trtol=1`, and `chgtol` raised
+to 1e-13 C so that the small nodes take long steps outside the window, moving the tone by half its period
+moved `smp0` by at most 0.11 ps and `phi1e` by 0.05 ps on the same block. A faster tone at the default
+`trtol` gave single edges 10 ps off, so the tolerance stays. On the whole stage the floors fell from 4.58 ps
+to 0.073 ps (`vddd_ripple`, `digital_ripple_floor`) and from 1.55 to 0.013 mVpp (`vdda_ripple_floor`,
+`analog_ripple_floor`), both `signoff sim` at tt on the tree of commit 92b1cbb, schematic, at about twice
+the CPU time of a tran. `phi1e` still drifts by 1.8 ps over the first eight conversions after the operating
+point in both runs alike, which is the clock path's bias settling and not the step.
+
+A first version of the window gave no steps at all after the first period: in a B source's expression
+ngspice pastes a braced sum such as `{clk_high+clk_low}` without its parentheses, so `time/{a+b}` became
+`time/a+b`. The window's period and centre are now parameters of their own. The delay bench with the tone,
+`reltol=1e-4` and `trtol=1` stopped with "timestep too small" at the first fall of `clk`, so it keeps the
+default `reltol`.
