@@ -2,12 +2,13 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/quillo.toml
 
-.PHONY: all netlists deps test signoff convert skew mismatch-margins clean
+.PHONY: all netlists layout core-signoff deps test signoff convert skew mismatch-margins clean
 
 all: netlists
 
@@ -22,6 +23,16 @@ build/netlist/%.spice: xschem/%.sch
 	     head && /^\*\+/ { sub(/^\*/, ""); print; next } { head = 0 } \
 	     /^\*\*\.ends/ { sub(/^\*\*/, "") } !/^\.end$$/' build/netlist/$*.xschem.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# Magic keeps going after an error in a batch script, so the cell written last is checked for
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s build/gds/comparator.gds || { echo "layout/core.tcl wrote no comparator.gds"; exit 1; }
+
+core-signoff: netlists layout
+	signoff run signoff/core.toml
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

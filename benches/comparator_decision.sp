@@ -1,0 +1,80 @@
+comparator decision at 1 mV past its own threshold, extracted layout
+
+vdd vddd 0 {vddd}
+vgnd vss 0 0
+
+* input around the t7/t9 threshold, which the control block bisects
+vinp inp_s 0 dc 0.86875
+vinn inn_s 0 dc 0.93125
+rinp inp_s inp 50
+rinn inn_s inn 50
+vtapp tapp_s 0 dc 0.86875
+vtapn tapn_s 0 dc 0.93125
+rtapp tapp_s tapp 50
+rtapn tapn_s tapn 50
+ctapp tapp 0 4p
+ctapn tapn 0 4p
+vvcm vcm_s 0 dc 0.9
+rvcm vcm_s vcm 50
+
+* one conversion every 10 ns
+vsmp smp_s 0 pulse({vddd} 0 0.8n 0.2n 0.2n 4.2n 10n)
+vtap tap_s 0 pulse(0 {vddd} 1.7n 0.2n 0.2n 3.1n 10n)
+vlat lat_s 0 pulse(0 {vddd} 1.9n 0.2n 0.2n 2.9n 10n)
+rsmp smp_s smp 50
+rtap tap_s tap 50
+rlat lat_s lat 50
+
+cq q 0 20f
+cqb qb 0 20f
+
+xdut inp inn tapp tapn vcm smp tap lat q qb vddd vss comparator
+
+.csparam half={vddd/2}
+
+.control
+save v(q) v(lat)
+let ideal = 0.86875 - 0.93125
+let lo = ideal - 0.03
+let hi = ideal + 0.03
+let step = 0
+while step < 10
+  let mid = (lo + hi)/2
+  alter vinp dc = 0.9 + mid/2
+  alter vinn dc = 0.9 - mid/2
+  tran 5p 16n
+  meas tran q2 find v(q) at=14.8n
+  if q2 > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let step = step + 1
+end
+let threshold = (lo + hi)/2
+let offset = (threshold - ideal)*1000
+echo "offset_mv = $&offset"
+
+* rising and falling decisions, 1 mV either side, in the second conversion
+alter vinp dc = 0.9 + (threshold + 0.001)/2
+alter vinn dc = 0.9 - (threshold + 0.001)/2
+tran 2p 16n
+let t_rise = 1
+meas tran t_rise trig v(lat) val=$&half rise=1 targ v(q) val=$&half rise=1 td=11n
+let rise_ps = t_rise*1e12
+set rise_ps = "$&rise_ps"
+destroy all
+alter vinp dc = 0.9 + (threshold - 0.001)/2
+alter vinn dc = 0.9 - (threshold - 0.001)/2
+tran 2p 16n
+let t_fall = 1
+meas tran t_fall trig v(lat) val=$&half rise=1 targ v(q) val=$&half fall=1 td=11n
+let decision_ps = t_fall*1e12
+if $rise_ps > decision_ps
+  let decision_ps = $rise_ps
+end
+echo "decision_1mv_ps = $&decision_ps"
+.endc
+
+.end
