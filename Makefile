@@ -24,12 +24,17 @@ build/netlist/%.spice: xschem/%.sch
 	     /^\*\*\.ends/ { sub(/^\*\*/, "") } !/^\.end$$/' build/netlist/$*.xschem.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
-# Magic keeps going after an error in a batch script, so the cell written last is checked for
+# one Magic run for each drawn cell (layout/core.tcl says why); Magic keeps going after an error
+# in a batch script, so each GDS is checked for
+DRAWN := comparator delay_line clock_gen core
+
 layout:
 	@mkdir -p build/gds
 	rm -f build/gds/*.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
-	@test -s build/gds/comparator.gds || { echo "layout/core.tcl wrote no comparator.gds"; exit 1; }
+	for cell in $(DRAWN); do \
+	    LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/gds/$$cell.log 2>&1; \
+	    test -s build/gds/$$cell.gds || { echo "layout/core.tcl wrote no $$cell.gds, see build/gds/$$cell.log"; exit 1; }; \
+	done
 
 core-signoff: netlists layout
 	signoff run signoff/core.toml

@@ -4,6 +4,18 @@ drc off
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
 file mkdir $out
 
+# Magic leaves the poly resistors' implant (86/20) out of every GDS after the first one written
+# in a session, so each run writes one cell, the one named in LAYOUT_CELL
+set written [expr {[info exists env(LAYOUT_CELL)] ? $env(LAYOUT_CELL) : "core"}]
+proc write_cell {cell} {
+    global out written
+    if {$cell eq $written} {
+        load $cell
+        gds write $out/$cell.gds
+        quit -noprompt
+    }
+}
+
 # grid and wiring sizes, in Magic internal units of 5 nm
 set unit_max_w 5.0
 set via1 52
@@ -31,34 +43,52 @@ proc internal {microns} {
 }
 
 # device tables
-# mos: name model w l drain gate source body units
+# mos: name model w l drain gate source body units (split along w)
 # cap: name cap_mim w l top bottom units (split along l)
+# res: name res_high_po_0p69 w l end end body units (in series, split along l)
 
-proc mos_kind {model} {
+proc kind {model} {
+    if {$model eq "cap_mim"} { return c }
+    if {[string match "res_*" $model]} { return r }
     if {[string match "*pfet*" $model]} { return p }
     return n
+}
+
+proc mos_kind {model} {
+    return [kind $model]
 }
 
 proc unit_sizes {entry} {
     lassign $entry name model w l
     set units [lindex $entry end]
-    if {$model eq "cap_mim"} {
+    if {[kind $model] in {c r}} {
         return [list $w [expr {$l / double($units)}]]
     }
     return [list [expr {$w / double($units)}] $l]
 }
 
 # the nets of one unit, with every net tied off in a dummy
-proc unit_nets {entry dummy} {
+proc unit_nets {entry dummy {index 0}} {
     lassign $entry name model
-    if {$model eq "cap_mim"} {
-        set nets [lrange $entry 4 5]
-        if {$dummy} { set nets {vss vss} }
-    } else {
-        set nets [lrange $entry 4 7]
-        if {$dummy} {
-            set tie [expr {[mos_kind $model] eq "p" ? "vddd" : "vss"}]
-            set nets [list $tie $tie $tie $tie]
+    set units [lindex $entry end]
+    switch [kind $model] {
+        c {
+            set nets [lrange $entry 4 5]
+            if {$dummy} { set nets {vss vss} }
+        }
+        r {
+            lassign [lrange $entry 4 6] first last body
+            set a [expr {$index == 0 ? $first : "[string tolower $name]_$index"}]
+            set b [expr {$index == $units - 1 ? $last : "[string tolower $name]_[expr {$index + 1}]"}]
+            set nets [list $a $b $body]
+            if {$dummy} { set nets {vss vss vss} }
+        }
+        default {
+            set nets [lrange $entry 4 7]
+            if {$dummy} {
+                set tie [expr {[kind $model] eq "p" ? "vddd" : "vss"}]
+                set nets [list $tie $tie $tie $tie]
+            }
         }
     }
     return $nets
@@ -81,6 +111,8 @@ proc make_unit {instance entry x y} {
         # the generator's own floor of 2 um is above the rule's
         dict set params wmin 1.0
         dict set params lmin 1.0
+    } elseif {[kind $model] eq "r"} {
+        dict set params viagt 100
     } else {
         dict set params nf 1
         dict set params viagt 100
@@ -100,12 +132,25 @@ proc make_unit {instance entry x y} {
 
 # terminals of a unit centred at cx cy, each {net x y layer}: m1 gets a via1 and an m2 stub,
 # m4 a stub of its own; with draw set, the m1 landings are painted too, and flip -1 mirrors the unit
-proc unit_terminals {entry dummy cx cy {draw 0} {flip 1}} {
+proc unit_terminals {entry dummy cx cy {draw 0} {flip 1} {index 0}} {
     lassign $entry name model
     lassign [unit_sizes $entry] w l
-    set nets [unit_nets $entry $dummy]
+    set nets [unit_nets $entry $dummy $index]
     set half_w [expr {round($w * 100)}]
     set half_l [expr {round($l * 100)}]
+    if {[kind $model] eq "r"} {
+        lassign $nets top bottom body
+        set top_y [expr {$cy + $half_l + 200}]
+        set bottom_y [expr {$cy - $half_l - 200}]
+        set ring_y [expr {$cy + $half_l + 529}]
+        if {$draw} {
+            # lower end carried out beside the body
+            rect metal1 $cx [expr {$bottom_y - 26}] [expr {$cx + 298}] [expr {$bottom_y + 26}]
+            rect metal1 [expr {$cx - 158}] [expr {$ring_y - 32}] [expr {$cx - 82}] [expr {$ring_y + 32}]
+        }
+        return [list [list $top $cx [expr {$top_y - 100}] m1] [list $bottom [expr {$cx + 260}] $bottom_y m1] \
+                    [list $body [expr {$cx - 120}] $ring_y m1]]
+    }
     if {$model eq "cap_mim"} {
         lassign $nets top bottom
         return [list [list $top [expr {$cx - $flip * 146}] $cy m4] \
@@ -146,6 +191,7 @@ proc gap {left right} {
     lassign $left left_model left_body
     lassign $right right_model right_body
     if {$left_model eq "cap_mim" || $right_model eq "cap_mim"} { return 240 }
+    if {[kind $left_model] eq "r" || [kind $right_model] eq "r"} { return 240 }
     if {[mos_kind $left_model] ne [mos_kind $right_model]} { return 300 }
     if {[mos_kind $left_model] eq "p" && $left_body ne $right_body} { return 280 }
     return 0
@@ -328,7 +374,7 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
                 sideways
                 select clear
             }
-            lappend units [list ${name}_$index $entry [expr {$x + $width / 2}] $height $width $flip]
+            lappend units [list ${name}_$index $entry [expr {$x + $width / 2}] $height $width $flip $index]
             set previous $key
             incr x $width
             incr count
@@ -347,7 +393,7 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
         set shift [expr {$axis - $width / 2}]
         set moved {}
         foreach unit $units {
-            lassign $unit instance entry cx height unit_width flip
+            lassign $unit instance entry cx height unit_width flip index
             select cell $instance
             move e $shift
             select clear
@@ -355,7 +401,7 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
             if {[lindex $entry 1] eq "cap_mim"} {
                 lappend blocked [list [expr {$cx - $unit_width / 2}] [expr {$cx + $unit_width / 2}]]
             }
-            lappend moved [list $instance $entry $cx $height $flip]
+            lappend moved [list $instance $entry $cx $height $flip $index]
         }
         lappend shifted $moved
     }
@@ -367,8 +413,8 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
     set k 0
     foreach units $shifted {
         foreach unit $units {
-            lassign $unit instance entry cx height flip
-            foreach terminal [unit_terminals $entry $dummy $cx 0 0 $flip] {
+            lassign $unit instance entry cx height flip index
+            foreach terminal [unit_terminals $entry $dummy $cx 0 0 $flip $index] {
                 lassign $terminal net x
                 if {![dict exists $rows_of $net] || $k ni [dict get $rows_of $net]} { dict lappend rows_of $net $k }
                 dict lappend xs $net $x
@@ -405,13 +451,13 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
         set top $y
         set terminals {}
         foreach unit $units {
-            lassign $unit instance entry cx height flip
+            lassign $unit instance entry cx height flip index
             if {$y != $parked} {
                 select cell $instance
                 move n [expr {$y - $parked}]
                 select clear
             }
-            lappend terminals {*}[unit_terminals $entry $dummy $cx [expr {$y + $height / 2}] 1 $flip]
+            lappend terminals {*}[unit_terminals $entry $dummy $cx [expr {$y + $height / 2}] 1 $flip $index]
             set top [expr {max($top, $y + $height)}]
         }
         set base [expr {$top + $row_margin}]
@@ -459,6 +505,44 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
     set cell_width($cell) $right
     set cell_height($cell) $height
     puts "$cell: $count units, [llength $rows] rows, [dict size $column_of] columns, [expr {$right / 200.0}] x [expr {$height / 200.0}] um"
+}
+
+
+# names of a table's entries whose model is one of models, in the table's order
+proc pick {table models {exclude {}}} {
+    set names {}
+    dict for {name entry} $table {
+        if {[lindex $entry 1] ni $models} { continue }
+        set skip 0
+        foreach pattern $exclude {
+            if {[string match $pattern $name]} { set skip 1 }
+        }
+        if {!$skip} { lappend names $name }
+    }
+    return $names
+}
+
+# rows of at most count units each, splitting a device between rows where needed
+proc split_rows {table names count} {
+    set rows {}
+    set row {}
+    set room $count
+    foreach name $names {
+        set left [lindex [dict get $table $name] end]
+        while {$left > 0} {
+            set take [expr {min($left, $room)}]
+            lappend row $name:$take
+            incr left -$take
+            incr room -$take
+            if {$room == 0} {
+                lappend rows [list plain $row]
+                set row {}
+                set room $count
+            }
+        }
+    }
+    if {[llength $row]} { lappend rows [list plain $row] }
+    return $rows
 }
 
 # comparator
@@ -543,7 +627,518 @@ set comparator_pairs {
 }
 set comparator_ports {inp inn tapp tapn vcm smp tap lat q qb vddd vss}
 
+# delay line
+set delay_line {
+    DIODE  {DIODE nfet_01v8 0.5 0.25 bias_n bias_n vss vss 1}
+    DECAP  {DECAP nfet_01v8_lvt 32 8 vss bias_n vss vss 8}
+    PDECAP {PDECAP pfet_01v8 4 4 vddd bias_p vddd vddd 1}
+    NIN    {NIN nfet_01v8 2 0.15 inb in vss vss 1}
+    PIN    {PIN pfet_01v8 4 0.15 inb in vddd vddd 1}
+    PRE    {PRE pfet_01v8 2 0.15 x inb vddd vddd 1}
+    SW     {SW nfet_01v8 4 0.15 x inb mid vss 1}
+    STARVE {STARVE nfet_01v8 4 0.25 mid bias_n vss vss 8}
+    DET    {DET nfet_01v8 2 0.25 y x vss vss 4}
+    LOAD   {LOAD pfet_01v8_lvt 2 0.35 y bias_p vddd vddd 2}
+    NY1    {NY1 nfet_01v8 1 0.15 y1 y vss vss 1}
+    PY1    {PY1 pfet_01v8 0.5 0.15 y1 y vddd vddd 1}
+    NY2    {NY2 nfet_01v8 2 0.15 y2 y1 vss vss 1}
+    PY2    {PY2 pfet_01v8 4 0.15 y2 y1 vddd vddd 1}
+    NOUT   {NOUT nfet_01v8 4 0.15 out y2 vss vss 1}
+    POUT   {POUT pfet_01v8 8 0.15 out y2 vddd vddd 2}
+    NNA    {NNA nfet_01v8 0.42 0.15 na c5 vss vss 1}
+    PNA    {PNA pfet_01v8 0.42 0.15 na c5 vddd vddd 1}
+    NNB    {NNB nfet_01v8 0.42 0.15 nb c4 vss vss 1}
+    PNB    {PNB pfet_01v8 0.42 0.15 nb c4 vddd vddd 1}
+    NNC    {NNC nfet_01v8 0.42 0.15 nc c3 vss vss 1}
+    PNC    {PNC pfet_01v8 0.42 0.15 nc c3 vddd vddd 1}
+    PT1_0  {PT1_0 pfet_01v8 0.42 0.15 t1 na vddd vddd 1}
+    PT1_1  {PT1_1 pfet_01v8 0.42 0.15 t1 nb vddd vddd 1}
+    PT1_2  {PT1_2 pfet_01v8 0.42 0.15 t1 nc vddd vddd 1}
+    NT1_0  {NT1_0 nfet_01v8 0.42 0.15 t1 na t1_n0 vss 1}
+    NT1_1  {NT1_1 nfet_01v8 0.42 0.15 t1_n0 nb t1_n1 vss 1}
+    NT1_2  {NT1_2 nfet_01v8 0.42 0.15 t1_n1 nc vss vss 1}
+    PT2_0  {PT2_0 pfet_01v8 0.42 0.15 t2 na vddd vddd 1}
+    PT2_1  {PT2_1 pfet_01v8 0.42 0.15 t2 nb vddd vddd 1}
+    NT2_0  {NT2_0 nfet_01v8 0.42 0.15 t2 na t2_n0 vss 1}
+    NT2_1  {NT2_1 nfet_01v8 0.42 0.15 t2_n0 nb vss vss 1}
+    NT3_c  {NT3_c nfet_01v8 0.42 0.15 t3 na t3_n vss 1}
+    NT3_a  {NT3_a nfet_01v8 0.42 0.15 t3_n nb vss vss 1}
+    NT3_b  {NT3_b nfet_01v8 0.42 0.15 t3_n nc vss vss 1}
+    PT3_a  {PT3_a pfet_01v8 0.42 0.15 t3_p nb vddd vddd 1}
+    PT3_b  {PT3_b pfet_01v8 0.42 0.15 t3 nc t3_p vddd 1}
+    PT3_c  {PT3_c pfet_01v8 0.42 0.15 t3 na vddd vddd 1}
+    NT4    {NT4 nfet_01v8 0.42 0.15 t4 na vss vss 1}
+    PT4    {PT4 pfet_01v8 0.42 0.15 t4 na vddd vddd 1}
+    NT5_a  {NT5_a nfet_01v8 0.42 0.15 t5 nb t5_n vss 1}
+    NT5_b  {NT5_b nfet_01v8 0.42 0.15 t5_n nc vss vss 1}
+    NT5_c  {NT5_c nfet_01v8 0.42 0.15 t5 na vss vss 1}
+    PT5_a  {PT5_a pfet_01v8 0.42 0.15 t5_p nb vddd vddd 1}
+    PT5_b  {PT5_b pfet_01v8 0.42 0.15 t5_p nc vddd vddd 1}
+    PT5_c  {PT5_c pfet_01v8 0.42 0.15 t5 na t5_p vddd 1}
+    NT6_0  {NT6_0 nfet_01v8 0.42 0.15 t6 na vss vss 1}
+    NT6_1  {NT6_1 nfet_01v8 0.42 0.15 t6 nb vss vss 1}
+    PT6_0  {PT6_0 pfet_01v8 0.42 0.15 t6_p0 na vddd vddd 1}
+    PT6_1  {PT6_1 pfet_01v8 0.42 0.15 t6 nb t6_p0 vddd 1}
+    NT7_0  {NT7_0 nfet_01v8 0.42 0.15 t7 na vss vss 1}
+    NT7_1  {NT7_1 nfet_01v8 0.42 0.15 t7 nb vss vss 1}
+    NT7_2  {NT7_2 nfet_01v8 0.42 0.15 t7 nc vss vss 1}
+    PT7_0  {PT7_0 pfet_01v8 0.42 0.15 t7_p0 na vddd vddd 1}
+    PT7_1  {PT7_1 pfet_01v8 0.42 0.15 t7_p1 nb t7_p0 vddd 1}
+    PT7_2  {PT7_2 pfet_01v8 0.42 0.15 t7 nc t7_p1 vddd 1}
+    NDL0   {NDL0 nfet_01v8 0.5 0.15 bot_l0 c0 vss vss 1}
+    PDL0   {PDL0 pfet_01v8 0.5 0.15 bot_l0 c0 vddd vddd 1}
+    NDL1   {NDL1 nfet_01v8 1 0.15 bot_l1 c1 vss vss 2}
+    PDL1   {PDL1 pfet_01v8 1 0.15 bot_l1 c1 vddd vddd 2}
+    NDL2   {NDL2 nfet_01v8 2 0.15 bot_l2 c2 vss vss 4}
+    PDL2   {PDL2 pfet_01v8 2 0.15 bot_l2 c2 vddd vddd 4}
+    NDM1   {NDM1 nfet_01v8 4 0.15 bot_m1 t1 vss vss 8}
+    PDM1   {PDM1 pfet_01v8 4 0.15 bot_m1 t1 vddd vddd 8}
+    NDM2   {NDM2 nfet_01v8 4 0.15 bot_m2 t2 vss vss 8}
+    PDM2   {PDM2 pfet_01v8 4 0.15 bot_m2 t2 vddd vddd 8}
+    NDM3   {NDM3 nfet_01v8 4 0.15 bot_m3 t3 vss vss 8}
+    PDM3   {PDM3 pfet_01v8 4 0.15 bot_m3 t3 vddd vddd 8}
+    NDM4   {NDM4 nfet_01v8 4 0.15 bot_m4 t4 vss vss 8}
+    PDM4   {PDM4 pfet_01v8 4 0.15 bot_m4 t4 vddd vddd 8}
+    NDM5   {NDM5 nfet_01v8 4 0.15 bot_m5 t5 vss vss 8}
+    PDM5   {PDM5 pfet_01v8 4 0.15 bot_m5 t5 vddd vddd 8}
+    NDM6   {NDM6 nfet_01v8 4 0.15 bot_m6 t6 vss vss 8}
+    PDM6   {PDM6 pfet_01v8 4 0.15 bot_m6 t6 vddd vddd 8}
+    NDM7   {NDM7 nfet_01v8 4 0.15 bot_m7 t7 vss vss 8}
+    PDM7   {PDM7 pfet_01v8 4 0.15 bot_m7 t7 vddd vddd 8}
+    CL0_0  {CL0_0 nfet_01v8_lvt 0.42 1 bot_l0 x bot_l0 vss 1}
+    CL1_0  {CL1_0 nfet_01v8_lvt 0.42 1 bot_l1 x bot_l1 vss 1}
+    CL1_1  {CL1_1 nfet_01v8_lvt 0.42 1 bot_l1 x bot_l1 vss 1}
+    CL2_0  {CL2_0 nfet_01v8_lvt 0.42 1 bot_l2 x bot_l2 vss 1}
+    CL2_1  {CL2_1 nfet_01v8_lvt 0.42 1 bot_l2 x bot_l2 vss 1}
+    CL2_2  {CL2_2 nfet_01v8_lvt 0.42 1 bot_l2 x bot_l2 vss 1}
+    CL2_3  {CL2_3 nfet_01v8_lvt 0.42 1 bot_l2 x bot_l2 vss 1}
+    CM1_0  {CM1_0 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
+    CM1_1  {CM1_1 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
+    CM1_2  {CM1_2 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
+    CM1_3  {CM1_3 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
+    CM1_4  {CM1_4 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
+    CM1_5  {CM1_5 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
+    CM1_6  {CM1_6 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
+    CM1_7  {CM1_7 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
+    CM2_0  {CM2_0 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
+    CM2_1  {CM2_1 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
+    CM2_2  {CM2_2 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
+    CM2_3  {CM2_3 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
+    CM2_4  {CM2_4 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
+    CM2_5  {CM2_5 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
+    CM2_6  {CM2_6 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
+    CM2_7  {CM2_7 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
+    CM3_0  {CM3_0 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
+    CM3_1  {CM3_1 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
+    CM3_2  {CM3_2 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
+    CM3_3  {CM3_3 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
+    CM3_4  {CM3_4 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
+    CM3_5  {CM3_5 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
+    CM3_6  {CM3_6 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
+    CM3_7  {CM3_7 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
+    CM4_0  {CM4_0 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
+    CM4_1  {CM4_1 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
+    CM4_2  {CM4_2 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
+    CM4_3  {CM4_3 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
+    CM4_4  {CM4_4 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
+    CM4_5  {CM4_5 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
+    CM4_6  {CM4_6 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
+    CM4_7  {CM4_7 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
+    CM5_0  {CM5_0 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
+    CM5_1  {CM5_1 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
+    CM5_2  {CM5_2 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
+    CM5_3  {CM5_3 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
+    CM5_4  {CM5_4 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
+    CM5_5  {CM5_5 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
+    CM5_6  {CM5_6 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
+    CM5_7  {CM5_7 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
+    CM6_0  {CM6_0 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
+    CM6_1  {CM6_1 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
+    CM6_2  {CM6_2 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
+    CM6_3  {CM6_3 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
+    CM6_4  {CM6_4 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
+    CM6_5  {CM6_5 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
+    CM6_6  {CM6_6 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
+    CM6_7  {CM6_7 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
+    CM7_0  {CM7_0 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
+    CM7_1  {CM7_1 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
+    CM7_2  {CM7_2 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
+    CM7_3  {CM7_3 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
+    CM7_4  {CM7_4 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
+    CM7_5  {CM7_5 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
+    CM7_6  {CM7_6 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
+    CM7_7  {CM7_7 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
+    RD1    {RD1 res_high_po_0p69 0.69 98 vset vddd vss 3}
+    RD2    {RD2 res_high_po_0p69 0.69 98 vss vset vss 3}
+    RSET   {RSET res_high_po_0p69 0.69 98 vss nset vss 3}
+    PSET   {PSET pfet_01v8_lvt 1 0.35 nset bias_p vddd vddd 1}
+    PBN    {PBN pfet_01v8_lvt 1 0.35 bias_n bias_p vddd vddd 1}
+    IA     {IA nfet_01v8_lvt 2 1 o1 nset ota_s vss 1}
+    IB     {IB nfet_01v8_lvt 2 1 bias_p vset ota_s vss 1}
+    LA     {LA pfet_01v8_lvt 1 1 o1 o1 vddd vddd 1}
+    LB     {LB pfet_01v8_lvt 1 1 bias_p o1 vddd vddd 1}
+    RTAIL  {RTAIL res_high_po_0p69 0.69 98 vss ota_s vss 3}
+    CBASE  {CBASE nfet_01v8_lvt 4.2 1 vss x vss vss 10}
+}
+
+# load units in one array, each thermometer element spread along it
+set delay_line_loads {CL0_0 CL1_0 CL1_1 CL2_0 CL2_1 CL2_2 CL2_3}
+foreach unit {0 1 2 3 4 5 6 7} {
+    foreach element {1 2 3 4 5 6 7} { lappend delay_line_loads CM${element}_$unit }
+}
+lappend delay_line_loads CBASE
+set delay_line_rows [concat \
+    [split_rows $delay_line [concat [pick $delay_line nfet_01v8] [pick $delay_line nfet_01v8_lvt {CL* CM* CBASE}]] 48] \
+    [split_rows $delay_line [pick $delay_line {pfet_01v8 pfet_01v8_lvt}] 48] \
+    [split_rows $delay_line $delay_line_loads 37] \
+    [list [list plain [pick $delay_line res_high_po_0p69]]]]
+set delay_line_ports {in out c0 c1 c2 c3 c4 c5 vddd vss}
+
+# clock generator
+set clock_gen {
+    NIB1     {NIB1 nfet_01v8 8 0.15 ck_b clk vss vss 2}
+    PIB1     {PIB1 pfet_01v8 6 0.15 ck_b clk vddd vddd 2}
+    NIB2     {NIB2 nfet_01v8 2 0.15 dl_in ck_b vss vss 1}
+    PIB2     {PIB2 pfet_01v8 4 0.15 dl_in ck_b vddd vddd 1}
+    NIB3     {NIB3 nfet_01v8 1 0.15 ckl ck_b vss vss 1}
+    PIB3     {PIB3 pfet_01v8 2 0.15 ckl ck_b vddd vddd 1}
+    NIB4     {NIB4 nfet_01v8 1 0.15 ckl_b ckl vss vss 1}
+    PIB4     {PIB4 pfet_01v8 2 0.15 ckl_b ckl vddd vddd 1}
+    CWIN     {CWIN cap_mim 2.05 2.05 dl_in vss 1}
+    DIODE    {DIODE nfet_01v8 0.5 0.25 bias_n bias_n vss vss 1}
+    DECAP    {DECAP nfet_01v8_lvt 32 8 vss bias_n vss vss 8}
+    PDECAP   {PDECAP pfet_01v8 4 4 vddd bias_p vddd vddd 1}
+    NIBR     {NIBR nfet_01v8 8 0.15 rin clk vss vss 2}
+    PIBR     {PIBR pfet_01v8 4 0.15 rin clk vddd vddd 1}
+    RPRE     {RPRE pfet_01v8 8 0.15 rx rin rpre vddd 2}
+    RPRE2    {RPRE2 pfet_01v8 8 0.15 rpre en1e_b vddd vddd 2}
+    RCAS     {RCAS nfet_01v8 10 0.15 rx vref rc vss 2}
+    RSW      {RSW nfet_01v8 4 0.15 rc rin rmid vss 1}
+    RSTARVE  {RSTARVE nfet_01v8 4 0.25 rmid bias_n vss vss 8}
+    RON      {RON nfet_01v8_lvt 13.44 1 vss rx vss vss 32}
+    ROFF     {ROFF nfet_01v8_lvt 13.02 1 vddd rx vddd vss 31}
+    RALIGN   {RALIGN nfet_01v8_lvt 28.56 1 vss rx vss vss 68}
+    RV       {RV res_high_po_0p69 0.69 98 vref vddd vss 3}
+    VREF1    {VREF1 nfet_01v8_lvt 4 0.5 vref vref vref_m vss 1}
+    VREF2    {VREF2 nfet_01v8_lvt 4 0.5 vref_m vref_m vss vss 1}
+    VREFC    {VREFC nfet_01v8_lvt 4 4 vss vref vss vss 1}
+    TAIL     {TAIL nfet_01v8 3 0.25 ctail bias_n vss vss 6}
+    CA       {CA nfet_01v8 4 0.15 ry rx ctail vss 1}
+    CB       {CB nfet_01v8 4 0.15 cm vcmp ctail vss 1}
+    CM       {CM pfet_01v8_lvt 1 0.35 cm cm vddd vddd 1}
+    CO       {CO pfet_01v8_lvt 1 0.35 ry cm vddd vddd 1}
+    NRY1     {NRY1 nfet_01v8 2 0.15 rep ry vss vss 1}
+    PRY1     {PRY1 pfet_01v8 0.5 0.15 rep ry vddd vddd 1}
+    NRY2     {NRY2 nfet_01v8 2 0.15 phi1e_b rep vss vss 1}
+    PRY2     {PRY2 pfet_01v8 4 0.15 phi1e_b rep vddd vddd 1}
+    NE1      {NE1 nfet_01v8 6 0.15 phi1e phi1e_b vss vss 2}
+    PE1      {PE1 pfet_01v8 12 0.15 phi1e phi1e_b vddd vddd 3}
+    NP2B     {NP2B nfet_01v8 0.5 0.15 phi2_b phi2 vss vss 1}
+    PP2B     {PP2B pfet_01v8 1 0.15 phi2_b phi2 vddd vddd 1}
+    PE       {PE pfet_01v8 1 0.15 xe phi2_b vddd vddd 1}
+    NE       {NE nfet_01v8 1 0.15 xe phi2_b r_e vss 1}
+    SE       {SE nfet_01v8 2 0.25 r_e tbias vss vss 4}
+    CE       {CE nfet_01v8_lvt 1.3 1.3 vss xe vss vss 1}
+    NXE      {NXE nfet_01v8 0.5 0.15 en1e xe vss vss 1}
+    PXE      {PXE pfet_01v8 1 0.15 en1e xe vddd vddd 1}
+    NXEB     {NXEB nfet_01v8 1 0.15 en1e_b en1e vss vss 1}
+    PXEB     {PXEB pfet_01v8 2 0.15 en1e_b en1e vddd vddd 1}
+    NP1EB    {NP1EB nfet_01v8 0.5 0.15 phi1e_b2 phi1e vss vss 1}
+    PP1EB    {PP1EB pfet_01v8 1 0.15 phi1e_b2 phi1e vddd vddd 1}
+    PP1      {PP1 pfet_01v8 1 0.15 x1 phi1e_b2 vddd vddd 1}
+    NP1      {NP1 nfet_01v8 1 0.15 x1 phi1e_b2 r_p1 vss 1}
+    SP1      {SP1 nfet_01v8 1 0.25 r_p1 tbias vss vss 2}
+    CP1      {CP1 nfet_01v8_lvt 1.3 1.3 vss x1 vss vss 1}
+    NX1A     {NX1A nfet_01v8 0.5 0.15 x1b x1 vss vss 1}
+    PX1A     {PX1A pfet_01v8 1 0.15 x1b x1 vddd vddd 1}
+    PP1_0    {PP1_0 pfet_01v8 1 0.15 phi1_m phi1e_b2 vddd vddd 1}
+    PP1_1    {PP1_1 pfet_01v8 1 0.15 phi1_m x1b vddd vddd 1}
+    NP1_0    {NP1_0 nfet_01v8 1 0.15 phi1_m phi1e_b2 p1_n0 vss 1}
+    NP1_1    {NP1_1 nfet_01v8 1 0.15 p1_n0 x1b vss vss 1}
+    NP1A     {NP1A nfet_01v8 1 0.15 phi1_mb phi1_m vss vss 1}
+    PP1A     {PP1A pfet_01v8 2 0.15 phi1_mb phi1_m vddd vddd 1}
+    NP1C     {NP1C nfet_01v8 2 0.15 phi1 phi1_mb vss vss 1}
+    PP1C     {PP1C pfet_01v8 4 0.15 phi1 phi1_mb vddd vddd 1}
+    NP1B     {NP1B nfet_01v8 0.5 0.15 phi1_b phi1 vss vss 1}
+    PP1B     {PP1B pfet_01v8 1 0.15 phi1_b phi1 vddd vddd 1}
+    PP2F     {PP2F pfet_01v8 1 0.15 xpf ckl vddd vddd 1}
+    NP2F     {NP2F nfet_01v8 1 0.15 xpf ckl r_p2f vss 1}
+    SP2F     {SP2F nfet_01v8 4 0.25 r_p2f tbias vss vss 8}
+    NXPF1    {NXPF1 nfet_01v8 0.5 0.15 xpf_b xpf vss vss 1}
+    PXPF1    {PXPF1 pfet_01v8 1 0.15 xpf_b xpf vddd vddd 1}
+    NXPF2    {NXPF2 nfet_01v8 0.5 0.15 p2en xpf_b vss vss 1}
+    PXPF2    {PXPF2 pfet_01v8 1 0.15 p2en xpf_b vddd vddd 1}
+    PP2R     {PP2R pfet_01v8 1 0.15 xpr p2en vddd vddd 1}
+    NP2R     {NP2R nfet_01v8 1 0.15 xpr p2en r_p2r vss 1}
+    SP2R     {SP2R nfet_01v8 0.5 0.25 r_p2r tbias vss vss 1}
+    CP2R     {CP2R nfet_01v8_lvt 2.8 2.8 vss xpr vss vss 1}
+    NXPR     {NXPR nfet_01v8 0.5 0.15 p2q xpr vss vss 1}
+    PXPR     {PXPR pfet_01v8 1 0.15 p2q xpr vddd vddd 1}
+    PP2_0    {PP2_0 pfet_01v8 1 0.15 phi2_n p2en vddd vddd 1}
+    PP2_1    {PP2_1 pfet_01v8 1 0.15 phi2_n p2q vddd vddd 1}
+    PP2_2    {PP2_2 pfet_01v8 1 0.15 phi2_n phi1_b vddd vddd 1}
+    NP2_0    {NP2_0 nfet_01v8 1.5 0.15 phi2_n p2en p2_n0 vss 1}
+    NP2_1    {NP2_1 nfet_01v8 1.5 0.15 p2_n0 p2q p2_n1 vss 1}
+    NP2_2    {NP2_2 nfet_01v8 1.5 0.15 p2_n1 phi1_b vss vss 1}
+    NP2A     {NP2A nfet_01v8 1.5 0.15 phi2_m phi2_n vss vss 1}
+    PP2A     {PP2A pfet_01v8 3 0.15 phi2_m phi2_n vddd vddd 1}
+    NP2C     {NP2C nfet_01v8 2 0.15 phi2_mb phi2_m vss vss 1}
+    PP2C     {PP2C pfet_01v8 4 0.15 phi2_mb phi2_m vddd vddd 1}
+    NP2D     {NP2D nfet_01v8 6 0.15 phi2 phi2_mb vss vss 2}
+    PP2D     {PP2D pfet_01v8 12 0.15 phi2 phi2_mb vddd vddd 3}
+    POS_0    {POS_0 pfet_01v8 1 0.15 oor_smp_b phi2 vddd vddd 1}
+    POS_1    {POS_1 pfet_01v8 1 0.15 oor_smp_b ck_b vddd vddd 1}
+    NOS_0    {NOS_0 nfet_01v8 1 0.15 oor_smp_b phi2 os_n0 vss 1}
+    NOS_1    {NOS_1 nfet_01v8 1 0.15 os_n0 ck_b vss vss 1}
+    NOS      {NOS nfet_01v8 1 0.15 oor_smp oor_smp_b vss vss 1}
+    POS      {POS pfet_01v8 2 0.15 oor_smp oor_smp_b vddd vddd 1}
+    PTAP     {PTAP pfet_01v8 1 0.15 xtap ckl vddd vddd 1}
+    NTAP     {NTAP nfet_01v8 1 0.15 xtap ckl r_tap vss 1}
+    STAP     {STAP nfet_01v8 2 0.25 r_tap tbias vss vss 4}
+    CTAP     {CTAP nfet_01v8_lvt 1.2 1.2 vss xtap vss vss 1}
+    NBTAP    {NBTAP nfet_01v8 0.5 0.15 xtap_b xtap vss vss 1}
+    PBTAP    {PBTAP pfet_01v8 1 0.15 xtap_b xtap vddd vddd 1}
+    PGTAP_0  {PGTAP_0 pfet_01v8 1 0.15 xtap_n ckl vddd vddd 1}
+    PGTAP_1  {PGTAP_1 pfet_01v8 1 0.15 xtap_n xtap_b vddd vddd 1}
+    NGTAP_0  {NGTAP_0 nfet_01v8 1 0.15 xtap_n ckl gtap_n0 vss 1}
+    NGTAP_1  {NGTAP_1 nfet_01v8 1 0.15 gtap_n0 xtap_b vss vss 1}
+    NDTAP    {NDTAP nfet_01v8 1 0.15 oor_tap_c xtap_n vss vss 1}
+    PDTAP    {PDTAP pfet_01v8 2 0.15 oor_tap_c xtap_n vddd vddd 1}
+    PLAT     {PLAT pfet_01v8 1 0.15 xlat ckl vddd vddd 1}
+    NLAT     {NLAT nfet_01v8 1 0.15 xlat ckl r_lat vss 1}
+    SLAT     {SLAT nfet_01v8 0.5 0.25 r_lat tbias vss vss 1}
+    CLAT     {CLAT nfet_01v8_lvt 1.9 1.9 vss xlat vss vss 1}
+    NBLAT    {NBLAT nfet_01v8 0.5 0.15 xlat_b xlat vss vss 1}
+    PBLAT    {PBLAT pfet_01v8 1 0.15 xlat_b xlat vddd vddd 1}
+    PGLAT_0  {PGLAT_0 pfet_01v8 1 0.15 xlat_n ckl vddd vddd 1}
+    PGLAT_1  {PGLAT_1 pfet_01v8 1 0.15 xlat_n xlat_b vddd vddd 1}
+    NGLAT_0  {NGLAT_0 nfet_01v8 1 0.15 xlat_n ckl glat_n0 vss 1}
+    NGLAT_1  {NGLAT_1 nfet_01v8 1 0.15 glat_n0 xlat_b vss vss 1}
+    NDLAT    {NDLAT nfet_01v8 1 0.15 oor_lat_c xlat_n vss vss 1}
+    PDLAT    {PDLAT pfet_01v8 2 0.15 oor_lat_c xlat_n vddd vddd 1}
+    POCLK    {POCLK pfet_01v8 1 0.15 xoclk ckl vddd vddd 1}
+    NOCLK    {NOCLK nfet_01v8 1 0.15 xoclk ckl r_oclk vss 1}
+    SOCLK    {SOCLK nfet_01v8 0.5 0.25 r_oclk tbias vss vss 1}
+    COCLK    {COCLK nfet_01v8_lvt 2.45 2.45 vss xoclk vss vss 1}
+    NBOCLK   {NBOCLK nfet_01v8 0.5 0.15 xoclk_b xoclk vss vss 1}
+    PBOCLK   {PBOCLK pfet_01v8 1 0.15 xoclk_b xoclk vddd vddd 1}
+    PGOCLK_0 {PGOCLK_0 pfet_01v8 1 0.15 xoclk_n ckl vddd vddd 1}
+    PGOCLK_1 {PGOCLK_1 pfet_01v8 1 0.15 xoclk_n xoclk_b vddd vddd 1}
+    NGOCLK_0 {NGOCLK_0 nfet_01v8 1 0.15 xoclk_n ckl goclk_n0 vss 1}
+    NGOCLK_1 {NGOCLK_1 nfet_01v8 1 0.15 goclk_n0 xoclk_b vss vss 1}
+    NDOCLK   {NDOCLK nfet_01v8 1 0.15 oor_clk xoclk_n vss vss 1}
+    PDOCLK   {PDOCLK pfet_01v8 2 0.15 oor_clk xoclk_n vddd vddd 1}
+    NST_0    {NST_0 nfet_01v8 1 0.15 st_go phi1 vss vss 1}
+    NST_1    {NST_1 nfet_01v8 1 0.15 st_go smpm vss vss 1}
+    NST_2    {NST_2 nfet_01v8 1 0.15 st_go ckl vss vss 1}
+    PST_0    {PST_0 pfet_01v8 3 0.15 st_p0 phi1 vddd vddd 1}
+    PST_1    {PST_1 pfet_01v8 3 0.15 st_p1 smpm st_p0 vddd 1}
+    PST_2    {PST_2 pfet_01v8 3 0.15 st_go ckl st_p1 vddd 1}
+    NXS1     {NXS1 nfet_01v8 1.5 0.15 st_m st_go vss vss 1}
+    PXS1     {PXS1 pfet_01v8 3 0.15 st_m st_go vddd vddd 1}
+    NXS2     {NXS2 nfet_01v8 6 0.15 sub_tap st_m vss vss 2}
+    PXS2     {PXS2 pfet_01v8 12 0.15 sub_tap st_m vddd vddd 3}
+    PSL      {PSL pfet_01v8 1 0.15 xsl st_go vddd vddd 1}
+    NSL      {NSL nfet_01v8 1 0.15 xsl st_go r_sl vss 1}
+    SSL      {SSL nfet_01v8 2 0.25 r_sl tbias vss vss 4}
+    CSL      {CSL nfet_01v8_lvt 0.6 0.6 vss xsl vss vss 1}
+    NXSL1    {NXSL1 nfet_01v8 0.5 0.15 xsl_b xsl vss vss 1}
+    PXSL1    {PXSL1 pfet_01v8 1 0.15 xsl_b xsl vddd vddd 1}
+    PGSL_0   {PGSL_0 pfet_01v8 1 0.15 xsl_n st_go vddd vddd 1}
+    PGSL_1   {PGSL_1 pfet_01v8 1 0.15 xsl_n xsl_b vddd vddd 1}
+    NGSL_0   {NGSL_0 nfet_01v8 1 0.15 xsl_n st_go gsl_n0 vss 1}
+    NGSL_1   {NGSL_1 nfet_01v8 1 0.15 gsl_n0 xsl_b vss vss 1}
+    NXSL2    {NXSL2 nfet_01v8 1 0.15 sl_a xsl_n vss vss 1}
+    PXSL2    {PXSL2 pfet_01v8 2 0.15 sl_a xsl_n vddd vddd 1}
+    NXSL3    {NXSL3 nfet_01v8 2 0.15 sl_b sl_a vss vss 1}
+    PXSL3    {PXSL3 pfet_01v8 4 0.15 sl_b sl_a vddd vddd 1}
+    NXSL4    {NXSL4 nfet_01v8 6 0.15 sub_lat sl_b vss vss 2}
+    PXSL4    {PXSL4 pfet_01v8 12 0.15 sub_lat sl_b vddd vddd 3}
+    RT       {RT res_high_po_0p69 0.69 98 tbias vddd vss 3}
+    TDIODE   {TDIODE nfet_01v8 0.5 0.25 tbias tbias vss vss 1}
+    TDECAP   {TDECAP nfet_01v8_lvt 8 8 vss tbias vss vss 2}
+    CWOUT    {CWOUT cap_mim 2.05 2.05 dl_out vss 1}
+    NTR      {NTR nfet_01v8 4 0.15 trunk dl_out vss vss 1}
+    PTR      {PTR pfet_01v8 8 0.15 trunk dl_out vddd vddd 2}
+    CWTR     {CWTR cap_mim 2.98 2.98 trunk vss 1}
+    NL0      {NL0 nfet_01v8 1.5 0.15 smp0 trunk vss vss 1}
+    PL0      {PL0 pfet_01v8 3 0.15 smp0 trunk vddd vddd 1}
+    CWL0     {CWL0 cap_mim 2.56 2.56 smp0 vss 1}
+    NL1      {NL1 nfet_01v8 1.5 0.15 smp1 trunk vss vss 1}
+    PL1      {PL1 pfet_01v8 3 0.15 smp1 trunk vddd vddd 1}
+    CWL1     {CWL1 cap_mim 2.56 2.56 smp1 vss 1}
+    NL2      {NL2 nfet_01v8 1.5 0.15 smp2 trunk vss vss 1}
+    PL2      {PL2 pfet_01v8 3 0.15 smp2 trunk vddd vddd 1}
+    CWL2     {CWL2 cap_mim 2.56 2.56 smp2 vss 1}
+    NL3      {NL3 nfet_01v8 1.5 0.15 smp3 trunk vss vss 1}
+    PL3      {PL3 pfet_01v8 3 0.15 smp3 trunk vddd vddd 1}
+    CWL3     {CWL3 cap_mim 2.56 2.56 smp3 vss 1}
+    NL4      {NL4 nfet_01v8 1.5 0.15 smp4 trunk vss vss 1}
+    PL4      {PL4 pfet_01v8 3 0.15 smp4 trunk vddd vddd 1}
+    CWL4     {CWL4 cap_mim 2.56 2.56 smp4 vss 1}
+    NL5      {NL5 nfet_01v8 1.5 0.15 smp5 trunk vss vss 1}
+    PL5      {PL5 pfet_01v8 3 0.15 smp5 trunk vddd vddd 1}
+    CWL5     {CWL5 cap_mim 2.56 2.56 smp5 vss 1}
+    NL6      {NL6 nfet_01v8 1.5 0.15 smpm trunk vss vss 1}
+    PL6      {PL6 pfet_01v8 3 0.15 smpm trunk vddd vddd 1}
+    CWL6     {CWL6 cap_mim 2.56 2.56 smpm vss 1}
+    CMON     {CMON cap_mim 1.82 1.82 smpm vss 1}
+    RD1      {RD1 res_high_po_0p69 0.69 98 vset vddd vss 3}
+    RD2      {RD2 res_high_po_0p69 0.69 98 vss vset vss 3}
+    RSET     {RSET res_high_po_0p69 0.69 98 vss nset vss 3}
+    PSET     {PSET pfet_01v8_lvt 1 0.35 nset bias_p vddd vddd 1}
+    PBN      {PBN pfet_01v8_lvt 1 0.35 bias_n bias_p vddd vddd 1}
+    IA       {IA nfet_01v8_lvt 2 1 o1 nset ota_s vss 1}
+    IB       {IB nfet_01v8_lvt 2 1 bias_p vset ota_s vss 1}
+    LA       {LA pfet_01v8_lvt 1 1 o1 o1 vddd vddd 1}
+    LB       {LB pfet_01v8_lvt 1 1 bias_p o1 vddd vddd 1}
+    RTAIL    {RTAIL res_high_po_0p69 0.69 98 vss ota_s vss 3}
+    RC1      {RC1 res_high_po_0p69 0.69 490 vcmp vddd vss 15}
+    RC2      {RC2 res_high_po_0p69 0.69 98 vref vcmp vss 3}
+    NOC1     {NOC1 nfet_01v8 1 0.15 oclk1 oor_clk vss vss 1}
+    POC1     {POC1 pfet_01v8 2 0.15 oclk1 oor_clk vddd vddd 1}
+    NOC2     {NOC2 nfet_01v8 1 0.15 oclk2 oclk1 vss vss 1}
+    POC2     {POC2 pfet_01v8 2 0.15 oclk2 oclk1 vddd vddd 1}
+    NOC3     {NOC3 nfet_01v8 1 0.15 oclk_b oclk2 vss vss 1}
+    POC3     {POC3 pfet_01v8 2 0.15 oclk_b oclk2 vddd vddd 1}
+    NTA      {NTA nfet_01v8 2 0.15 tap_nd oor_tap_c tap_ns vss 1}
+    NTB      {NTB nfet_01v8 2 0.15 tap_ns oclk_b vss vss 1}
+    PTA      {PTA pfet_01v8 2 0.15 tap_nd oor_tap_c vddd vddd 1}
+    PTB      {PTB pfet_01v8 2 0.15 tap_nd oclk_b vddd vddd 1}
+    NTI      {NTI nfet_01v8 1 0.15 oor_tap tap_nd vss vss 1}
+    PTI      {PTI pfet_01v8 2 0.15 oor_tap tap_nd vddd vddd 1}
+    NLA      {NLA nfet_01v8 2 0.15 lat_nd oor_lat_c lat_ns vss 1}
+    NLB      {NLB nfet_01v8 2 0.15 lat_ns oclk_b vss vss 1}
+    PLA      {PLA pfet_01v8 2 0.15 lat_nd oor_lat_c vddd vddd 1}
+    PLB      {PLB pfet_01v8 2 0.15 lat_nd oclk_b vddd vddd 1}
+    NLI      {NLI nfet_01v8 1 0.15 oor_lat lat_nd vss vss 1}
+    PLI      {PLI pfet_01v8 2 0.15 oor_lat lat_nd vddd vddd 1}
+}
+
+set clock_gen_rows [concat \
+    [split_rows $clock_gen [pick $clock_gen nfet_01v8] 48] \
+    [split_rows $clock_gen [pick $clock_gen {pfet_01v8 pfet_01v8_lvt}] 48] \
+    [split_rows $clock_gen [pick $clock_gen nfet_01v8_lvt] 48] \
+    [list [list plain [concat [pick $clock_gen cap_mim] [pick $clock_gen res_high_po_0p69]]]]]
+set clock_gen_ports {clk dl_in dl_out phi1e phi1 phi2 smp0 smp1 smp2 smp3 smp4 smp5 sub_tap sub_lat
+    oor_smp oor_tap oor_lat oor_clk vddd vss}
+
+# core: comparators in one row with a dummy at each end and the delay line at the centre,
+# the clock generator turned over above the bus channel and centred on the delay line
+set core_row {
+    dummy_left comparator_dummy {}
+    xoorh comparator {inp voutp inn voutn tapp t13 tapn t3 vcm vcm smp oor_smp tap oor_tap lat oor_lat q oorh qb oorhb}
+    xcmp0 comparator {inp vinp inn vinn tapp t3 tapn t13 vcm vcm smp smp0 tap sub_tap lat sub_lat q d0 qb d0b}
+    xcmp1 comparator {inp vinp inn vinn tapp t5 tapn t11 vcm vcm smp smp1 tap sub_tap lat sub_lat q d1 qb d1b}
+    xcmp2 comparator {inp vinp inn vinn tapp t7 tapn t9 vcm vcm smp smp2 tap sub_tap lat sub_lat q d2 qb d2b}
+    xdelay delay_line {in dl_in out dl_out}
+    xcmp3 comparator {inp vinp inn vinn tapp t9 tapn t7 vcm vcm smp smp3 tap sub_tap lat sub_lat q d3 qb d3b}
+    xcmp4 comparator {inp vinp inn vinn tapp t11 tapn t5 vcm vcm smp smp4 tap sub_tap lat sub_lat q d4 qb d4b}
+    xcmp5 comparator {inp vinp inn vinn tapp t13 tapn t3 vcm vcm smp smp5 tap sub_tap lat sub_lat q d5 qb d5b}
+    xoorl comparator {inp voutn inn voutp tapp t13 tapn t3 vcm vcm smp oor_smp tap oor_tap lat oor_lat q oorl qb oorlb}
+    dummy_right comparator_dummy {}
+}
+set core_ports {vinp vinn voutp voutn vcm t3 t5 t7 t9 t11 t13 clk c0 c1 c2 c3 c4 c5 phi1e phi1 phi2 oor_clk
+    d0 d1 d2 d3 d4 d5 oorh oorl vddd vss}
+
+proc place_cell {cell instance x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $instance
+    select clear
+}
+
+proc draw_core {} {
+    global core_row core_ports cell_width cell_height port_x track_w track_pitch column_w via2 via3 row_margin
+    load core
+    select top cell
+    delete
+
+    # the row, and every port of its cells as a terminal under the bus channel
+    set x 0
+    set terminals {}
+    set top 0
+    foreach {instance cell nets} $core_row {
+        place_cell $cell $instance $x 0
+        dict for {port px} $port_x($cell) {
+            set net [expr {[dict exists $nets $port] ? [dict get $nets $port] : $port}]
+            lappend terminals [list $net [expr {$x + $px}] $cell_height($cell) up]
+        }
+        set top [expr {max($top, $cell_height($cell))}]
+        if {$instance eq "xdelay"} { set centre [expr {$x + $cell_width($cell) / 2}] }
+        incr x [expr {$cell_width($cell) + 400}]
+    }
+    set width $x
+
+    # the clock generator's ports come down on m2, clear of the row's m4
+    set clock_x [expr {$centre - $cell_width(clock_gen) / 2}]
+    set clock_ports {}
+    dict for {port px} $port_x(clock_gen) { lappend clock_ports [list $port [expr {$clock_x + $px}]] }
+
+    # nets with one terminal stay unwired
+    set count {}
+    foreach terminal $terminals { dict incr count [lindex $terminal 0] }
+    foreach port $clock_ports { dict incr count [lindex $port 0] }
+    set wired {}
+    foreach terminal $terminals {
+        if {[dict get $count [lindex $terminal 0]] > 1 || [lindex $terminal 0] in $core_ports} { lappend wired $terminal }
+    }
+    foreach port $clock_ports {
+        if {[dict get $count [lindex $port 0]] > 1 || [lindex $port 0] in $core_ports} { lappend wired [list {*}$port 0 down] }
+    }
+
+    # bus channel, ports labelled at the left end of their tracks
+    set labelled {}
+    foreach net $core_ports { dict set labelled $net [list 0 0] }
+    set terminals_x [lmap terminal $wired {lrange $terminal 0 1}]
+    foreach net $core_ports { lappend terminals_x [list $net 200] }
+    lassign [channel_tracks $terminals_x {} {}] tracks spans
+    set base [expr {$top + $row_margin + 200}]
+    set track_y {}
+    foreach span $spans {
+        lassign $span net track left right
+        set ty [expr {$base + $track_pitch / 2 + $track * $track_pitch}]
+        dict set track_y $net $ty
+        rect metal3 $left [expr {$ty - $track_w / 2}] $right [expr {$ty + $track_w / 2}]
+        if {$net in $core_ports} {
+            box values $left [expr {$ty - $track_w / 2}] [expr {$left + 100}] [expr {$ty + $track_w / 2}]
+            label $net w metal3
+        }
+    }
+    set clock_y [expr {$base + $tracks * $track_pitch + $row_margin + 200}]
+    foreach terminal $wired {
+        lassign $terminal net tx ty direction
+        set target [dict get $track_y $net]
+        if {$direction eq "up"} {
+            rect metal4 [expr {$tx - $column_w / 2}] [expr {$ty - 70}] [expr {$tx + $column_w / 2}] [expr {$target + $via3 / 2 + 6}]
+            square via3 $tx $target $via3
+        } else {
+            set landing [expr {$clock_y - 200}]
+            rect metal4 [expr {$tx - $column_w / 2}] [expr {$landing - 40}] [expr {$tx + $column_w / 2}] [expr {$clock_y + 70}]
+            square via3 $tx $landing $via3
+            rect metal3 [expr {$tx - 40}] [expr {$landing - 40}] [expr {$tx + 40}] [expr {$landing + 200}]
+            square via2 $tx [expr {$landing + 120}] $via2
+            rect metal2 [expr {$tx - $via2 / 2}] [expr {$target - $via2 / 2 - 10}] [expr {$tx + $via2 / 2}] [expr {$landing + 158}]
+            square via2 $tx $target $via2
+        }
+    }
+
+    # clock generator turned over, its ports now on its lower edge
+    place_cell clock_gen xclock $clock_x $clock_y
+    select cell xclock
+    upsidedown
+    select clear
+    puts "core: [expr {$width / 200.0}] x [expr {($clock_y + $cell_height(clock_gen)) / 200.0}] um, $tracks bus tracks"
+}
+
 draw_cell comparator $comparator $comparator_rows $comparator_ports $comparator_pairs
-gds write $out/comparator.gds
+write_cell comparator
+draw_cell delay_line $delay_line $delay_line_rows $delay_line_ports
+write_cell delay_line
+draw_cell clock_gen $clock_gen $clock_gen_rows $clock_gen_ports
+write_cell clock_gen
+draw_cell comparator_dummy $comparator $comparator_rows {vddd vss} $comparator_pairs 1
+draw_core
+write_cell core
 
 quit -noprompt

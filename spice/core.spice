@@ -19,11 +19,4 @@ xcmp5 vinp vinn t13 t3 vcm smp5 sub_tap sub_lat d5 d5b vddd vss comparator
 xoorh voutp voutn t13 t3 vcm oor_smp oor_tap oor_lat oorh oorhb vddd vss comparator
 xoorl voutn voutp t13 t3 vcm oor_smp oor_tap oor_lat oorl oorlb vddd vss comparator
 
-* wire estimates along the row, until the core is drawn
-xwire_vinp vinp vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xwire_vinn vinn vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xwire_voutp voutp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
-xwire_voutn voutn vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
-xwire_t3 t3 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
-xwire_t13 t13 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 .ends
