@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/quillo.toml
 
-.PHONY: all netlists layout core-signoff deps test signoff convert skew mismatch-margins clean
+.PHONY: all netlists layout picture core-signoff deps test signoff convert skew mismatch-margins clean
 
 all: netlists
 
@@ -35,6 +35,11 @@ layout:
 	    LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/gds/$$cell.log 2>&1; \
 	    test -s build/gds/$$cell.gds || { echo "layout/core.tcl wrote no $$cell.gds, see build/gds/$$cell.log"; exit 1; }; \
 	done
+
+PYTHON_EXE ?= python3
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core_layout.png
 
 core-signoff: netlists layout
 	signoff run signoff/core.toml

@@ -1,6 +1,6 @@
 comparator decision at 1 mV past its own threshold, extracted layout
 
-vdd vddd 0 {vddd}
+vdd vddd 0 {vdd}
 vgnd vss 0 0
 
 * input around the t7/t9 threshold, which the control block bisects
@@ -18,9 +18,9 @@ vvcm vcm_s 0 dc 0.9
 rvcm vcm_s vcm 50
 
 * one conversion every 10 ns
-vsmp smp_s 0 pulse({vddd} 0 0.8n 0.2n 0.2n 4.2n 10n)
-vtap tap_s 0 pulse(0 {vddd} 1.7n 0.2n 0.2n 3.1n 10n)
-vlat lat_s 0 pulse(0 {vddd} 1.9n 0.2n 0.2n 2.9n 10n)
+vsmp smp_s 0 pulse({vdd} 0 0.8n 0.2n 0.2n 4.2n 10n)
+vtap tap_s 0 pulse(0 {vdd} 1.7n 0.2n 0.2n 3.1n 10n)
+vlat lat_s 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 2.9n 10n)
 rsmp smp_s smp 50
 rtap tap_s tap 50
 rlat lat_s lat 50
@@ -30,7 +30,7 @@ cqb qb 0 20f
 
 xdut inp inn tapp tapn vcm smp tap lat q qb vddd vss comparator
 
-.csparam half={vddd/2}
+.csparam half={vdd/2}
 
 .control
 save v(q) v(lat)
