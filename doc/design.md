@@ -30,10 +30,11 @@ residue at that edge, fire 2 ns later and report the previous conversion on `oor
 |---|---|
 | `xschem/` | Leaf cells: `mdac`, `bootstrap`, `opamp`, `bias`, `comparator`, `ladder`, `decoder`, `delay_line`, `clock_gen` |
 | `spice/` | The levels above them: `core` (comparator row, decoder, delay line, clock generator) and the top cell `quillo` |
+| `layout/` | `core.tcl`, the Magic script that draws `core` and its three children, and `picture.py` |
 | `benches/` | ngspice decks of the whole stage (`stage.inc` is their shared fixture) and of blocks (`benches/blocks/`) |
 | `quillo/` | Measurement code (edges, skew, ripple, conversions, out-of-range events) and the command benches |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
-| `signoff/` | `quillo.toml`, the locked limits and the pending list |
+| `signoff/` | `quillo.toml`, the locked limits, `core.toml` for the drawn core and the pending list |
 | `doc/` | The design review table and the design failures |
 
 ## Verification
@@ -74,3 +75,39 @@ runs on commits 5bd4564 and d05363c, schematic, with some 20 runs sharing the ma
 `make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the full-scale
 margins in `runs/`. `make crossed-corners` runs the block benches of `benches/blocks/` with `delay`,
 `loop` and `startup` at the crossings that the three corners leave out (`doc/runs.md`).
+
+## Layout
+
+`layout/core.tcl` draws `comparator`, `delay_line`, `clock_gen` and `core` in Magic from the kit's device
+generators and straight wires. Each cell is a device table (the schematic's devices with their sizes and
+nets, a large device split into equal units) and a list of rows. Every device has its own guard ring.
+Every row has a channel of metal-3 tracks above it, which each terminal reaches on a metal-2 stub
+(metal 4 for the MIM capacitors), and a net in more than one row, or a port, runs on a metal-4 column
+near its terminals. Ports leave each cell at its upper edge on those columns. A changed size in a
+schematic is one edit of its table.
+
+The comparator's two halves mirror each other, with the partners of every differential pair swapped.
+Its input pair, its sampling switches and its sampling capacitors are common-centroid (ABBA for the
+capacitors, ABBAABBA for the transistors). The dummy comparators have the same devices with every
+terminal on `vss` or `vddd`. The delay line's 64 load units and its 10 base units sit in one array of
+equal units, with the units of each thermometer element spread along it.
+
+`core` holds, from left to right, a dummy, `xoorh`, `xcmp0` to `xcmp2`, `xdelay`, `xcmp3` to `xcmp5`,
+`xoorl` and a dummy, with a bus channel above the row. The clock generator is turned over above the bus
+channel, centred on the delay line, and its ports come down on metal 2 so that they cross the row's
+metal-4 columns without touching them. The branches to `smp0` to `smp5` are plain tracks of the bus
+channel and do not yet have equal lengths.
+
+| Cell | Size (um) | Units |
+|---|---|---|
+| `comparator` | 90 x 71 | 112 |
+| `delay_line` | 112 x 139 | 292 |
+| `clock_gen` | 200 x 208 | 429 |
+| `core` | 1031 x 377 | |
+
+`make layout` writes `build/gds/CELL.gds` (one Magic run for each cell), and `make picture` draws
+`doc/core_layout.png` from `core.gds`. `signoff/core.toml` judges DRC, LVS and extraction of the four
+cells against their netlists, `core` against `spice/core.spice`, and holds two rows on the extracted
+layout, `comparator_decision` (`benches/comparator_decision.sp`) and `smp_spread`
+(`benches/core_tree.sp`). Its planted fault `shorted_tree_branches` draws comparator 2's sampling
+branch onto comparator 3's track, which LVS of `core` must catch.

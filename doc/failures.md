@@ -332,3 +332,23 @@ to the input, so the stage's gain came closer to four. The switches' lost body e
 not confirmed. With the clock path's alignment change merged too, the margin at tt is 0.021 mV in the
 signoff run of commit cfd09da (schematic), with no gross error. The cause is not found and it stands on the
 pending list.
+
+## Extracted comparator: offset beyond 30 mV and slow regeneration
+
+The first drawn comparator (one row of n-channel devices, one of p-channel devices, every net on its own
+track out to a column at the cell's edge) decided against its input at every step of a +-30 mV
+bisection, and its latch took some 2 ns to resolve 40 mV instead of 0.4 ns (benches/comparator_decision.sp
+and scratch transients at tt, extracted layout, commit 6859814). The long tracks coupled 25 to 36 fF
+between neighbouring nets, among them `outp` and `outn`, `tp` and `tn`, and `latclk` and `outn`. Columns
+were then placed near their terminals and the two halves of the comparator mirrored, which brought the
+latch back to about 0.5 ns, but the offset stayed beyond the bisection's range (signoff sim of commit
+451897e, extracted layout). The common-centroid groups put `tp` and `tn` on different tracks with
+different neighbours, and `tp` couples 5.2 fF to `latclk` and 4.0 fF to `tap_on` against 1.4 and 1.0 fF
+for `tn`. This is open: the front end's nets need tracks of their own with shields or equal neighbours.
+
+## Poly resistors without their implant in the second GDS
+
+The first extraction of `core` found every `res_high_po` as `res_generic_po`, although `delay_line` and
+`clock_gen` matched alone. Magic writes the resistors' implant layer (86/20) only into the first GDS
+that a session writes. `make layout` therefore runs Magic once for each cell, and the script writes only
+the cell named in `LAYOUT_CELL`.
