@@ -341,8 +341,8 @@ bisection, and its latch took some 2 ns to resolve 40 mV instead of 0.4 ns (benc
 and scratch transients at tt, extracted layout, commit 6859814). The long tracks coupled 25 to 36 fF
 between neighbouring nets, among them `outp` and `outn`, `tp` and `tn`, and `latclk` and `outn`. Columns
 were then placed near their terminals and the two halves of the comparator mirrored, which brought the
-latch back to about 0.5 ns, but the offset stayed beyond the bisection's range (signoff sim of commit
-451897e, extracted layout). The common-centroid groups put `tp` and `tn` on different tracks with
+latch back to about 0.5 ns, but the offset stayed beyond the bisection's range at all three corners (signoff run of
+`signoff/core.toml` on commit fb1c948, extracted layout). The common-centroid groups put `tp` and `tn` on different tracks with
 different neighbours, and `tp` couples 5.2 fF to `latclk` and 4.0 fF to `tap_on` against 1.4 and 1.0 fF
 for `tn`. This is open: the front end's nets need tracks of their own with shields or equal neighbours.
 
