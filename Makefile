@@ -2,12 +2,13 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/quillo.toml
 
-.PHONY: all netlists deps test signoff convert skew mismatch-margins clean
+.PHONY: all netlists layout picture core-signoff deps test signoff convert skew mismatch-margins clean
 
 all: netlists
 
@@ -22,6 +23,26 @@ build/netlist/%.spice: xschem/%.sch
 	     head && /^\*\+/ { sub(/^\*/, ""); print; next } { head = 0 } \
 	     /^\*\*\.ends/ { sub(/^\*\*/, "") } !/^\.end$$/' build/netlist/$*.xschem.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# one Magic run for each drawn cell (layout/core.tcl says why); Magic keeps going after an error
+# in a batch script, so each GDS is checked for
+DRAWN := comparator delay_line clock_gen core
+
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/*.gds
+	for cell in $(DRAWN); do \
+	    LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/gds/$$cell.log 2>&1; \
+	    test -s build/gds/$$cell.gds || { echo "layout/core.tcl wrote no $$cell.gds, see build/gds/$$cell.log"; exit 1; }; \
+	done
+
+PYTHON_EXE ?= python3
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core_layout.png
+
+core-signoff: netlists layout
+	signoff run signoff/core.toml
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -25,4 +25,13 @@ xcin vinp vinn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xwire_phi1e phi1e vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xwire_phi2 phi2 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xwire_phi1 phi1 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+
+* wire estimates along the comparator row, kept here while the whole-stage benches simulate the core's
+* schematic, because the drawn core holds no such capacitors
+xwire_vinp vinp vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+xwire_vinn vinn vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+xwire_voutp voutp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xwire_voutn voutn vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xwire_t3 t3 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xwire_t13 t13 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
 .ends
