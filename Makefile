@@ -47,11 +47,15 @@ core-signoff: netlists layout
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps netlists
+# the drawn core's own configuration runs beside the stage's, on two of the cores
+test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "pending items (signoff/pending):"
-	@cat signoff/pending
+	signoff run -j 2 signoff/core.toml > build/core-signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); stage=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "signoff/core.toml:"; cat build/core-signoff.log; \
+	echo "pending items (signoff/pending):"; cat signoff/pending; \
+	test $$stage -eq 0 && test $$drawn -eq 0
 
 signoff: netlists
 	signoff run $(CONFIG)

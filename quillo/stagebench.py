@@ -71,7 +71,7 @@ class Stage:
     which keeps the parsed circuit, its mismatch draw and its settled state.
     """
 
-    def __init__(self, name, conversions, fine=True):
+    def __init__(self, name, conversions):
         self.vddd = float(environment("SIGNOFF_VDDD"))
         self.folder = environment("SIGNOFF_DIR")
         self.name = name
@@ -95,10 +95,6 @@ class Stage:
         self.session.command("option gminsteps=0")
         # the whole stage's operating point fails its Newton, gmin and source steps, so it is a 1 us transient
         self.session.command("optran 0 0 0 10n 1u 0")
-        # The code pick needs its instants to a few ps, which the pacing tone gives at the default
-        # tolerances, and only the skew's own floor needs those of benches/pace.inc.
-        if not fine:
-            self.session.command("option trtol=7 chgtol=1e-14")
         self.session.command("save " + " ".join(f"v({node})" for node in self.names))
 
     # stimulus
@@ -408,7 +404,7 @@ SINE_CONVERSIONS = 100
 
 
 def convert_bench():
-    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS, fine=False)
+    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS)
     log_file = open(os.path.join(stage.folder, "ramps.log"), "w")
 
     def log(line):

@@ -50,18 +50,20 @@ judges, while the common-mode feedback settles.
 | Bench | Rows | What it does |
 |---|---|---|
 | `function` | `function_typical`, `function_corners`, `power`, `switch_voltage` | 24-step staircase from -Vref to +Vref at code 32; also prints the full-scale margin of the residue, the differential kick at the input pins and the largest terminal voltage of a bootstrap or MDAC switch device |
-| `settling` | `settling` | Worst residue steps, converted with the normal and a four-times-longer amplify phase |
-| `delay` | `delay_monotonic`, `delay_step`, `delay_range`, `tap_after_sample`, `mdac_instant_spread` | Clock generator and delay line with estimated comparator loads, code stepped each period |
-| `vddd_ripple` | `digital_ripple`, `digital_ripple_floor`, `digital_ripple_floor_share` | 50 mVpp at 1.3 MHz on `vddd` at code 63, judged on five sampling edges that meet the ripple from crest to trough, against the same run without it; a third run without ripple, its breakpoints moved by half a step, gives the floor |
+| `settling` | `settling`, `settling_floor_share` | Worst residue steps, converted with the normal and a four-times-longer amplify phase; a third run with one breakpoint moved by half a step gives the floor |
+| `delay` | `delay_monotonic`, `delay_step`, `delay_range`, `tap_after_sample`, `mdac_instant_spread`, `delay_floor`, `mdac_instant_spread_floor` | Clock generator and delay line with estimated comparator loads, code stepped each period; a second pass with the pacing tone moved by half a period gives the floors |
+| `vddd_ripple` | `digital_ripple`, `digital_ripple_floor`, `digital_ripple_floor_share` | 50 mVpp at 1.3 MHz on `vddd` at code 63, judged on five sampling edges that meet the ripple from crest to trough, against the same run without it; a third run without ripple, its pacing tone moved by half a period, gives the floor |
 | `vdda_ripple` | `analog_ripple`, `analog_ripple_mismatch` | 20 mVpp at 1 MHz on `vdda`, three DC inputs and a full-scale 47.3 MHz sine |
-| `vdda_ripple_floor` | `analog_ripple_floor` | The sine case of `vdda_ripple` twice without ripple, the breakpoints moved by half a step, at the corners only |
+| `vdda_ripple_floor` | `analog_ripple_floor` | The sine case of `vdda_ripple` twice without ripple, the pacing tone moved by half a period, at the corners only |
 | `oor` | `oor_events` | Full-scale 47.3 MHz sine at codes 0 and 63; each qualified out-of-range output against the residue and code of its conversion |
 | `loop` | `opamp_dm_stability`, `opamp_cm_stability`, `opamp_reset_stability` | `.ac` loop gains of the op-amp with the MDAC around it |
 | `startup` | `startup` | Bias reference and clocked op-amp after supply ramps of 100 ns and 10 us from 0 V |
 | `convert` | `residue_after_trim`, `model_agreement` | Picks the trim code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine in the same ngspice process |
 
-The ripple benches force fine time steps in a window around each sampling instant, with a PWL source whose
-corners the control section sets every 50 ps. Outside the windows the largest step is 2 ns.
+Every bench that times an edge or reads a moving sample includes `benches/pace.inc`. It forces steps of
+about 3.5 ps from each fall of `clk` to the last timed edge with the truncation error of a 10 GHz tone on a
+capacitor of its own, and sets `trtol=1` and `chgtol=1e-13`. Breakpoints are not used for this, because
+ngspice restarts its integration at first order at each one. Outside the window the largest step is 2 ns.
 
 `skew` (`long/quillo_long.toml`, `make skew`) is the held-sample ramp method of the plan. In one paused
 transient it measures the stage's gain error and the clock edges, picks the code from the skew of one
@@ -69,7 +71,7 @@ comparator at code 32, and then fires three ramps through each comparator's thre
 comparator's held sample (its top-plate differential when its latch clock rises) on a rising and a falling
 ramp at one delay and a second rising ramp at another delay gives its sampling instant, and the settled
 residue of the same conversions gives the MDAC's, read as vres / (4 (1 - ε)) + D Vref / 4. At the corners a
-second pass with the breakpoints moved gives `skew_floor_ps`. It cost 8 to 19 CPU-minutes a run at tt (scratch
+second pass with the pacing tone moved by half a period gives `skew_floor_ps`. It cost 8 to 19 CPU-minutes a run at tt (scratch
 runs on commits 5bd4564 and d05363c, schematic, with some 20 runs sharing the machine), so it runs outside CI.
 
 `make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the full-scale

@@ -444,3 +444,10 @@ The first extraction of `core` found every `res_high_po` as `res_generic_po`, al
 `clock_gen` matched alone. Magic writes the resistors' implant layer (86/20) only into the first GDS
 that a session writes. `make layout` therefore runs Magic once for each cell, and the script writes only
 the cell named in `LAYOUT_CELL`.
+
+## Convert's code pick at the default tolerances
+
+With the pacing tone but the default `trtol` and `chgtol`, set by an `option` command after the deck's own,
+the two DC conversions of `convert`'s code pick gave a gain error of 11.1 % at tt (`signoff sim convert` on
+the tree of commit 92b1cbb, schematic), where the same pick with the deck's tolerances gives about 1 %. The
+cause is not found. Every whole-stage command now keeps the tolerances of `benches/pace.inc`.
