@@ -106,9 +106,9 @@ On a machine with the tools below, two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make convert` | The main job: builds the netlists from the xschem sources, picks the trim code on the transistors and converts 100 samples of the full-scale 47.3 MHz tone at the typical corner (`signoff sim signoff/quillo.toml convert --corner tt --samples 0`), recorded in `runs/convert.txt` with a picture of input, code and residue in `doc/convert.png`. It exits 0 when the conversions ran |
-| `bash .ci/run` | Installs what it uses, builds everything, runs the tests (`make test`: pytest, then `signoff run signoff/quillo.toml`) and prints the pending list |
+| `bash .ci/run` | Installs what it uses, builds everything, runs the tests (`make test`: pytest, then `signoff run signoff/quillo.toml` with `signoff run signoff/core.toml` beside it on two cores) and prints the pending list |
 
 The project needs `signoff`, the sign-off command on this machine's PATH, which runs the benches at every
 corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. It also needs ngspice, xschem and the sky130A PDK under `$PDK_ROOT`, and Python 3 with the
+signed off. It also needs ngspice, xschem, Magic, netgen and the sky130A PDK under `$PDK_ROOT`, and Python 3 with the
 packages of `requirements.txt` (numpy, scipy, matplotlib, pytest).
