@@ -145,9 +145,9 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - serious
      - At tt the skew at code 32 was -254 ps and the code nearest zero skew was 49, two codes from the
        search's clamp at 51.
-     - The fixed delays ahead of ``phi1e`` and of the sampling clocks were moved to align code 32 at
-       tt. The held-sample measurement of ``convert`` at tt still puts alignment near code 44 (tree of
-       commit d37e2c9, schematic, ``runs/convert.txt``), so the finding stays open (pending).
+     - The delay line's fixed load was doubled, which puts the aligned code at 30 at tt (``skew`` at tt
+       on the tree of commit 92b1cbb, schematic). At slow the comparators still latch on bottom plates
+       that move, so the whole-stage pick stops there and the finding stays open (pending).
      - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
        corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``long/quillo_long.toml``.
    * - F3
@@ -165,7 +165,9 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - A fresh CI run took 136 CPU-minutes of benches with ``skew`` and ``convert`` left out, and both
        as built would add some 220 more.
      - ``convert`` runs in ``signoff/quillo.toml``. The whole-stage decks start from a short transient
-       operating point and take a 2 ns largest step outside their windows.
+       operating point and take a 2 ns largest step outside their pacing windows. The pacing tone that
+       the floors need costs about twice the CPU time of a tran, and ``skew`` costs 29.85 CPU-minutes a
+       run at tt, so the budget is not met (pending).
      - The README records the CPU-minutes of each bench and of the whole run. ``skew`` stays outside CI
        until its cost and floor allow it (pending).
    * - F6
@@ -180,7 +182,8 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - ``make convert``, the main job, took about an hour and exited 1.
      - The main job runs ``convert`` at tt in one ngspice process, exits 0 when the 100 conversions ran,
        and draws input, code and residue into ``doc/convert.png``.
-     - A recorded run of the main job (``runs/convert.txt``).
+     - A recorded run of the main job (``runs/convert.txt``): code 30 and 0.49533 V at tt in 34.3
+       CPU-minutes, over its 20 (pending).
    * - F8
      - serious
      - The DC full-scale margin is 0.45 mV at tt, and no mismatch run had looked at it.
@@ -191,7 +194,7 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - The out-of-range release was hand-written transistors in ``spice/core.spice``, which no block
        bench saw.
      - The release is part of ``clock_gen``'s schematic, and the decoder sits in the top cell.
-     - ``delay`` and ``oor`` at every corner; LVS of the drawn core once it is drawn.
+     - ``delay`` and ``oor`` at every corner; LVS of the drawn core in ``signoff/core.toml``.
    * - F10
      - serious
      - One bootstrap device saw up to vin + vdda (about 3 V at fast) across its gate every period.

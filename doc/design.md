@@ -71,8 +71,9 @@ comparator at code 32, and then fires three ramps through each comparator's thre
 comparator's held sample (its top-plate differential when its latch clock rises) on a rising and a falling
 ramp at one delay and a second rising ramp at another delay gives its sampling instant, and the settled
 residue of the same conversions gives the MDAC's, read as vres / (4 (1 - ε)) + D Vref / 4. At the corners a
-second pass with the pacing tone moved by half a period gives `skew_floor_ps`. It cost 8 to 19 CPU-minutes a run at tt (scratch
-runs on commits 5bd4564 and d05363c, schematic, with some 20 runs sharing the machine), so it runs outside CI.
+second pass with the pacing tone moved by half a period gives `skew_floor_ps`. It cost 29.85 CPU-minutes
+at tt with the pacing tone (`signoff sim` of the long configuration on the tree of commit 92b1cbb,
+schematic), so it runs outside CI.
 
 `make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the full-scale
 margins in `runs/`. `make crossed-corners` runs the block benches of `benches/blocks/` with `delay`,

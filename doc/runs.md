@@ -17,8 +17,24 @@ breakpoints moved by 2 ps, gives the floor. `signoff sim crossed/quillo_crossed.
 | slow | 0.0371 | 0.0007 |
 | fast | 0.0144 | 0.0020 |
 
-The MDAC's own sampling network therefore moves by a tenth of the whole stage's `analog_ripple`, whose
-sine case is set by the clock path's edge spread (`doc/failures.md`).
+The MDAC's own sampling network therefore moved by a tenth of the whole stage's `analog_ripple` of that
+time, whose sine case was set by the time step at the clock path's edges (`doc/failures.md`). With the
+pacing tone the whole stage gives 0.0845 mVpp at tt and 0.122 mVpp at slow.
+
+## Skew after trim at tt
+
+`signoff sim long/quillo_long.toml skew --corner tt --samples 0` on the tree of commit 92b1cbb
+(schematic, pacing tone, delay line's fixed load at 20 units) picked code 30 from a skew of 39.47 ps at
+code 32 with a 15.94 ps step, and measured each comparator at code 30 in 29.85 CPU-minutes:
+
+| Comparator | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| Skew (ps) | 10.40 | 0.89 | -2.02 | -2.57 | -0.02 | 7.51 |
+
+`skew_ps` is 10.4 ps against the 40 ps of `skew_after_trim`, and `aligned_code` is 30. The floor, the
+largest change of a comparator's skew with the pacing tone moved by half a period, is 2.296 ps against the
+2 ps of `skew_floor`, while the clock edges themselves moved by at most 0.41 ps between conversions. The
+held samples are read as the latch clock rises, while the bottom plates still move on the taps.
 
 ## Crossed corners
 
