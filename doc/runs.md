@@ -23,7 +23,7 @@ pacing tone the whole stage gives 0.0845 mVpp at tt and 0.122 mVpp at slow.
 
 ## Skew after trim at tt
 
-`signoff sim long/quillo_long.toml skew --corner tt --samples 0` (`runs/skew_tt.txt`) on the tree of commit 92b1cbb
+`signoff sim long/quillo_long.toml skew --corner tt --samples 0` (`runs/skew-tt.txt`) on the tree of commit 92b1cbb
 (schematic, pacing tone, delay line's fixed load at 20 units) picked code 30 from a skew of 39.47 ps at
 code 32 with a 15.94 ps step, and measured each comparator at code 30 in 29.85 CPU-minutes:
 
