@@ -778,7 +778,7 @@ set delay_line {
     LA     {LA pfet_01v8_lvt 1 1 o1 o1 vddd vddd 1}
     LB     {LB pfet_01v8_lvt 1 1 bias_p o1 vddd vddd 1}
     RTAIL  {RTAIL res_high_po_0p69 0.69 98 vss ota_s vss 3}
-    CBASE  {CBASE nfet_01v8_lvt 4.2 1 vss x vss vss 10}
+    CBASE  {CBASE nfet_01v8_lvt 8.4 1 vss x vss vss 20}
 }
 
 # load units in one array, each thermometer element spread along it

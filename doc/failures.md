@@ -451,3 +451,11 @@ With the pacing tone but the default `trtol` and `chgtol`, set by an `option` co
 the two DC conversions of `convert`'s code pick gave a gain error of 11.1 % at tt (`signoff sim convert` on
 the tree of commit 92b1cbb, schematic), where the same pick with the deck's tolerances gives about 1 %. The
 cause is not found. Every whole-stage command now keeps the tolerances of `benches/pace.inc`.
+
+## Drawn delay line behind its schematic (LVS)
+
+The drawn core was started from the delay line with a fixed load of 10 units, and the schematic doubled it
+to 20 while the layout was drawn, so LVS of `delay_line` and `core` found `XMCBASE` at W=4.2 against
+W=8.4 (`signoff/core.toml` in a `.ci/run` on a fresh clone of commit 7fabeab, stopped after its drawn
+checks). The layout's table now draws 20 fingers, and `signoff run signoff/core.toml --only drc,lvs`
+passes all four cells.
