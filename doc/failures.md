@@ -459,3 +459,14 @@ to 20 while the layout was drawn, so LVS of `delay_line` and `core` found `XMCBA
 W=8.4 (`signoff/core.toml` in a `.ci/run` on a fresh clone of commit 7fabeab, stopped after its drawn
 checks). The layout's table now draws 20 fingers, and `signoff run signoff/core.toml --only drc,lvs`
 passes all four cells.
+
+## Out-of-range comparator missed an event at slow (oor_events)
+
+In the `.ci/run` of commit 786f1b4 on a fresh clone, `oor` at slow found one conversion at code 0 whose
+residue was 0.3348 V, 22 mV beyond +5/8 Vref with `d[5] = 0`, and `oor_hi` did not report it (schematic).
+The row had been met at every corner before the delay line's fixed load doubled, which moved the
+sub-ADC's instants at code 0 and so the residues that the bench produces. The likely cause is the one of
+the entry on unsettled bottom plates: at slow about 10 % of the input-to-tap step is still on the
+comparator's bottom plates when its latch fires, which for the out-of-range pair is some 30 mV on a
+residue near full scale. The wider tap switches and later latch that settle the bottom plates are the
+fix being carried into the stage.
