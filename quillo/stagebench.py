@@ -23,7 +23,7 @@ COMPARATORS = range(6)
 POLARITY = -1
 
 # ramps, each linear from RAMP_START before to RAMP_END after the clk source's fall
-RAMP_START, RAMP_END = 0.5e-9, 4.0e-9
+RAMP_START, RAMP_END = 0.5e-9, 4.5e-9
 FIRST_HALF_SPAN = 300e-12
 HALF_SPAN = 150e-12
 # the source's ramp reaches a comparator's switch some 200 ps late through the input network,

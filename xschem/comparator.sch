@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1840 -30 0 1 {name=l27 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1840 0 0 1 {name=l28 sig_type=std_logic lab=inn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MBPT
 L=0.15
-W=4
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,10 +144,10 @@ C {devices/lab_pin.sym} 20 210 0 1 {name=l29 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l30 sig_type=std_logic lab=tap_on}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l31 sig_type=std_logic lab=tapp}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {tap gate 4 lvt + 12/0.35 p lvt: 440 ohm at t3, 800 ohm at t13. Kept small because its channel charge lands on the ladder} -60 290 0 0 0.15 0.15 {}
+T {tap gate 12 lvt + 24/0.35 p lvt. At slow the 4 + 12 gate left 10 % of the input-to-tap step on the bottom plates when the latch fired; this one leaves 1.3 % 300 ps after tap_on. A wider pmos adds its own channel charge and gains little} -60 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 240 0 0 {name=MBPTP
 L=0.35
-W=12
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 280 210 0 1 {name=l35 sig_type=std_logic lab=tapp}
 C {devices/lab_pin.sym} 280 240 0 1 {name=l36 sig_type=std_logic lab=vddd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 240 0 0 {name=MBNT
 L=0.15
-W=4
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 540 270 0 1 {name=l39 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 540 240 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 240 0 0 {name=MBNTP
 L=0.35
-W=12
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
