@@ -396,3 +396,105 @@ aligned code is estimated at 53 at slow, from the parts above. The latch must fi
 move at slow, or the tap switches must settle faster. `phi2` rises 5.44 ns after `clk` at slow, which leaves
 room for a later latch there, but only 0.33 ns separates the latch clock from `phi2` at fast, so the added delay must
 follow the slow corner alone. The comparator is not changed yet.
+
+## Bottom plates settled on the taps before the latch (aligned code)
+
+The tap switch was a 4/0.15 low-Vt NMOS beside a 12/0.35 low-Vt PMOS in a well on `vddd`. At slow its NMOS is
+nearly off from mid-rail up, with its body at ground, and its PMOS carries the upper taps against its own body
+effect, so the switch measured 650 ohm at t3, 1540 ohm at 0.9 V and 970 ohm at t13 (scratch DC run at slow,
+schematic). A scratch deck of one comparator, whose bottom plates move from inputs at 0.65, 0.9 and 1.15 V to
+the taps t3 and t13 or t7 and t9 with the latch held off, left up to 5.6 % of the input-to-tap step on a
+bottom plate 300 ps after `tap_on` and 1.6 % after 450 ps at slow (schematic). With a 12/0.15 NMOS and a
+24/0.35 PMOS the same deck gives 1.3 % and 0.39 %. A 36/0.35 PMOS and a stronger gate for `tap_onb` gained
+nothing more, because the PMOS's own channel charge loads the bottom plate as much as its width helps.
+
+The latch clock then still followed `tap_on` through the comparator's own two gate delays, about 0.22 ns at
+slow, because `sub_lat` came earlier at every corner. The ramp capacitor behind `sub_lat` (`MCSL`) is now
+1.8/1.8 instead of 0.6/0.6. The ramp runs from the starving current of `tbias`, which falls at slow, so it
+holds the latch until the bottom plates have settled there and ends at fast about when the comparator's own
+gate would release it. `sub_lat` now follows `sub_tap` by 0.53 ns at tt, 0.74 ns at slow (0.26 ns before) and
+0.41 ns at fast (0.16 ns before), and `phi2` still rises 0.26 ns after the latch clocks at fast
+(`benches/blocks/clock_gen_timing.sp` and the pick below, schematic). The held-sample pick of the whole stage puts the latch clocks 3.93 ns after the fall
+of `clk` at slow, beyond the 3.85 ns up to which its ramps stayed linear, so every ramp of the held-sample
+benches now runs to 4.5 ns after the fall. The delay line's fixed load went from 20 to 17
+units to bring code 32 back onto the MDAC at tt.
+
+The same pick on this change (scratch runs of `pick_code` with the paced time step, schematic) gives:
+
+| Corner | Skew at code 32 | Step | Aligned code | Latch clocks after the fall of `clk` |
+|---|---|---|---|---|
+| tt | +20.84 ps | 15.950 ps | 31 | 3.25 ns |
+| slow | -3.61 ps | 16.651 ps | 32 | 3.93 ns |
+| fast | -67.59 ps | 14.717 ps | 37 | 2.85 ns |
+
+`signoff sim signoff/quillo.toml delay` on commit 17a86ee (schematic, estimated comparator loads) meets every
+delay row at the three corners:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Smallest and largest step | 15.725, 16.371 ps | 15.952, 17.437 ps | 14.249, 14.980 ps |
+| Range, codes 0 to 63 | 1004.6 ps | 1049.8 ps | 927.0 ps |
+| Delay at code 32 | 1676.9 ps | 1858.8 ps | 1498.6 ps |
+| `phi1e` after `clk` | 1603.9 ps | 1694.1 ps | 1545.0 ps |
+| `phi1e` spread over the codes | 0.353 ps | 0.550 ps | 0.382 ps |
+| Tap margin | 305.3 ps | 419.4 ps | 244.1 ps |
+| Floor of the steps | 0.075 ps | 0.144 ps | 0.051 ps |
+| Floor of the `phi1e` spread | 0.055 ps | 0.018 ps | 0.008 ps |
+
+`benches/blocks/comparator_threshold.sp` (schematic, no mismatch) gives these figures before (tree of commit f184c8b)
+and after the change (commit 17a86ee). At slow the deck after the change ran from a scratch copy that starts its
+control section with `optran 0 0 0 10n 1u 0`, because the operating point of one bisection step fell back to a
+transient one that had not ended after 15 CPU-minutes. Fast was not run before the change.
+
+| Figure | tt before | tt after | slow before | slow after | fast after |
+|---|---|---|---|---|---|
+| Offset at t3 and t13 | -0.23 mV | +2.75 mV | -3.65 mV | +0.24 mV | +2.75 mV |
+| Offset at t7 and t9 | -0.10 mV | +0.61 mV | +0.78 mV | -1.62 mV | +0.55 mV |
+| Decision at 1 mV | 806.1 ps | 839.1 ps | 1011.6 ps | 1052.8 ps | 764.6 ps |
+| Differential kick at the pins | 21.87 mV | 21.80 mV | 20.35 mV | 19.27 mV | 18.72 mV |
+| Kick at the sampling instant | 0.170 mV | 0.170 mV | 0.153 mV | 0.132 mV | 0.080 mV |
+
+The outer pair's offset at tt and fast grew, most likely because the 8 fF capacitors from the latch clock were
+sized against the kick that ran through the old tap switch's unequal resistance at t3 and t13 (not confirmed). The decision at slow is 41 ps later
+because the larger switch gates delay `tap_on`, which the deck's latch edge, only 0.2 ns after its tap edge,
+waits for. In the stage `sub_lat` now comes later than that gate at slow. The comparator's offset under
+mismatch has not been run on either circuit.
+
+Comparator 2's instant less the midpoint of its `smp` edge at code 32 is -330 ps at tt, -470 ps at slow and
+-279 ps at fast in these runs. Its corners now spread by 140 ps from tt to slow, against 451 ps in the split
+above, and most of the rest is the front end's own time constant, in the next section.
+
+## Comparator front end slower than its budget at slow (comparator_front_end_tau)
+
+The front end's time constant, from a 10 mV step at the input pin to the voltage across the sampling
+capacitor while the comparator tracks, is 48.6 ps at tt, 108.6 ps at slow and 37.3 ps at fast, with a
+spread over the input range of 6.0, 29.4 and 3.7 ps (`signoff sim` of `comparator_frontend` from a scratch
+configuration on the tree of commit f184c8b, schematic), against 40 ps and 20 ps. The slow corner is set by two
+switches that are nearly off at mid-rail at 1.71 V and -40 °C (scratch DC runs, schematic):
+
+- The top-plate switch, a 20/0.15 low-Vt NMOS at `vcm` (0.9 V) with its body at ground, is 743 ohm at slow
+  against 154 ohm at tt and 102 ohm at fast. With its body on its source it would be 207 ohm.
+- The input switch is 387 ohm at 0.9 V at slow, most of it through the 34/0.35 low-Vt PMOS, whose own
+  channel charge loads the bottom plate about as much as the sampling capacitor does. The NMOS beside it has
+  its body at ground and helps only below mid-rail.
+
+Sizing alone did not reach the budget at slow (scratch runs of the same bench at slow, schematic, each with
+the tap switch of the previous section unless marked):
+
+| Change | Time constant, worst | Spread |
+|---|---|---|
+| None (old tap switch) | 108.6 ps | 29.4 ps |
+| Top switch 40/0.15 (old tap switch) | 87.5 ps | 29.8 ps |
+| Input switch 12/0.15 and 68/0.35 (old tap switch) | 100.4 ps | 28.7 ps |
+| None | 113.6 ps | 30.4 ps |
+| Top switch 60/0.15, input NMOS 12/0.15 | 80.8 ps | 40.1 ps |
+| Top switch 100/0.15, input NMOS 16/0.15 | 71.4 ps | 40.5 ps |
+| Top switch 120/0.15, input NMOS 12/0.15 and PMOS 24/0.35 (old tap switch) | 73.2 ps | 44.1 ps |
+| Top switch 120/0.15, input NMOS 12/0.15, sampling capacitors about 45 fF (old tap switch) | 58.0 ps | 33.3 ps |
+| Top switch 120/0.15, input NMOS 12/0.15, both NMOS bodies on their sources in wells of their own (old tap switch) | 45.3 ps | 23.0 ps |
+
+Wider NMOS devices speed up the low end of the input range and leave mid-rail to the PMOS, so the spread
+grows. Only the isolated wells came near 40 ps, and they change the drawn comparator, add a deep n-well
+and load `smp` with a sixfold top switch, so none of these changes is kept. The new tap switch adds 2 to
+5 ps through its larger PMOS, so the bench gives 51.5 ps at tt, 113.6 ps at slow and 39.7 ps at fast, with
+spreads of 6.4, 30.4 and 4.0 ps, on commit 17a86ee (schematic). The row stays pending.
