@@ -132,19 +132,22 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - serious
      - Moving every breakpoint of ``vdda_ripple`` by 13 ps, with no ripple, changed the sine case's
        input-referred residues by 0.63 mVpp at tt, three times the 0.2 mVpp limit.
-     - The ripple benches build fine time steps in a window around each sampling instant in their
-       control sections, and print the same figure from two undisturbed runs whose windows differ by
-       half a step.
-     - ``vdda_ripple_floor`` (project row ``analog_ripple_floor``, at most 0.05 mVpp) and
+     - Breakpoint windows restart ngspice's integration at first order and moved the edges themselves.
+       Every bench that times an edge or reads a sample forces its step with a 10 GHz pacing tone on a
+       capacitor of its own (``benches/pace.inc``, with ``trtol=1``), and prints the same figure from
+       two undisturbed runs whose tones differ by half a period.
+     - ``vdda_ripple_floor`` (project row ``analog_ripple_floor``, at most 0.05 mVpp),
        ``vddd_ripple`` (``digital_ripple_floor``, at most 2 ps, and ``digital_ripple_floor_share``, at
-       most a quarter of the margin). ``skew`` prints ``skew_floor_ps``.
+       most a quarter of the margin), ``delay`` (``delay_floor`` and ``mdac_instant_spread_floor``, at
+       most 0.2 ps) and ``settling`` (``settling_floor_share``, with one breakpoint moved). ``skew``
+       prints ``skew_floor_ps``.
    * - F2
      - serious
      - At tt the skew at code 32 was -254 ps and the code nearest zero skew was 49, two codes from the
        search's clamp at 51.
-     - The fixed delays ahead of ``phi1e`` and of the sampling clocks were moved to align code 32 at
-       tt. The held-sample measurement of ``convert`` at tt still puts alignment near code 44 (tree of
-       commit d37e2c9, schematic, ``runs/convert.txt``), so the finding stays open (pending).
+     - The delay line's fixed load was doubled, which puts the aligned code at 30 at tt (``skew`` at tt
+       on the tree of commit 92b1cbb, schematic). At slow the comparators still latch on bottom plates
+       that move, so the whole-stage pick stops there and the finding stays open (pending).
      - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
        corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``long/quillo_long.toml``.
    * - F3
@@ -162,7 +165,9 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - A fresh CI run took 136 CPU-minutes of benches with ``skew`` and ``convert`` left out, and both
        as built would add some 220 more.
      - ``convert`` runs in ``signoff/quillo.toml``. The whole-stage decks start from a short transient
-       operating point and take a 2 ns largest step outside their windows.
+       operating point and take a 2 ns largest step outside their pacing windows. The pacing tone that
+       the floors need costs about twice the CPU time of a tran, and ``skew`` costs 29.85 CPU-minutes a
+       run at tt, so the budget is not met (pending).
      - The README records the CPU-minutes of each bench and of the whole run. ``skew`` stays outside CI
        until its cost and floor allow it (pending).
    * - F6
@@ -177,7 +182,8 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - ``make convert``, the main job, took about an hour and exited 1.
      - The main job runs ``convert`` at tt in one ngspice process, exits 0 when the 100 conversions ran,
        and draws input, code and residue into ``doc/convert.png``.
-     - A recorded run of the main job (``runs/convert.txt``).
+     - A recorded run of the main job (``runs/convert.txt``): code 30 and 0.49533 V at tt in 34.3
+       CPU-minutes, over its 20 (pending).
    * - F8
      - serious
      - The DC full-scale margin is 0.45 mV at tt, and no mismatch run had looked at it.
@@ -188,7 +194,7 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - The out-of-range release was hand-written transistors in ``spice/core.spice``, which no block
        bench saw.
      - The release is part of ``clock_gen``'s schematic, and the decoder sits in the top cell.
-     - ``delay`` and ``oor`` at every corner; LVS of the drawn core once it is drawn.
+     - ``delay`` and ``oor`` at every corner; LVS of the drawn core in ``signoff/core.toml``.
    * - F10
      - serious
      - One bootstrap device saw up to vin + vdda (about 3 V at fast) across its gate every period.
@@ -238,7 +244,7 @@ Review of the changed plan
      - A floor of a quarter of the limit means nothing for a limit of 0 and too much for a tight one.
      - Each floor is held below a quarter of its figure's margin and below a cap.
      - ``digital_ripple_floor`` and ``digital_ripple_floor_share``, ``analog_ripple_floor``,
-       ``skew_floor``. The delay bench's floor is not printed yet (pending).
+       ``delay_floor``, ``mdac_instant_spread_floor``, ``settling_floor_share`` and ``skew_floor``.
    * - G6
      - moderate
      - Reading the MDAC as (vres + D Vref)/4 moves its instant by 1.3 to 1.7 ps when ``D`` changes.

@@ -30,10 +30,11 @@ residue at that edge, fire 2 ns later and report the previous conversion on `oor
 |---|---|
 | `xschem/` | Leaf cells: `mdac`, `bootstrap`, `opamp`, `bias`, `comparator`, `ladder`, `decoder`, `delay_line`, `clock_gen` |
 | `spice/` | The levels above them: `core` (comparator row, decoder, delay line, clock generator) and the top cell `quillo` |
+| `layout/` | `core.tcl`, the Magic script that draws `core` and its three children, and `picture.py` |
 | `benches/` | ngspice decks of the whole stage (`stage.inc` is their shared fixture) and of blocks (`benches/blocks/`) |
 | `quillo/` | Measurement code (edges, skew, ripple, conversions, out-of-range events) and the command benches |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
-| `signoff/` | `quillo.toml`, the locked limits and the pending list |
+| `signoff/` | `quillo.toml`, the locked limits, `core.toml` for the drawn core and the pending list |
 | `doc/` | The design review table and the design failures |
 
 ## Verification
@@ -49,18 +50,20 @@ judges, while the common-mode feedback settles.
 | Bench | Rows | What it does |
 |---|---|---|
 | `function` | `function_typical`, `function_corners`, `power`, `switch_voltage` | 24-step staircase from -Vref to +Vref at code 32; also prints the full-scale margin of the residue, the differential kick at the input pins and the largest terminal voltage of a bootstrap or MDAC switch device |
-| `settling` | `settling` | Worst residue steps, converted with the normal and a four-times-longer amplify phase |
-| `delay` | `delay_monotonic`, `delay_step`, `delay_range`, `tap_after_sample`, `mdac_instant_spread` | Clock generator and delay line with estimated comparator loads, code stepped each period |
-| `vddd_ripple` | `digital_ripple`, `digital_ripple_floor`, `digital_ripple_floor_share` | 50 mVpp at 1.3 MHz on `vddd` at code 63, judged on five sampling edges that meet the ripple from crest to trough, against the same run without it; a third run without ripple, its breakpoints moved by half a step, gives the floor |
+| `settling` | `settling`, `settling_floor_share` | Worst residue steps, converted with the normal and a four-times-longer amplify phase; a third run with one breakpoint moved by half a step gives the floor |
+| `delay` | `delay_monotonic`, `delay_step`, `delay_range`, `tap_after_sample`, `mdac_instant_spread`, `delay_floor`, `mdac_instant_spread_floor` | Clock generator and delay line with estimated comparator loads, code stepped each period; a second pass with the pacing tone moved by half a period gives the floors |
+| `vddd_ripple` | `digital_ripple`, `digital_ripple_floor`, `digital_ripple_floor_share` | 50 mVpp at 1.3 MHz on `vddd` at code 63, judged on five sampling edges that meet the ripple from crest to trough, against the same run without it; a third run without ripple, its pacing tone moved by half a period, gives the floor |
 | `vdda_ripple` | `analog_ripple`, `analog_ripple_mismatch` | 20 mVpp at 1 MHz on `vdda`, three DC inputs and a full-scale 47.3 MHz sine |
-| `vdda_ripple_floor` | `analog_ripple_floor` | The sine case of `vdda_ripple` twice without ripple, the breakpoints moved by half a step, at the corners only |
+| `vdda_ripple_floor` | `analog_ripple_floor` | The sine case of `vdda_ripple` twice without ripple, the pacing tone moved by half a period, at the corners only |
 | `oor` | `oor_events` | Full-scale 47.3 MHz sine at codes 0 and 63; each qualified out-of-range output against the residue and code of its conversion |
 | `loop` | `opamp_dm_stability`, `opamp_cm_stability`, `opamp_reset_stability` | `.ac` loop gains of the op-amp with the MDAC around it |
 | `startup` | `startup` | Bias reference and clocked op-amp after supply ramps of 100 ns and 10 us from 0 V |
 | `convert` | `residue_after_trim`, `model_agreement` | Picks the trim code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine in the same ngspice process |
 
-The ripple benches force fine time steps in a window around each sampling instant, with a PWL source whose
-corners the control section sets every 50 ps. Outside the windows the largest step is 2 ns.
+Every bench that times an edge or reads a moving sample includes `benches/pace.inc`. It forces steps of
+about 3.5 ps from each fall of `clk` to the last timed edge with the truncation error of a 10 GHz tone on a
+capacitor of its own, and sets `trtol=1` and `chgtol=1e-13`. Breakpoints are not used for this, because
+ngspice restarts its integration at first order at each one. Outside the window the largest step is 2 ns.
 
 `skew` (`long/quillo_long.toml`, `make skew`) is the held-sample ramp method of the plan. In one paused
 transient it measures the stage's gain error and the clock edges, picks the code from the skew of one
@@ -68,9 +71,46 @@ comparator at code 32, and then fires three ramps through each comparator's thre
 comparator's held sample (its top-plate differential when its latch clock rises) on a rising and a falling
 ramp at one delay and a second rising ramp at another delay gives its sampling instant, and the settled
 residue of the same conversions gives the MDAC's, read as vres / (4 (1 - ε)) + D Vref / 4. At the corners a
-second pass with the breakpoints moved gives `skew_floor_ps`. It cost 8 to 19 CPU-minutes a run at tt (scratch
-runs on commits 5bd4564 and d05363c, schematic, with some 20 runs sharing the machine), so it runs outside CI.
+second pass with the pacing tone moved by half a period gives `skew_floor_ps`. It cost 29.85 CPU-minutes
+at tt with the pacing tone (`signoff sim` of the long configuration on the tree of commit 92b1cbb,
+schematic), so it runs outside CI.
 
 `make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the full-scale
 margins in `runs/`. `make crossed-corners` runs the block benches of `benches/blocks/` with `delay`,
 `loop` and `startup` at the crossings that the three corners leave out (`doc/runs.md`).
+
+## Layout
+
+`layout/core.tcl` draws `comparator`, `delay_line`, `clock_gen` and `core` in Magic from the kit's device
+generators and straight wires. Each cell is a device table (the schematic's devices with their sizes and
+nets, a large device split into equal units) and a list of rows. Every device has its own guard ring.
+Every row has a channel of metal-3 tracks above it, which each terminal reaches on a metal-2 stub
+(metal 4 for the MIM capacitors), and a net in more than one row, or a port, runs on a metal-4 column
+near its terminals. Ports leave each cell at its upper edge on those columns. A changed size in a
+schematic is one edit of its table.
+
+The comparator's two halves mirror each other, with the partners of every differential pair swapped.
+Its input pair, its sampling switches and its sampling capacitors are common-centroid (ABBA for the
+capacitors, ABBAABBA for the transistors). The dummy comparators have the same devices with every
+terminal on `vss` or `vddd`. The delay line's 64 load units and its 10 base units sit in one array of
+equal units, with the units of each thermometer element spread along it.
+
+`core` holds, from left to right, a dummy, `xoorh`, `xcmp0` to `xcmp2`, `xdelay`, `xcmp3` to `xcmp5`,
+`xoorl` and a dummy, with a bus channel above the row. The clock generator is turned over above the bus
+channel, centred on the delay line, and its ports come down on metal 2 so that they cross the row's
+metal-4 columns without touching them. The branches to `smp0` to `smp5` are plain tracks of the bus
+channel and do not yet have equal lengths.
+
+| Cell | Size (um) | Units |
+|---|---|---|
+| `comparator` | 90 x 71 | 112 |
+| `delay_line` | 112 x 139 | 292 |
+| `clock_gen` | 200 x 208 | 429 |
+| `core` | 1031 x 377 | |
+
+`make layout` writes `build/gds/CELL.gds` (one Magic run for each cell), and `make picture` draws
+`doc/core_layout.png` from `core.gds`. `signoff/core.toml` judges DRC, LVS and extraction of the four
+cells against their netlists, `core` against `spice/core.spice`, and holds two rows on the extracted
+layout, `comparator_decision` (`benches/comparator_decision.sp`) and `smp_spread`
+(`benches/core_tree.sp`). Its planted fault `shorted_tree_branches` draws comparator 2's sampling
+branch onto comparator 3's track, which LVS of `core` must catch.

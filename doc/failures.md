@@ -498,3 +498,58 @@ grows. Only the isolated wells came near 40 ps, and they change the drawn compar
 and load `smp` with a sixfold top switch, so none of these changes is kept. The new tap switch adds 2 to
 5 ps through its larger PMOS, so the bench gives 51.5 ps at tt, 113.6 ps at slow and 39.7 ps at fast, with
 spreads of 6.4, 30.4 and 4.0 ps, on commit 17a86ee (schematic). The row stays pending.
+
+## Breakpoint windows that moved the edges they were meant to time
+
+The edge spread of the entry above was the time step after all. ngspice restarts its integration at first
+order at every breakpoint, so a window of breakpoints 50 ps apart integrated the clock path's edges mostly
+with backward Euler, and where each breakpoint fell against an edge set the edge's error. On the
+`clock_gen` and `delay_line` block at code 32 with the whole stage's tolerances (scratch runs at tt on the
+tree of commit 3b9bf79, schematic), moving those breakpoints by 25 ps moved `smp0` by 3.2 ps and `phi1e`
+by up to 1.3 ps, and both wandered by 2.5 to 3.4 ps from one identical period to the next. With no window at
+all the edges wandered by over 100 ps. Tightening `reltol` to 1e-4 with `trtol=1` brought the spread to
+0.13 ps but cost about five times the steps of the whole stage.
+
+The decks now force the step with `benches/pace.inc`: a 10 GHz tone on a 100 pF capacitor of its own, under
+a smooth window from the fall of `clk` to the last timed edge, so that the truncation error of that
+capacitor keeps the step near 3.5 ps there without a single breakpoint. With `trtol=1`, and `chgtol` raised
+to 1e-13 C so that the small nodes take long steps outside the window, moving the tone by half its period
+moved `smp0` by at most 0.11 ps and `phi1e` by 0.05 ps on the same block. A faster tone at the default
+`trtol` gave single edges 10 ps off, so the tolerance stays. On the whole stage the floors fell from 4.58 ps
+to 0.073 ps (`vddd_ripple`, `digital_ripple_floor`) and from 1.55 to 0.013 mVpp (`vdda_ripple_floor`,
+`analog_ripple_floor`), both `signoff sim` at tt on the tree of commit 92b1cbb, schematic, at about twice
+the CPU time of a tran. `phi1e` still drifts by 1.8 ps over the first eight conversions after the operating
+point in both runs alike, which is the clock path's bias settling and not the step.
+
+A first version of the window gave no steps at all after the first period: in a B source's expression
+ngspice pastes a braced sum such as `{clk_high+clk_low}` without its parentheses, so `time/{a+b}` became
+`time/a+b`. The window's period and centre are now parameters of their own. The delay bench with the tone,
+`reltol=1e-4` and `trtol=1` stopped with "timestep too small" at the first fall of `clk`, so it keeps the
+default `reltol`.
+
+## Extracted comparator: offset beyond 30 mV and slow regeneration
+
+The first drawn comparator (one row of n-channel devices, one of p-channel devices, every net on its own
+track out to a column at the cell's edge) decided against its input at every step of a +-30 mV
+bisection, and its latch took some 2 ns to resolve 40 mV instead of 0.4 ns (benches/comparator_decision.sp
+and scratch transients at tt, extracted layout, commit 6859814). The long tracks coupled 25 to 36 fF
+between neighbouring nets, among them `outp` and `outn`, `tp` and `tn`, and `latclk` and `outn`. Columns
+were then placed near their terminals and the two halves of the comparator mirrored, which brought the
+latch back to about 0.5 ns, but the offset stayed beyond the bisection's range at all three corners (signoff run of
+`signoff/core.toml` on commit fb1c948, extracted layout). The common-centroid groups put `tp` and `tn` on different tracks with
+different neighbours, and `tp` couples 5.2 fF to `latclk` and 4.0 fF to `tap_on` against 1.4 and 1.0 fF
+for `tn`. This is open: the front end's nets need tracks of their own with shields or equal neighbours.
+
+## Poly resistors without their implant in the second GDS
+
+The first extraction of `core` found every `res_high_po` as `res_generic_po`, although `delay_line` and
+`clock_gen` matched alone. Magic writes the resistors' implant layer (86/20) only into the first GDS
+that a session writes. `make layout` therefore runs Magic once for each cell, and the script writes only
+the cell named in `LAYOUT_CELL`.
+
+## Convert's code pick at the default tolerances
+
+With the pacing tone but the default `trtol` and `chgtol`, set by an `option` command after the deck's own,
+the two DC conversions of `convert`'s code pick gave a gain error of 11.1 % at tt (`signoff sim convert` on
+the tree of commit 92b1cbb, schematic), where the same pick with the deck's tolerances gives about 1 %. The
+cause is not found. Every whole-stage command now keeps the tolerances of `benches/pace.inc`.
