@@ -553,10 +553,10 @@ set comparator {
     BPIP   {BPIP pfet_01v8_lvt 34 0.35 bp in_onb inp inp 8}
     BNI    {BNI nfet_01v8_lvt 6 0.15 bn in_on inn vss 2}
     BNIP   {BNIP pfet_01v8_lvt 34 0.35 bn in_onb inn inn 8}
-    BPT    {BPT nfet_01v8_lvt 4 0.15 bp tap_on tapp vss 1}
-    BPTP   {BPTP pfet_01v8_lvt 12 0.35 bp tap_onb tapp vddd 3}
-    BNT    {BNT nfet_01v8_lvt 4 0.15 bn tap_on tapn vss 1}
-    BNTP   {BNTP pfet_01v8_lvt 12 0.35 bn tap_onb tapn vddd 3}
+    BPT    {BPT nfet_01v8_lvt 12 0.15 bp tap_on tapp vss 3}
+    BPTP   {BPTP pfet_01v8_lvt 24 0.35 bp tap_onb tapp vddd 6}
+    BNT    {BNT nfet_01v8_lvt 12 0.15 bn tap_on tapn vss 3}
+    BNTP   {BNTP pfet_01v8_lvt 24 0.35 bn tap_onb tapn vddd 6}
     PIONa  {PIONa pfet_01v8 12 0.15 ion_s tap vddd vddd 3}
     PIONb  {PIONb pfet_01v8 12 0.15 in_on tap_on ion_s vddd 3}
     NIONa  {NIONa nfet_01v8 4 0.15 in_on tap vss vss 1}
@@ -778,7 +778,7 @@ set delay_line {
     LA     {LA pfet_01v8_lvt 1 1 o1 o1 vddd vddd 1}
     LB     {LB pfet_01v8_lvt 1 1 bias_p o1 vddd vddd 1}
     RTAIL  {RTAIL res_high_po_0p69 0.69 98 vss ota_s vss 3}
-    CBASE  {CBASE nfet_01v8_lvt 8.4 1 vss x vss vss 20}
+    CBASE  {CBASE nfet_01v8_lvt 7.14 1 vss x vss vss 17}
 }
 
 # load units in one array, each thermometer element spread along it
@@ -941,7 +941,7 @@ set clock_gen {
     PSL      {PSL pfet_01v8 1 0.15 xsl st_go vddd vddd 1}
     NSL      {NSL nfet_01v8 1 0.15 xsl st_go r_sl vss 1}
     SSL      {SSL nfet_01v8 2 0.25 r_sl tbias vss vss 4}
-    CSL      {CSL nfet_01v8_lvt 0.6 0.6 vss xsl vss vss 1}
+    CSL      {CSL nfet_01v8_lvt 1.8 1.8 vss xsl vss vss 1}
     NXSL1    {NXSL1 nfet_01v8 0.5 0.15 xsl_b xsl vss vss 1}
     PXSL1    {PXSL1 pfet_01v8 1 0.15 xsl_b xsl vddd vddd 1}
     PGSL_0   {PGSL_0 pfet_01v8 1 0.15 xsl_n st_go vddd vddd 1}
