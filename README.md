@@ -30,74 +30,73 @@ outside CI in `doc/runs.md`.
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, no layout yet), from the whole
-`signoff run` of commit cfd09da made by `.ci/run` on a fresh clone, unless its line names another run.
-Later commits change the documents and the pending list, the ripple benches' post scripts (the same
-figures when rerun on that run's waveforms) and `convert`, which no longer tightens `chgtol`.
-The delay line's fixed load doubled after that run, which moves every sampling edge by about 200 ps and
-leaves the steps, `phi1e` and the tap margin within a few ps; its `delay` figures are in `doc/failures.md`.
-That run ended with its spec check OPEN: every row that it missed stands on the pending list
-(`signoff/pending`) with its reason. Rows marked (project) are the project's own.
+Every figure below comes from the schematic of the stage, with estimated wire loads, from the whole
+`signoff run` of commit 786f1b4 made by `.ci/run` on a fresh clone, unless its line names another run.
+The drawn core is checked on its own (below) and is not yet simulated inside the stage. That run ended
+with its spec check OPEN: every row that it missed stands on the pending list (`signoff/pending`) with
+its reason. Rows marked (project) are the project's own.
 
 | Row | Limit | tt | slow | fast | |
 |---|---|---|---|---|---|
 | `function_typical`, `function_corners` | 0 gross errors | 0 | 0 | 0 | met |
 | `power` | ≤ 5 mW | 2.31 | | | met |
-| `switch_voltage` (project) | ≤ 1.95 V | 1.851 | 1.810 | 1.942 | met |
-| `settling` | ≤ 1 mV | 0.072 | 0.056 | 0.076 | met |
-| `digital_ripple` | ≤ 25 ps | 3.79 | 13.56 | 12.27 | met |
-| `digital_ripple_floor` (project) | ≤ 2 ps | 4.58 | 2.24 | 2.26 | pending |
-| `digital_ripple_floor_share` (project) | ≤ 0.25 | 0.216 | 0.196 | 0.178 | met |
-| `analog_ripple` | ≤ 0.2 mVpp | 0.259 | 2.70 | 1.07 | pending |
-| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.37 to 4.90 | | | pending |
-| `analog_ripple_floor` (project) | ≤ 0.05 mVpp | 1.55 | 0.67 | 0.89 | pending |
+| `switch_voltage` (project) | ≤ 1.95 V | 1.852 | 1.801 | 1.942 | met |
+| `settling` | ≤ 1 mV | 0.002 | 0.026 | 0.050 | met |
+| `settling_floor_share` (project) | ≤ 0.25 | 0.003 | 0.017 | 0.041 | met |
+| `digital_ripple` | ≤ 25 ps | 4.03 | 7.69 | 2.53 | met |
+| `digital_ripple_floor` (project) | ≤ 2 ps | 0.068 | 0.326 | 0.050 | met |
+| `digital_ripple_floor_share` (project) | ≤ 0.25 | 0.0033 | 0.0188 | 0.0022 | met |
+| `analog_ripple` | ≤ 0.2 mVpp | 0.046 | 0.122 | 0.043 | met |
+| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.043 to 0.094 | | | met |
+| `analog_ripple_floor` (project) | ≤ 0.05 mVpp | 0.013 (3) | 0.040 (3) | 0.003 (3) | met |
 | `opamp_dm_stability` | ≥ 60° | 91.8 | 94.5 | 91.2 | met |
 | `opamp_cm_stability` | ≥ 45° | 103.4 | 103.0 | 103.8 | met |
 | `opamp_reset_stability` | ≥ 45° | 58.3 | 54.1 | 54.3 | met |
 | `startup` | 0 blocks | 0 | 0 | 0 | met |
-| `oor_events` (project) | 0 conversions | 0 | 0 | 0 | met |
-| `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.80, 16.14, 1006 | 16.40, 16.86, 1049 | 14.64, 14.84, 929 | met |
-| `tap_after_sample` (project) | ≥ 0 ps | 309 | 422 | 247 | met |
-| `mdac_instant_spread` (project) | ≤ 2 ps | 0.26 | 0.30 | 0.22 | met |
-| `residue_after_trim` | ≤ 0.5 V | time-out (1) | no code (1) | no operating point (1) | pending |
-| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | outside CI (2) | | | pending |
+| `oor_events` (project) | 0 conversions | 0 | 1 | 0 | missed (4) |
+| `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.73, 16.37, 1005 (3) | 15.95, 17.44, 1050 (3) | 14.25, 14.98, 927 (3) | met |
+| `delay_floor`, `mdac_instant_spread_floor` (project) | ≤ 0.2 ps | 0.075, 0.055 (3) | 0.144, 0.018 (3) | 0.051, 0.008 (3) | met |
+| `tap_after_sample` (project) | ≥ 0 ps | 305 (3) | 419 (3) | 244 (3) | met |
+| `mdac_instant_spread` (project) | ≤ 2 ps | 0.35 (3) | 0.55 (3) | 0.38 (3) | met |
+| `residue_after_trim` | ≤ 0.5 V | 0.49533 | no code (1) | 0.49575 | pending |
+| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | 10.4 (2) | | | pending |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
-(1) `convert` did not finish its 100 conversions at tt within its 60 minutes. At slow its code pick
-stopped, because the interpolated flip of comparator 2 fell outside its rising ramps, and at fast its
-operating point fell back to a transient one, which the bench refuses. Without the tightened `chgtol`,
-the command that `make convert` runs (`signoff sim signoff/quillo.toml convert --corner tt --samples 0`,
-tree of commit d37e2c9) took 29 CPU-minutes and gave 0.49537 V at code 44 (`runs/convert.txt`, with its
-picture in `doc/convert.png`). Slow and fast, run the same way, failed as in the signoff run.
-(2) A run of `skew` at tt (scratch, commit 5bd4564 with `chgtol=1e-16`, before the alignment change)
-gave 54.8 ps with a floor of 9.6 ps against the 2 ps of its project row. It costs 8 to 19 CPU-minutes
-a run, so its 23 runs stay outside CI (`make skew`).
+(1) At slow `convert`'s code pick stops, because comparator 2 decides against its held sample (decision 1
+against +21.4 mV): its bottom plates still move when its latch fires. `make convert` at tt took 34.3
+CPU-minutes for code 30 and 0.49533 V (`runs/convert.txt`, picture in `doc/convert.png`, tree of commit
+b1f2e56), over the 20 minutes that the main job may take.
+(2) Outside CI: `skew` at tt (`runs/skew-tt.txt`, tree of commit 92b1cbb) gave code 30 and 10.4 ps in
+29.85 CPU-minutes, with a floor of 2.296 ps against the 2 ps of its project row `skew_floor`.
 
-The analog-ripple figures are set by the sine case and lie within a few times their own floor, which
-comes from the clock path's edges moving between identical conversions (`doc/failures.md`), so the
-stage's real supply ripple is not resolved. The MDAC's sampling network alone moves by 0.014 to
-0.037 mVpp (`doc/runs.md`). At full scale the residue's margin to ±Vref is 0.021 mV at tt, 0.674 mV at slow
-and 0.590 mV at fast, and the differential kick at the input pins at `phi1e`'s midpoint is 0.32, 0.96 and
-0.06 mV against the plan's 0.3 mV.
+(3) From `signoff sim` outside that run, because its `delay` and `vdda_ripple_floor` had not ended when
+this table was written: `vdda_ripple_floor` on the tree of commit 92b1cbb, and `delay` on the circuit with
+the wider tap switches and the 17-unit fixed load (schematic, from the run that set that load).
+(4) In that run `oor_hi` missed one event 22 mV past +5/8 Vref at slow, a row that had been met. The
+likely cause, bottom plates that still move when the latch fires, and its fix are in `doc/failures.md`.
 
-That `.ci/run` took 70 minutes on eight cores and 356 CPU-minutes of user time, against the 240 that the
-whole run must stay within, so on a two-core machine it would take some three hours (pending). Its
-benches took these minutes, each run's from its first file to its last, with eight runs at once, where a
-run has about one core.
+After that run the comparators' tap switches were widened, their latch was delayed at slow, and the delay
+line's fixed load went to 17 units, as drawn in the core. Whole-stage picks on that circuit give aligned
+codes 31, 32 and 37 at tt, slow and fast (scratch runs, schematic), and `oor` at slow meets `oor_events`
+with 4 high and 4 low events and no mismatch (`signoff sim` on commit c1f0d69, schematic). The other rows
+have not run on it yet.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| `function` | 3 | 36.3 |
-| `settling` | 3 | 30.6 |
-| `vdda_ripple` | 11 | 156.3 |
-| `vdda_ripple_floor` | 3 | 22.9 |
-| `vddd_ripple` | 3 | 33.5 |
-| `oor` | 3 | 32.0 |
-| `delay` | 3 | 30.5 |
-| `loop` | 3 | 0.1 |
-| `startup` | 3 | 4.1 |
-| `convert` | 3 | 68.9 (60 of them the time-out at tt) |
-| fault `swapped_taps` (`function` at tt) | 1 | about 12 |
+Every bench that times an edge or reads a moving sample now forces its time step with a 10 GHz pacing
+tone instead of breakpoints (`doc/failures.md`), and its floor moved from several ps to a tenth of one.
+At full scale the residue's margin to ±Vref is 0.926 mV at tt, 0.935 mV at slow and 0.388 mV at fast, and
+the differential kick at the input pins at `phi1e`'s midpoint is 0.039, 0.255 and 0.260 mV against the
+plan's 0.3 mV (`function`).
+
+The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC and LVS for its four cells
+in the same `.ci/run` (`signoff run signoff/core.toml`). Its two rows on the extracted layout give no
+value yet (pending): the extracted comparator decides against its input well past 1 mV, and the extracted
+core's tree bench sees no sampling edge in its first period.
+
+That run's benches took more than 600 minutes, each run's from its first file to its last with eight runs
+at once, against the 240 CPU-minutes that the whole run must stay within (pending): 214 in `vdda_ripple`'s
+11 runs, 84 in `convert`, 70 in `vddd_ripple`, 49 in `settling`, 44 in `function`, 41 in `delay` before it
+ended, 34 in `oor`, 22 in `vdda_ripple_floor`, 5 in `startup` and 41 in `signoff/core.toml`'s two benches on
+the extracted layout. The pacing tone about doubles the cost of a tran, and `skew` is not in it yet.
 
 ## Set-up
 

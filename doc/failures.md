@@ -570,5 +570,5 @@ The row had been met at every corner before the delay line's fixed load doubled,
 sub-ADC's instants at code 0 and so the residues that the bench produces. The likely cause is the one of
 the entry on unsettled bottom plates: at slow about 10 % of the input-to-tap step is still on the
 comparator's bottom plates when its latch fires, which for the out-of-range pair is some 30 mV on a
-residue near full scale. The wider tap switches and later latch that settle the bottom plates are the
-fix being carried into the stage.
+residue near full scale. With the wider tap switches and the later latch that settle the bottom plates,
+`oor` at slow gives 4 high and 4 low events and no mismatch (`signoff sim` on commit c1f0d69, schematic).
