@@ -145,9 +145,10 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - serious
      - At tt the skew at code 32 was -254 ps and the code nearest zero skew was 49, two codes from the
        search's clamp at 51.
-     - The delay line's fixed load was doubled, which puts the aligned code at 30 at tt (``skew`` at tt
-       on the tree of commit 92b1cbb, schematic). At slow the comparators still latch on bottom plates
-       that move, so the whole-stage pick stops there and the finding stays open (pending).
+     - The delay line's fixed load was raised, the comparators' tap switches widened and their latch
+       delayed at slow, so that they no longer latch on moving bottom plates. Whole-stage picks give
+       aligned codes 31, 32 and 37 at tt, slow and fast (scratch runs on commit 17a86ee, schematic).
+       ``skew`` has not run on that circuit at every corner, so the finding stays open (pending).
      - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
        corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``long/quillo_long.toml``.
    * - F3
