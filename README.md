@@ -32,9 +32,10 @@ outside CI in `doc/runs.md`.
 
 Every figure below comes from the schematic of the stage, with estimated wire loads, from the whole
 `signoff run` of commit 786f1b4 made by `.ci/run` on a fresh clone, unless its line names another run.
-The drawn core is checked on its own (below) and is not yet simulated inside the stage. That run ended
-with its spec check OPEN: every row that it missed stands on the pending list (`signoff/pending`) with
-its reason. Rows marked (project) are the project's own.
+The drawn core is checked on its own (below) and is not yet simulated inside the stage. The figures are
+read from that run's benches as each ended, and the run had not reached its verdict when they were
+written. Every row that is not met stands on the pending list (`signoff/pending`) with its reason. Rows
+marked (project) are the project's own.
 
 | Row | Limit | tt | slow | fast | |
 |---|---|---|---|---|---|
@@ -68,10 +69,10 @@ CPU-minutes for code 30 and 0.49533 V (`runs/convert.txt`, picture in `doc/conve
 b1f2e56), over the 20 minutes that the main job may take.
 (2) Outside CI: `skew` at tt (`runs/skew-tt.txt`, tree of commit 92b1cbb) gave code 30 and 10.4 ps in
 29.85 CPU-minutes, with a floor of 2.296 ps against the 2 ps of its project row `skew_floor`.
-
-(3) From `signoff sim` outside that run, because its `delay` and `vdda_ripple_floor` had not ended when
-this table was written: `vdda_ripple_floor` on the tree of commit 92b1cbb, and `delay` on the circuit with
-the wider tap switches and the 17-unit fixed load (schematic, from the run that set that load).
+(3) From `signoff sim` outside that run: `vdda_ripple_floor` on the tree of commit 92b1cbb, because that
+run's had not ended, and `delay` on the circuit with the wider tap switches and the 17-unit fixed load
+(schematic, from the run that set that load). That run's own `delay` gave step floors of 0.003, 0.029 and
+0.115 ps.
 (4) In that run `oor_hi` missed one event 22 mV past +5/8 Vref at slow, a row that had been met. The
 likely cause, bottom plates that still move when the latch fires, and its fix are in `doc/failures.md`.
 
@@ -88,14 +89,15 @@ the differential kick at the input pins at `phi1e`'s midpoint is 0.039, 0.255 an
 plan's 0.3 mV (`function`).
 
 The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC and LVS for its four cells
-in the same `.ci/run` (`signoff run signoff/core.toml`). Its two rows on the extracted layout give no
+in the same `.ci/run` (`signoff run signoff/core.toml`), and with the sizes merged after it in
+`signoff run signoff/core.toml --only drc` and `signoff extract` on commit c1f0d69. Its two rows on the extracted layout give no
 value yet (pending): the extracted comparator decides against its input well past 1 mV, and the extracted
 core's tree bench sees no sampling edge in its first period.
 
-That run's benches took more than 600 minutes, each run's from its first file to its last with eight runs
-at once, against the 240 CPU-minutes that the whole run must stay within (pending): 214 in `vdda_ripple`'s
-11 runs, 84 in `convert`, 70 in `vddd_ripple`, 49 in `settling`, 44 in `function`, 41 in `delay` before it
-ended, 34 in `oor`, 22 in `vdda_ripple_floor`, 5 in `startup` and 41 in `signoff/core.toml`'s two benches on
+That run's benches took more than 650 minutes before its end, each run's from its first file to its last
+with eight runs at once, against the 240 CPU-minutes that the whole run must stay within (pending): 214 in `vdda_ripple`'s
+11 runs, 84 in `convert`, 70 in `vddd_ripple`, 49 in `settling`, 44 in `function`, 80 in `delay`, 34 in `oor`,
+36 in `vdda_ripple_floor` before it ended, 5 in `startup` and 41 in `signoff/core.toml`'s two benches on
 the extracted layout. The pacing tone about doubles the cost of a tran, and `skew` is not in it yet.
 
 ## Set-up
