@@ -79,8 +79,9 @@ likely cause, bottom plates that still move when the latch fires, and its fix ar
 After that run the comparators' tap switches were widened, their latch was delayed at slow, and the delay
 line's fixed load went to 17 units, as drawn in the core. Whole-stage picks on that circuit give aligned
 codes 31, 32 and 37 at tt, slow and fast (scratch runs, schematic), and `oor` at slow meets `oor_events`
-with 4 high and 4 low events and no mismatch (`signoff sim` on commit c1f0d69, schematic). The other rows
-have not run on it yet.
+with 4 high and 4 low events and no mismatch (`signoff sim` on commit c1f0d69, schematic). `function` on
+commit c62f6d2 gives no gross error at slow and fast, with `switch_voltage` at 1.806 and 1.941 V and a
+full-scale margin of 0.937 and 0.108 mV (schematic). The other rows have not run on it yet.
 
 Every bench that times an edge or reads a moving sample now forces its time step with a 10 GHz pacing
 tone instead of breakpoints (`doc/failures.md`), and its floor moved from several ps to a tenth of one.
