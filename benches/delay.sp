@@ -4,7 +4,8 @@ delay line and sampling clock tree with estimated comparator loads, code stepped
 vdd vddd 0 {vddd}
 * the analog supply feeds nothing here; it is set so that the corner states both supplies
 vdda vdda 0 {vdd}
-vclk clk_src 0 pulse({vddd} 0 49.9n 200p 200p 49.8n 100n)
+.param clk_high=49.9n clk_low=50.1n
+vclk clk_src 0 pulse({vddd} 0 {clk_high} 200p 200p {clk_low-300p} {clk_high+clk_low})
 rclk clk_src clk 50
 
 * clk falls at k*100 ns + 150 ns with code k, which settles 80 ns earlier. The fall at 50 ns follows the
@@ -44,8 +45,8 @@ xcol oor_lat 0 sky130_fd_pr__cap_mim_m3_1 W=3.69 L=3.69 MF=1
 xcoc oor_clk 0 sky130_fd_pr__cap_mim_m3_1 W=2.05 L=2.05 MF=1
 
 * fine steps from each clk fall to the tap move at code 63 at the slow corner, because step control alone
-* leaves up to 1 ps of noise on a 16 ps step; clk_high and clk_low give vclk's timing to benches/pace.inc
-.param clk_high=49.9n clk_low=50.1n pace_centre=1.5n pace_width=1.8n pace_from=10n
+* leaves up to 1 ps of noise on a 16 ps step
+.param pace_centre=1.5n pace_width=1.8n pace_from=10n
 .include $ROOT/benches/pace.inc
 
 .control

@@ -14,6 +14,9 @@ vinn vinn_s 0 0.89
 .param pace_centre=1.3n pace_width=1.5n pace_from=10n
 .include $ROOT/benches/pace.inc
 
+* three conversions while the clock path's bias settles from the operating point, then five whose
+* sampling edges (about 2 ns after the fall of clk at code 63) meet the ripple at 86.4, 133.2, 180,
+* 226.8 and 273.6 degrees
 .tran 0.5n 805n 0 2n
 .control
 optran 0 0 0 10n 1u 0

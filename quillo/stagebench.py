@@ -36,7 +36,8 @@ SPARE = 3
 
 # fine time steps from each clk fall to the latest sampling edge (benches/pace.inc), and the pacing tone's
 # shift in ps for the floor's second pass, half its period
-PACE = ".param pace_centre=1.3n pace_width=1.5n pace_from=10n"
+PACE_FROM = 10e-9
+PACE = f".param pace_centre=1.3n pace_width=1.5n pace_from={PACE_FROM:.3e}"
 FLOOR_SHIFT = 50
 
 # inputs and codes change this long after the clk rise that starts a conversion's track phase,
@@ -153,7 +154,8 @@ class Stage:
         # The sine starts at a zero crossing, as the track phase's inputs change. Its residues need no
         # timed edge, so the pacing tone stops there.
         begin = index * PERIOD + TRACK_CHANGE
-        self.session.command(f"alter @vpace_on[pwl] = [ 0 0 10n 0 11n 1 {number(begin)} 1 {number(begin + 1e-9)} 0 ]")
+        corners = (0, 0, PACE_FROM, 0, PACE_FROM + 1e-9, 1, begin, 1, begin + 1e-9, 0)
+        self.session.command(f"alter @vpace_on[pwl] = [ {' '.join(number(value) for value in corners)} ]")
         self.session.command(f"alter @vsinep[sin] = [ 0 {VREF / 2} 47.3meg {number(begin)} ]")
         self.session.command(f"alter @vsinen[sin] = [ 0 {-VREF / 2} 47.3meg {number(begin)} ]")
 
