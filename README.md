@@ -32,9 +32,8 @@ outside CI in `doc/runs.md`.
 
 Every figure below comes from the schematic of the stage, with estimated wire loads, from the whole
 `signoff run` of commit 786f1b4 made by `.ci/run` on a fresh clone, unless its line names another run.
-The drawn core is checked on its own (below) and is not yet simulated inside the stage. The figures are
-read from that run's benches as each ended, and the run had not reached its verdict when they were
-written. Every row that is not met stands on the pending list (`signoff/pending`) with its reason. Rows
+The drawn core is checked on its own (below) and is not yet simulated inside the stage. That run ended
+SIGNOFF FAIL for the stage, on `oor_events` at slow (4), and SIGNOFF OPEN for the core. Every row that is not met stands on the pending list (`signoff/pending`) with its reason. Rows
 marked (project) are the project's own.
 
 | Row | Limit | tt | slow | fast | |
@@ -95,10 +94,10 @@ in the same `.ci/run` (`signoff run signoff/core.toml`), and with the sizes merg
 value yet (pending): the extracted comparator decides against its input well past 1 mV, and the extracted
 core's tree bench sees no sampling edge in its first period.
 
-That run's benches took more than 650 minutes before its end, each run's from its first file to its last
+That run's benches took more than 650 minutes, each run's from its first file to its last
 with eight runs at once, against the 240 CPU-minutes that the whole run must stay within (pending): 214 in `vdda_ripple`'s
 11 runs, 84 in `convert`, 70 in `vddd_ripple`, 49 in `settling`, 44 in `function`, 80 in `delay`, 34 in `oor`,
-36 in `vdda_ripple_floor` before it ended, 5 in `startup` and 41 in `signoff/core.toml`'s two benches on
+36 in `vdda_ripple_floor`, 5 in `startup` and 41 in `signoff/core.toml`'s two benches on
 the extracted layout. The pacing tone about doubles the cost of a tran, and `skew` is not in it yet.
 
 ## Set-up
