@@ -7,27 +7,37 @@ vdda vdda_s vdda_ripple {vdd}
 vripple vdda_ripple 0 sin(0 0 1meg)
 vddd vddd_s 0 {vddd}
 
-* after three settling conversions, dc inputs of five conversions each from 300 ns, then a full-scale
-* 47.3 MHz sine from 1.8 us; conversions 100 ns apart see the 1 MHz ripple at phases 36 degrees apart
+* after three settling conversions, a full-scale 47.3 MHz sine from 300 ns for six conversions, then dc
+* inputs of five conversions each from 900 ns; conversions 100 ns apart see the 1 MHz ripple at phases
+* 36 degrees apart
 vinp vinp_dc 0 pwl(
-+ 0 0.9 {3*per} 0.9 {3*per+200p} 0.7 {8*per} 0.7 {8*per+200p} 0.91
-+ {13*per} 0.91 {13*per+200p} 1.1 {18*per} 1.1 {18*per+200p} 0.9 )
++ 0 0.9 {9*per} 0.9 {9*per+200p} 0.7 {14*per} 0.7 {14*per+200p} 0.91
++ {19*per} 0.91 {19*per+200p} 1.1 )
 vinn vinn_dc 0 pwl(
-+ 0 0.9 {3*per} 0.9 {3*per+200p} 1.1 {8*per} 1.1 {8*per+200p} 0.89
-+ {13*per} 0.89 {13*per+200p} 0.7 {18*per} 0.7 {18*per+200p} 0.9 )
-vsinp vinp_s vinp_dc sin(0 0.25 47.3meg {18*per})
-vsinn vinn_s vinn_dc sin(0 -0.25 47.3meg {18*per})
++ 0 0.9 {9*per} 0.9 {9*per+200p} 1.1 {14*per} 1.1 {14*per+200p} 0.89
++ {19*per} 0.89 {19*per+200p} 0.7 )
+vsine_on sine_on 0 pwl(0 0 {3*per} 0 {3*per+200p} 1 {9*per} 1 {9*per+200p} 0)
+* the sine's start is a parameter of its own, because a braced expression in a B source is pasted in bare
+.param sine_start={3*per}
+bsinp vinp_s vinp_dc v = 0.25*sin(2.971947e8*(time - sine_start))*v(sine_on)
+bsinn vinn_s vinn_dc v = -0.25*sin(2.971947e8*(time - sine_start))*v(sine_on)
 
-* fine steps for the sine case, whose samples move with the MDAC's and the comparators' edges
-.param pace_centre=1.0n pace_width=1.2n pace_from={18*per-10n}
+* fine steps for the sine case alone, whose samples move with the MDAC's and the comparators' edges
+.param pace_centre=1.0n pace_width=1.2n pace_from={3*per-10n}
 .include $ROOT/benches/pace.inc
 
-.tran 0.5n {24*per+5n} 0 2n
+* at slow two runs that differ only in their time points read 0.06 mV apart at the default relative
+* tolerance of 1e-3, 0.023 mV at 5e-4 and 0.002 mV at 2e-4
+.option reltol=2e-4
+
 .control
 optran 0 0 0 10n 1u 0
-
+* the tone stops with the sine, at 9 periods
+alter @vpace_on[pwl] = [ 0 0 290n 0 291n 1 900n 1 901n 0 ]
 save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
-run
+
+* the reference run stops after the sine, because the dc cases need none
+tran 0.5n 905n 0 2n
 wrdata ripple_without.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 alter @vripple[sin] = [ 0 10m 1meg ]
 tran 0.5n 2405n 0 2n

@@ -6,20 +6,25 @@ whole stage on a full-scale 47.3 MHz sine, twice with no ripple, the time points
 vdda vdda_s 0 {vdd}
 vddd vddd_s 0 {vddd}
 
-* three settling conversions, then six of the sine case of benches/vdda_ripple.sp
-vinp vinp_s 0 sin(0.9 0.25 47.3meg {3*per})
-vinn vinn_s 0 sin(0.9 -0.25 47.3meg {3*per})
+* the first nine conversions of benches/vdda_ripple.sp: three settling, then six of the sine
+vinp vinp_dc 0 0.9
+vinn vinn_dc 0 0.9
+vsine_on sine_on 0 pwl(0 0 {3*per} 0 {3*per+200p} 1 {9*per} 1 {9*per+200p} 0)
+.param sine_start={3*per}
+bsinp vinp_s vinp_dc v = 0.25*sin(2.971947e8*(time - sine_start))*v(sine_on)
+bsinn vinn_s vinn_dc v = -0.25*sin(2.971947e8*(time - sine_start))*v(sine_on)
 
-* fine steps in the sine conversions alone, as in benches/vdda_ripple.sp
+* fine steps and tolerances as in benches/vdda_ripple.sp
 .param pace_centre=1.0n pace_width=1.2n pace_from={3*per-10n}
 .include $ROOT/benches/pace.inc
+.option reltol=2e-4
 
-.tran 0.5n {9*per+5n} 0 2n
 .control
 optran 0 0 0 10n 1u 0
+alter @vpace_on[pwl] = [ 0 0 290n 0 291n 1 900n 1 901n 0 ]
 save v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 
-run
+tran 0.5n 905n 0 2n
 wrdata floor_first.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 
 alter vpace_shift dc = 50

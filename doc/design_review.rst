@@ -135,7 +135,9 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - Breakpoint windows restart ngspice's integration at first order and moved the edges themselves.
        Every bench that times an edge or reads a sample forces its step with a 10 GHz pacing tone on a
        capacitor of its own (``benches/pace.inc``, with ``trtol=1``), and prints the same figure from
-       two undisturbed runs whose tones differ by half a period.
+       two undisturbed runs whose tones differ by half a period. The analog-ripple decks also set
+       ``reltol=2e-4``, because at slow the sine case's floor was 0.06 mVpp at the default 1e-3 and
+       0.023 mVpp at 5e-4 against 0.002 mVpp at 2e-4 (``doc/failures.md``).
      - ``vdda_ripple_floor`` (project row ``analog_ripple_floor``, at most 0.05 mVpp),
        ``vddd_ripple`` (``digital_ripple_floor``, at most 2 ps, and ``digital_ripple_floor_share``, at
        most a quarter of the margin), ``delay`` (``delay_floor`` and ``mdac_instant_spread_floor``, at

@@ -85,29 +85,51 @@ def settling():
     print(f"fullscale_residue_v = {np.max(np.abs(normal['residue'][conversion.SETTLING:])):.4f}")
 
 
-# five conversions at each dc input and six on the sine, after the settling ones, as benches/vdda_ripple.sp applies them
+# six conversions on the sine and five at each dc input, after the settling ones, as benches/vdda_ripple.sp
+# applies them; the run without ripple stops after the sine
 _first = conversion.SETTLING
-RIPPLE_CASES = {"dc_low": slice(_first, _first + 5), "dc_mid": slice(_first + 5, _first + 10),
-                "dc_high": slice(_first + 10, _first + 15), "sine": slice(_first + 15, _first + 21)}
+RIPPLE_CASES = {"sine": slice(_first, _first + 6), "dc_low": slice(_first + 6, _first + 11),
+                "dc_mid": slice(_first + 11, _first + 16), "dc_high": slice(_first + 16, _first + 21)}
 RIPPLE_CONVERSIONS = _first + 21
+REFERENCE_CONVERSIONS = _first + 6
+
+
+def converted_run(name, count):
+    found = converted(name, float(environment("SIGNOFF_VDDD")))
+    if found["sample"].size != count:
+        raise MeasurementError(f"{name}: {found['sample'].size} conversions instead of {count}")
+    return found
 
 
 def converted_pair(first, second, count):
     """Two runs of one stimulus, each of which must have converted count samples."""
-    vddd = float(environment("SIGNOFF_VDDD"))
-    runs = converted(first, vddd), converted(second, vddd)
-    if any(run["sample"].size != count for run in runs):
-        raise MeasurementError(f"the runs did not both convert {count} samples")
-    return runs
+    return converted_run(first, count), converted_run(second, count)
+
+
+def ripple_figures(with_ripple, without):
+    """Input-referred ripple of each case: the sine against the run without ripple, a dc case on its own.
+
+    A dc case needs no reference run, because its residue would be constant, so any drift that it still
+    has is counted as ripple.
+    """
+    with_ripple, without = np.asarray(with_ripple, dtype=float), np.asarray(without, dtype=float)
+    if with_ripple.size != RIPPLE_CONVERSIONS or without.size != REFERENCE_CONVERSIONS:
+        raise MeasurementError(f"{with_ripple.size} and {without.size} conversions instead of "
+                               f"{RIPPLE_CONVERSIONS} and {REFERENCE_CONVERSIONS}")
+    figures = {}
+    for case, conversions in RIPPLE_CASES.items():
+        disturbed = with_ripple[conversions]
+        reference = without[conversions] if case == "sine" else np.zeros_like(disturbed)
+        figures[case] = input_referred_ripple(disturbed, reference, gain=1.0)
+    return figures
 
 
 def vdda_ripple():
-    without, with_ripple = converted_pair("ripple_without.txt", "ripple_with.txt", RIPPLE_CONVERSIONS)
-    figures = {}
-    for case, conversions in RIPPLE_CASES.items():
-        figures[case] = input_referred_ripple(
-            with_ripple["input_referred"][conversions], without["input_referred"][conversions], gain=1.0)
-        print(f"{case}_mvpp = {figures[case] * 1e3:.4f}")
+    without = converted_run("ripple_without.txt", REFERENCE_CONVERSIONS)["input_referred"]
+    with_ripple = converted_run("ripple_with.txt", RIPPLE_CONVERSIONS)["input_referred"]
+    figures = ripple_figures(with_ripple, without)
+    for case, figure in figures.items():
+        print(f"{case}_mvpp = {figure * 1e3:.4f}")
     _, worst = worst_case(figures)
     print(f"ripple_mvpp = {worst * 1e3:.4f}")
 

@@ -572,3 +572,16 @@ the entry on unsettled bottom plates: at slow about 10 % of the input-to-tap ste
 comparator's bottom plates when its latch fires, which for the out-of-range pair is some 30 mV on a
 residue near full scale. With the wider tap switches and the later latch that settle the bottom plates,
 `oor` at slow gives 4 high and 4 low events and no mismatch (`signoff sim` on commit c1f0d69, schematic).
+
+## Sine floor of the analog-ripple bench at slow (analog_ripple_floor)
+
+In the `.ci/run` that landed commit 7a0caf8, `vdda_ripple_floor` at slow read 0.0603 mVpp against its
+0.05 mVpp row (schematic), after the comparators' tap switches were widened. Moving the pacing window's
+centre and width out to 1.4 ns and 1.6 ns made it 0.0764, and a 20 GHz tone 0.0563, so the sampling
+instants were not the cause. With `reltol` lowered from 1e-3 to 5e-4 the same run gave 0.0085 mVpp,
+and with 2e-4 0.0033 mVpp (`signoff sim signoff/quillo.toml vdda_ripple_floor --corner slow` on copies of
+that tree, schematic). On the reordered bench, whose sine comes right after the settling conversions,
+slow gave 0.0227 mVpp at 5e-4, 0.0018 mVpp at 2e-4, and with `chgtol` back at its default of 1e-14
+0.0219 mVpp at 1e-3 and 0.0057 mVpp at 5e-4 (the last slower than 2e-4), and `analog_ripple` at slow read 0.172 mVpp at 5e-4 and 0.107 mVpp at 2e-4. Only 2e-4 holds the floor
+below a quarter of the margin, so both `vdda_ripple` decks now set `reltol=2e-4`, at some 70 % more time per run
+than at 1e-3.
