@@ -580,8 +580,12 @@ In the `.ci/run` that landed commit 7a0caf8, `vdda_ripple_floor` at slow read 0.
 centre and width out to 1.4 ns and 1.6 ns made it 0.0764, and a 20 GHz tone 0.0563, so the sampling
 instants were not the cause. With `reltol` lowered from 1e-3 to 5e-4 the same run gave 0.0085 mVpp,
 and with 2e-4 0.0033 mVpp (`signoff sim signoff/quillo.toml vdda_ripple_floor --corner slow` on copies of
-that tree, schematic). On the reordered bench, whose sine comes right after the settling conversions,
-slow gave 0.0227 mVpp at 5e-4, 0.0018 mVpp at 2e-4, and with `chgtol` back at its default of 1e-14
-0.0219 mVpp at 1e-3 and 0.0057 mVpp at 5e-4 (the last slower than 2e-4), and `analog_ripple` at slow read 0.172 mVpp at 5e-4 and 0.107 mVpp at 2e-4. Only 2e-4 holds the floor
-below a quarter of the margin, so both `vdda_ripple` decks now set `reltol=2e-4`, at some 70 % more time per run
-than at 1e-3.
+that tree, schematic).
+
+On the reordered bench, whose sine comes right after the settling conversions, slow gave 0.0227 mVpp at
+5e-4 and 0.0018 mVpp at 2e-4. With `chgtol` back at its default of 1e-14 it gave 0.0219 mVpp at 1e-3 and
+0.0057 mVpp at 5e-4, more slowly than at 2e-4. `analog_ripple` at slow read 0.172 mVpp at 5e-4 and
+0.107 mVpp at 2e-4, so at 5e-4 the figure itself was off by more than its floor showed. Both
+`vdda_ripple` decks now set `reltol=2e-4`. A `vdda_ripple` run at tt then took 1473 CPU-seconds, against
+908 for the former bench, with 15 more conversions, at the default tolerance (runs on copies of the
+tree, schematic, eight runs sharing the machine).
