@@ -248,36 +248,63 @@ proc pack_tracks {spans} {
     return [list [llength $tracks] $assigned]
 }
 
-# spans of each net over its terminals in one channel, out to its column if it has one;
-# a net and its partner are packed as one
-proc channel_tracks {terminals column_of partner} {
+# the m3 piece of a span, at least a via landing long; about an axis it grows on both sides alike
+proc track_piece {span {axis ""}} {
+    lassign $span left right
+    if {$axis ne "" && $right - $left < 70} {
+        set middle [expr {($left + $right) / 2}]
+        return [list [expr {$middle - 80}] [expr {$middle + 80}]]
+    }
+    return [list [expr {$left - 45}] [expr {max($right + 45, $left - 45 + 160)}]]
+}
+
+# spans of each net over its terminals in one channel, out to its columns; a net and its partner
+# are packed as one. With an axis (a mirrored row) a net without a partner also spans its mirror image,
+# and a pair whose spans meet takes two tracks of its own at the top of the channel between grounded
+# shields, the lower net's stubs raised to the upper track, so that both nets see the same crossings.
+# Returns the track count, the spans on their tracks, the raised nets and the shields.
+proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}}} {
     set spans {}
     foreach terminal $terminals {
         lassign $terminal net x
         if {![dict exists $spans $net]} {
             dict set spans $net [list $x $x]
             if {[dict exists $column_of $net]} {
-                set cx [dict get $column_of $net]
-                dict set spans $net [list [expr {min($x, $cx)}] [expr {max($x, $cx)}]]
+                foreach cx [dict get $column_of $net] {
+                    lassign [dict get $spans $net] left right
+                    dict set spans $net [list [expr {min($left, $cx)}] [expr {max($right, $cx)}]]
+                }
             }
         }
         lassign [dict get $spans $net] left right
         dict set spans $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
     }
+    if {$axis ne ""} {
+        dict for {net span} $spans {
+            if {[dict exists $partner $net] && [dict exists $spans [dict get $partner $net]]} { continue }
+            lassign $span left right
+            dict set spans $net [list [expr {min($left, 2 * $axis - $right)}] [expr {max($right, 2 * $axis - $left)}]]
+        }
+    }
+
     set list {}
     set done {}
+    set close {}
     dict for {net span} $spans {
         if {$net in $done} { continue }
-        lassign $span left right
-        set piece [list [expr {$left - 45}] [expr {max($right + 45, $left - 45 + 160)}]]
+        set piece [track_piece $span $axis]
         if {[dict exists $partner $net] && [dict exists $spans [dict get $partner $net]]} {
             set other [dict get $partner $net]
-            lassign [dict get $spans $other] left right
-            set other_piece [list [expr {$left - 45}] [expr {max($right + 45, $left - 45 + 160)}]]
+            set other_piece [track_piece [dict get $spans $other] $axis]
             lassign $piece a b
             lassign $other_piece c d
             if {$a < $d + 120 && $b > $c - 120} {
-                lappend list [list [list $net] $a $piece]
+                if {$axis eq ""} {
+                    lappend list [list [list $net] $a $piece]
+                } else {
+                    lappend close [lsort [list $net $other]]
+                    lappend done $other
+                }
             } else {
                 lappend list [list [list $net $other] [expr {min($a, $c)}] $piece $other_piece]
                 lappend done $other
@@ -286,7 +313,40 @@ proc channel_tracks {terminals column_of partner} {
             lappend list [list [list $net] [lindex $piece 0] $piece]
         }
     }
-    return [pack_tracks $list]
+    lassign [pack_tracks $list] tracks assigned
+
+    set raised {}
+    set shields {}
+    if {[llength $close]} {
+        set lefts {}
+        set rights {}
+        foreach pair $close {
+            foreach net $pair {
+                lassign [track_piece [dict get $spans $net] $axis] a b
+                lappend lefts $a
+                lappend rights $b
+            }
+        }
+        foreach cx $shield_columns {
+            lappend lefts [expr {$cx - 80}]
+            lappend rights [expr {$cx + 80}]
+        }
+        set left [tcl::mathfunc::min {*}$lefts]
+        set right [tcl::mathfunc::max {*}$rights]
+        set shield [list [expr {min($left, 2 * $axis - $right)}] [expr {max($right, 2 * $axis - $left)}]]
+        lappend shields [list $tracks {*}$shield]
+        incr tracks
+        foreach pair [lsort $close] {
+            lassign $pair lower upper
+            lappend assigned [list $lower $tracks {*}[track_piece [dict get $spans $lower] $axis]]
+            lappend assigned [list $upper [expr {$tracks + 1}] {*}[track_piece [dict get $spans $upper] $axis]]
+            dict set raised $lower [expr {$tracks + 1}]
+            incr tracks 2
+            lappend shields [list $tracks {*}$shield]
+            incr tracks
+        }
+    }
+    return [list $tracks $assigned $raised $shields]
 }
 
 # a free place for a column near x, clear of other columns and of every capacitor; with an axis,
@@ -304,14 +364,14 @@ proc column_free {x taken blocked} {
     return 1
 }
 
-proc column_place {x taken blocked {axis ""}} {
+proc column_place {x taken blocked {axis ""} {apart 1}} {
     global column_pitch
     for {set step 0} {$step < 4000} {incr step} {
         set try [expr {$x + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 20}]
         if {![column_free $try $taken $blocked]} { continue }
         if {$axis eq ""} { return $try }
         set mirror [expr {2 * $axis - $try}]
-        if {abs($mirror - $try) >= $column_pitch && [column_free $mirror $taken $blocked]} { return $try }
+        if {abs($mirror - $try) >= $apart * $column_pitch && [column_free $mirror $taken $blocked]} { return $try }
     }
     error "no room for a column near $x"
 }
@@ -407,7 +467,9 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
     }
     set right [expr {2 * $axis}]
 
-    # columns, mirrored for partners
+    # columns, mirrored for partners; in a cell with partners a net without one has a column on each
+    # side of the axis, so that every column has its mirror image
+    set symmetric [expr {[dict size $partner] > 0}]
     set rows_of {}
     set xs {}
     set k 0
@@ -432,22 +494,27 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
         set sum 0
         foreach x [dict get $xs $net] { incr sum $x }
         set mean [expr {round($sum / double([llength [dict get $xs $net]]))}]
+        set taken [concat {*}[dict values $column_of]]
         if {[dict exists $partner $net] && [dict exists $xs [dict get $partner $net]]} {
-            set here [column_place $mean [dict values $column_of] $blocked $axis]
-            dict set column_of $net $here
-            dict set column_of [dict get $partner $net] [expr {2 * $axis - $here}]
+            set here [column_place $mean $taken $blocked $axis 2]
+            dict set column_of $net [list $here]
+            dict set column_of [dict get $partner $net] [list [expr {2 * $axis - $here}]]
+        } elseif {$symmetric} {
+            set here [column_place $mean $taken $blocked $axis]
+            dict set column_of $net [list $here [expr {2 * $axis - $here}]]
         } else {
-            dict set column_of $net [column_place $mean [dict values $column_of] $blocked]
+            dict set column_of $net [list [column_place $mean $taken $blocked]]
         }
     }
-    foreach cx [dict values $column_of] { set right [expr {max($right, $cx + 100)}] }
+    foreach cx [concat {*}[dict values $column_of]] { set right [expr {max($right, $cx + 100)}] }
+    set shield_columns [expr {[dict exists $column_of vss] ? [dict get $column_of vss] : {}}]
 
     # rows up into place, channels over them
     set y 0
     set parked 0
     set low {}
     set high {}
-    foreach units $shifted {
+    foreach units $shifted row $rows {
         set top $y
         set terminals {}
         foreach unit $units {
@@ -461,7 +528,8 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
             set top [expr {max($top, $y + $height)}]
         }
         set base [expr {$top + $row_margin}]
-        lassign [channel_tracks $terminals $column_of $partner] tracks spans
+        set mirrored [expr {$symmetric && [lindex $row 0] eq "mirror" ? $axis : ""}]
+        lassign [channel_tracks $terminals $column_of $partner $mirrored $shield_columns] tracks spans raised shields
 
         set track_y {}
         foreach span $spans {
@@ -470,20 +538,32 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
             dict set track_y $net $ty
             rect metal3 $left [expr {$ty - $track_w / 2}] $right_end [expr {$ty + $track_w / 2}]
             if {[dict exists $column_of $net]} {
-                square via3 [dict get $column_of $net] $ty $via3
+                foreach cx [dict get $column_of $net] { square via3 $cx $ty $via3 }
                 if {![dict exists $low $net]} { dict set low $net $ty }
                 dict set high $net $ty
             }
         }
+        foreach shield $shields {
+            lassign $shield track left right_end
+            set ty [expr {$base + $track_pitch / 2 + $track * $track_pitch}]
+            rect metal3 $left [expr {$ty - $track_w / 2}] $right_end [expr {$ty + $track_w / 2}]
+            foreach cx $shield_columns { square via3 $cx $ty $via3 }
+            if {![dict exists $low vss] || [dict get $low vss] > $ty} { dict set low vss $ty }
+            if {![dict exists $high vss] || [dict get $high vss] < $ty} { dict set high vss $ty }
+        }
         foreach terminal $terminals {
             lassign $terminal net tx ty layer
             set target [dict get $track_y $net]
+            set end $target
+            if {[dict exists $raised $net]} {
+                set end [expr {$base + $track_pitch / 2 + [dict get $raised $net] * $track_pitch}]
+            }
             if {$layer eq "m1"} {
                 square via1 $tx $ty $via1
-                rect metal2 [expr {$tx - $via2 / 2}] [expr {$ty - $via1 / 2 - 6}] [expr {$tx + $via2 / 2}] [expr {$target + $via2 / 2 + 10}]
+                rect metal2 [expr {$tx - $via2 / 2}] [expr {$ty - $via1 / 2 - 6}] [expr {$tx + $via2 / 2}] [expr {$end + $via2 / 2 + 10}]
                 square via2 $tx $target $via2
             } else {
-                rect metal4 [expr {$tx - $column_w / 2}] $ty [expr {$tx + $column_w / 2}] [expr {$target + $via3 / 2 + 6}]
+                rect metal4 [expr {$tx - $column_w / 2}] $ty [expr {$tx + $column_w / 2}] [expr {$end + $via3 / 2 + 6}]
                 square via3 $tx $target $via3
             }
         }
@@ -492,11 +572,14 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
     }
     set height $y
 
-    foreach {net cx} $column_of {
+    foreach {net columns} $column_of {
         set bottom [expr {[dict get $low $net] - 40}]
         set top [expr {$net in $ports ? $height : [dict get $high $net] + 40}]
-        rect metal4 [expr {$cx - $column_w / 2}] $bottom [expr {$cx + $column_w / 2}] $top
+        foreach cx $columns {
+            rect metal4 [expr {$cx - $column_w / 2}] $bottom [expr {$cx + $column_w / 2}] $top
+        }
         if {$net in $ports} {
+            set cx [lindex $columns 0]
             box values [expr {$cx - $column_w / 2}] [expr {$height - 70}] [expr {$cx + $column_w / 2}] $height
             label $net n metal4
             dict set port_x($cell) $net $cx
@@ -612,13 +695,16 @@ set comparator {
     CSN    {CSN cap_mim 5.3 5.3 tn bn 2}
 }
 
-# each half mirrors the other; the sampling pair, its switches and the input pair are common-centroid
+# each half mirrors the other with its partners swapped, so the top plates see the same wiring; the input
+# pair and the sampling pair are common-centroid as quads across two rows, and the logic row comes last,
+# above every top-plate track
 set comparator_rows {
-    {mirror {NSRQa NSRQb NBP2 NBP1 LNP TAIL:1 BPT BPI =TP:1 =TN:2 =TP:1 =INP:1 =INN:2 =INP:1}}
-    {mirror {PSRQa PSRQb PBP2 PBP1 ROP RXP LPP CKP}}
+    {mirror {NSRQa NSRQb NBP2 NBP1 LNP TAIL:1 BPT BPI TP INP:2}}
+    {mirror {PSRQa PSRQb PBP2 PBP1 ROP RXP LPP CKP INN:2}}
+    {mirror {BPTP BPIP CSP:1}}
+    {mirror {CSN:1}}
     {plain {NIONa NIONb NIONI NTONa NTONb NTONI NLD1 NLD2 NLCNa NLCNb NLC2
             PIONa PIONb PIONI PTONa PTONb PTONI PLD1 PLD2 PLCNa PLCNb PLC2}}
-    {mirror {BPTP BPIP =CSP:1 =CSN:1}}
 }
 set comparator_pairs {
     BPI BNI BPIP BNIP BPT BNT BPTP BNTP CSP CSN CKP CKN INP INN LNP LNN LPP LPN RXP RXN ROP RON
