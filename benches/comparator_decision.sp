@@ -3,9 +3,13 @@ comparator decision at 1 mV past its own threshold, extracted layout
 vdd vddd 0 {vdd}
 vgnd vss 0 0
 
-* input around the t7/t9 threshold, which the control block bisects
-vinp inp_s 0 dc 0.86875
-vinn inn_s 0 dc 0.93125
+* input around the t7/t9 threshold, which the control block bisects; the differential moves from
+* vfirst to vsecond while the comparator tracks before its second conversion
+vfirst first 0 dc -0.0625
+vsecond second 0 dc -0.0625
+vswap swap 0 pwl(0 0 6n 0 6.2n 1)
+binp inp_s 0 v = 0.9 + (v(first) + v(swap)*(v(second) - v(first)))/2
+binn inn_s 0 v = 0.9 - (v(first) + v(swap)*(v(second) - v(first)))/2
 rinp inp_s inp 50
 rinn inn_s inn 50
 vtapp tapp_s 0 dc 0.86875
@@ -40,8 +44,8 @@ let hi = ideal + 0.03
 let step = 0
 while step < 10
   let mid = (lo + hi)/2
-  alter vinp dc = 0.9 + mid/2
-  alter vinn dc = 0.9 - mid/2
+  alter vfirst dc = mid
+  alter vsecond dc = mid
   tran 5p 16n
   meas tran q2 find v(q) at=14.8n
   if q2 > half
@@ -54,22 +58,32 @@ while step < 10
 end
 let threshold = (lo + hi)/2
 let offset = (threshold - ideal)*1000
-echo "offset_mv = $&offset"
+* no offset is printed when the bisection ends at either edge of its range
+let found = 0
+if lo > ideal - 0.0299
+  if hi < ideal + 0.0299
+    let found = 1
+  end
+end
+if found > 0.5
+  echo "offset_mv = $&offset"
+end
 
-* rising and falling decisions, 1 mV either side, in the second conversion
-alter vinp dc = 0.9 + (threshold + 0.001)/2
-alter vinn dc = 0.9 - (threshold + 0.001)/2
+* rising and falling decisions, 1 mV either side, in the second conversion; the first one decides
+* 10 mV the other way, so that q must change
+alter vfirst dc = threshold - 0.01
+alter vsecond dc = threshold + 0.001
 tran 2p 16n
 let t_rise = 1
-meas tran t_rise trig v(lat) val=$&half rise=1 targ v(q) val=$&half rise=1 td=11n
+meas tran t_rise trig v(lat) val=$&half td=11n rise=1 targ v(q) val=$&half td=11n rise=1
 let rise_ps = t_rise*1e12
 set rise_ps = "$&rise_ps"
 destroy all
-alter vinp dc = 0.9 + (threshold - 0.001)/2
-alter vinn dc = 0.9 - (threshold - 0.001)/2
+alter vfirst dc = threshold + 0.01
+alter vsecond dc = threshold - 0.001
 tran 2p 16n
 let t_fall = 1
-meas tran t_fall trig v(lat) val=$&half rise=1 targ v(q) val=$&half fall=1 td=11n
+meas tran t_fall trig v(lat) val=$&half td=11n rise=1 targ v(q) val=$&half td=11n fall=1
 let decision_ps = t_fall*1e12
 if $rise_ps > decision_ps
   let decision_ps = $rise_ps

@@ -24,9 +24,14 @@ vc3 c3 0 dc 0
 vc4 c4 0 dc 0
 vc5 c5 0 dc {vdd}
 
-* one falling clock edge from 50 ohm
-vclk clk_s 0 pulse({vdd} 0 5n 0.2n 0.2n 50n 100n)
+* one falling clock edge from 50 ohm, from an operating point with the clock high
+.param clk_high=5n clk_low=95n
+vclk clk_s 0 pulse({vdd} 0 {clk_high} 0.2n 0.2n {clk_low-0.2n} {clk_high+clk_low})
 rclk clk_s clk 50
+
+* fine steps from 2.5 to 7.5 ns after the fall, around the sampling edges of the extracted core
+.param pace_centre=5n pace_width=2.5n pace_from=1n
+.include $ROOT/benches/pace.inc
 
 * the MDAC's and the decoder's loads on the outputs
 cphi1e phi1e 0 200f
@@ -49,7 +54,7 @@ xdut vinp vinn voutp voutn vcm t3 t5 t7 t9 t11 t13 clk c0 c1 c2 c3 c4 c5 phi1e p
 
 .control
 save v(xdut.smp0) v(xdut.smp1) v(xdut.smp2) v(xdut.smp3) v(xdut.smp4) v(xdut.smp5)
-tran 2p 9n
+tran 0.1n 14n 0 0.2n
 meas tran s0 when v(xdut.smp0)=$&half fall=1 td=5n
 meas tran s1 when v(xdut.smp1)=$&half fall=1 td=5n
 meas tran s2 when v(xdut.smp2)=$&half fall=1 td=5n

@@ -262,8 +262,10 @@ proc track_piece {span {axis ""}} {
 # are packed as one. With an axis (a mirrored row) a net without a partner also spans its mirror image,
 # and a pair whose spans meet takes two tracks of its own at the top of the channel between grounded
 # shields, the lower net's stubs raised to the upper track, so that both nets see the same crossings.
+# Each net in shielded takes a track of its own above all others, between shields as well, and as long
+# as the longest of them there, carried on towards middle.
 # Returns the track count, the spans on their tracks, the raised nets and the shields.
-proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}}} {
+proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}} {shielded {}} {middle 0}} {
     set spans {}
     foreach terminal $terminals {
         lassign $terminal net x
@@ -284,6 +286,14 @@ proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}}} 
             if {[dict exists $partner $net] && [dict exists $spans [dict get $partner $net]]} { continue }
             lassign $span left right
             dict set spans $net [list [expr {min($left, 2 * $axis - $right)}] [expr {max($right, 2 * $axis - $left)}]]
+        }
+    }
+
+    set own {}
+    foreach net $shielded {
+        if {[dict exists $spans $net]} {
+            dict set own $net [dict get $spans $net]
+            dict unset spans $net
         }
     }
 
@@ -314,7 +324,6 @@ proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}}} 
         }
     }
     lassign [pack_tracks $list] tracks assigned
-
     set raised {}
     set shields {}
     if {[llength $close]} {
@@ -346,16 +355,51 @@ proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}}} 
             incr tracks
         }
     }
+    if {[dict size $own]} {
+        set longest 0
+        dict for {net span} $own { set longest [expr {max($longest, [lindex $span 1] - [lindex $span 0])}] }
+        dict for {net span} $own {
+            lassign $span left right
+            if {$left + $right < 2 * $middle} {
+                dict set own $net [list $left [expr {$left + $longest}]]
+            } else {
+                dict set own $net [list [expr {$right - $longest}] $right]
+            }
+        }
+        set lefts {}
+        set rights {}
+        dict for {net span} $own {
+            lassign [track_piece $span] a b
+            lappend lefts $a
+            lappend rights $b
+        }
+        foreach cx $shield_columns {
+            lappend lefts [expr {$cx - 80}]
+            lappend rights [expr {$cx + 80}]
+        }
+        set shield [list [tcl::mathfunc::min {*}$lefts] [tcl::mathfunc::max {*}$rights]]
+        lappend shields [list $tracks {*}$shield]
+        incr tracks
+        dict for {net span} $own {
+            lappend assigned [list $net $tracks {*}[track_piece $span]]
+            incr tracks
+            lappend shields [list $tracks {*}$shield]
+            incr tracks
+        }
+    }
     return [list $tracks $assigned $raised $shields]
 }
 
-# a free place for a column near x, clear of other columns and of every capacitor; with an axis,
-# a place whose mirror is free as well
-proc column_free {x taken blocked} {
+# a free place for a column near x, clear of other columns and of every capacitor, and three pitches
+# clear of those in wide; with an axis, a place whose mirror is free as well
+proc column_free {x taken blocked {wide {}}} {
     global column_pitch
     if {$x < 100} { return 0 }
     foreach other $taken {
         if {abs($x - $other) < $column_pitch} { return 0 }
+    }
+    foreach other $wide {
+        if {abs($x - $other) < 3 * $column_pitch} { return 0 }
     }
     foreach range $blocked {
         lassign $range left right
@@ -364,16 +408,29 @@ proc column_free {x taken blocked} {
     return 1
 }
 
-proc column_place {x taken blocked {axis ""} {apart 1}} {
+proc column_place {x taken blocked {axis ""} {apart 1} {wide {}}} {
     global column_pitch
     for {set step 0} {$step < 4000} {incr step} {
         set try [expr {$x + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 20}]
-        if {![column_free $try $taken $blocked]} { continue }
+        if {![column_free $try $taken $blocked $wide]} { continue }
         if {$axis eq ""} { return $try }
         set mirror [expr {2 * $axis - $try}]
-        if {abs($mirror - $try) >= $apart * $column_pitch && [column_free $mirror $taken $blocked]} { return $try }
+        if {abs($mirror - $try) >= $apart * $column_pitch && [column_free $mirror $taken $blocked $wide]} { return $try }
     }
     error "no room for a column near $x"
+}
+
+# a column for a shielded net near x, three pitches clear of other columns, with room for a grounded
+# column on either side
+proc shielded_place {x taken blocked} {
+    global column_pitch
+    for {set step 0} {$step < 4000} {incr step} {
+        set try [expr {$x + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 20}]
+        if {![column_free $try $taken $blocked $taken]} { continue }
+        if {![column_free [expr {$try - $column_pitch}] {} $blocked]} { continue }
+        if {[column_free [expr {$try + $column_pitch}] {} $blocked]} { return $try }
+    }
+    error "no room for a shielded column near $x"
 }
 
 # draws a cell from its table and rows: every row has a channel of m3 tracks above it, and a net
@@ -381,8 +438,8 @@ proc column_place {x taken blocked {axis ""} {apart 1}} {
 # A row is {mirror TOKENS}, whose second half is the first one mirrored with partners swapped
 # (tokens starting with = keep their own name, for common-centroid groups), or {plain TOKENS}.
 # Rows are centred on one axis.
-proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
-    global track_w track_pitch column_w row_margin via1 via2 via3
+proc draw_cell {cell table rows ports {partners {}} {dummy 0} {shielded {}}} {
+    global track_w track_pitch column_w column_pitch row_margin via1 via2 via3
     global cell_width cell_height port_x
     load $cell
     select top cell
@@ -503,11 +560,27 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
             set here [column_place $mean $taken $blocked $axis]
             dict set column_of $net [list $here [expr {2 * $axis - $here}]]
         } else {
-            dict set column_of $net [list [column_place $mean $taken $blocked]]
+            set wide {}
+            foreach other $shielded {
+                if {[dict exists $column_of $other]} { lappend wide {*}[dict get $column_of $other] }
+            }
+            if {$net in $shielded} {
+                dict set column_of $net [list [shielded_place $mean $taken $blocked]]
+            } else {
+                dict set column_of $net [list [column_place $mean $taken $blocked "" 1 $wide]]
+            }
         }
     }
     foreach cx [concat {*}[dict values $column_of]] { set right [expr {max($right, $cx + 100)}] }
     set shield_columns [expr {[dict exists $column_of vss] ? [dict get $column_of vss] : {}}]
+    set guards {}
+    foreach net $shielded {
+        if {![dict exists $column_of $net]} { continue }
+        foreach cx [dict get $column_of $net] {
+            dict lappend guards $net [expr {$cx - $column_pitch}] [expr {$cx + $column_pitch}]
+            lappend shield_columns [expr {$cx - $column_pitch}] [expr {$cx + $column_pitch}]
+        }
+    }
 
     # rows up into place, channels over them
     set y 0
@@ -529,7 +602,7 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
         }
         set base [expr {$top + $row_margin}]
         set mirrored [expr {$symmetric && [lindex $row 0] eq "mirror" ? $axis : ""}]
-        lassign [channel_tracks $terminals $column_of $partner $mirrored $shield_columns] tracks spans raised shields
+        lassign [channel_tracks $terminals $column_of $partner $mirrored $shield_columns $shielded $axis] tracks spans raised shields
 
         set track_y {}
         foreach span $spans {
@@ -549,6 +622,7 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
             rect metal3 $left [expr {$ty - $track_w / 2}] $right_end [expr {$ty + $track_w / 2}]
             foreach cx $shield_columns { square via3 $cx $ty $via3 }
             if {![dict exists $low vss] || [dict get $low vss] > $ty} { dict set low vss $ty }
+            if {![info exists guard_low] || $guard_low > $ty} { set guard_low $ty }
             if {![dict exists $high vss] || [dict get $high vss] < $ty} { dict set high vss $ty }
         }
         foreach terminal $terminals {
@@ -577,6 +651,11 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0}} {
         set top [expr {$net in $ports ? $height : [dict get $high $net] + 40}]
         foreach cx $columns {
             rect metal4 [expr {$cx - $column_w / 2}] $bottom [expr {$cx + $column_w / 2}] $top
+        }
+        if {[dict exists $guards $net]} {
+            foreach cx [dict get $guards $net] {
+                rect metal4 [expr {$cx - $column_w / 2}] [expr {$guard_low - 40}] [expr {$cx + $column_w / 2}] $top
+            }
         }
         if {$net in $ports} {
             set cx [lindex $columns 0]
@@ -699,8 +778,8 @@ set comparator {
 # pair and the sampling pair are common-centroid as quads across two rows, and the logic row comes last,
 # above every top-plate track
 set comparator_rows {
-    {mirror {NSRQa NSRQb NBP2 NBP1 LNP TAIL:1 BPT BPI TP INP:2}}
-    {mirror {PSRQa PSRQb PBP2 PBP1 ROP RXP LPP CKP INN:2}}
+    {mirror {NSRQa NSRQb NBP2 NBP1 BPT BPI TP TAIL:1 LNP INP:2}}
+    {mirror {PSRQa PSRQb PBP2 PBP1 CKP ROP RXP LPP INN:2}}
     {mirror {BPTP BPIP CSP:1}}
     {mirror {CSN:1}}
     {plain {NIONa NIONb NIONI NTONa NTONb NTONI NLD1 NLD2 NLCNa NLCNb NLC2
@@ -1124,6 +1203,7 @@ set core_row {
     xoorl comparator {inp voutn inn voutp tapp t13 tapn t3 vcm vcm smp oor_smp tap oor_tap lat oor_lat q oorl qb oorlb}
     dummy_right comparator_dummy {}
 }
+set tree_nets {smp0 smp1 smp2 smp3 smp4 smp5}
 set core_ports {vinp vinn voutp voutn vcm t3 t5 t7 t9 t11 t13 clk c0 c1 c2 c3 c4 c5 phi1e phi1 phi2 oor_clk
     d0 d1 d2 d3 d4 d5 oorh oorl vddd vss}
 
@@ -1135,7 +1215,7 @@ proc place_cell {cell instance x y} {
 }
 
 proc draw_core {} {
-    global core_row core_ports cell_width cell_height port_x track_w track_pitch column_w via2 via3 row_margin
+    global core_row core_ports tree_nets cell_width cell_height port_x track_w track_pitch column_w via2 via3 row_margin
     load core
     select top cell
     delete
@@ -1152,6 +1232,8 @@ proc draw_core {} {
         }
         set top [expr {max($top, $cell_height($cell))}]
         if {$instance eq "xdelay"} { set centre [expr {$x + $cell_width($cell) / 2}] }
+        if {$instance eq "xcmp0"} { set shield_x [list [expr {$x - 200}]] }
+        if {$instance eq "xcmp5"} { lappend shield_x [expr {$x + $cell_width($cell) + 200}] }
         incr x [expr {$cell_width($cell) + 400}]
     }
     set width $x
@@ -1178,7 +1260,46 @@ proc draw_core {} {
     foreach net $core_ports { dict set labelled $net [list 0 0] }
     set terminals_x [lmap terminal $wired {lrange $terminal 0 1}]
     foreach net $core_ports { lappend terminals_x [list $net 200] }
-    lassign [channel_tracks $terminals_x {} {}] tracks spans
+
+    set branch {}
+    set bus {}
+    foreach terminal $terminals_x {
+        lassign $terminal net x
+        if {$net ni $tree_nets} {
+            lappend bus $terminal
+            continue
+        }
+        if {![dict exists $branch $net]} { dict set branch $net [list $x $x] }
+        lassign [dict get $branch $net] left right
+        dict set branch $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+    }
+    lassign [channel_tracks $bus {} {}] tracks spans
+
+    # the sampling tree above the bus, each branch on a track of its own between grounded shields and
+    # as long as the longest one, the shorter ones carried on past their comparator, so that every leaf
+    # driver sees the same wire and no other edge beside it
+    set longest 0
+    dict for {net span} $branch { set longest [expr {max($longest, [lindex $span 1] - [lindex $span 0])}] }
+    set shield_left [expr {[lindex $shield_x 0] - 80}]
+    set shield_right [expr {[lindex $shield_x 1] + 80}]
+    set shields [list $tracks]
+    incr tracks
+    foreach net $tree_nets {
+        if {![dict exists $branch $net]} { continue }
+        lassign [dict get $branch $net] left right
+        if {($left + $right) / 2 < $centre} {
+            set left [expr {$right - $longest}]
+        } else {
+            set right [expr {$left + $longest}]
+        }
+        lassign [track_piece [list $left $right]] left right
+        lappend spans [list $net $tracks $left $right]
+        set shield_left [expr {min($shield_left, $left)}]
+        set shield_right [expr {max($shield_right, $right)}]
+        incr tracks
+        lappend shields $tracks
+        incr tracks
+    }
     set base [expr {$top + $row_margin + 200}]
     set track_y {}
     foreach span $spans {
@@ -1191,6 +1312,16 @@ proc draw_core {} {
             label $net w metal3
         }
     }
+    foreach track $shields {
+        set ty [expr {$base + $track_pitch / 2 + $track * $track_pitch}]
+        rect metal3 $shield_left [expr {$ty - $track_w / 2}] $shield_right [expr {$ty + $track_w / 2}]
+        foreach x $shield_x { square via3 $x $ty $via3 }
+    }
+    foreach x $shield_x {
+        rect metal4 [expr {$x - $column_w / 2}] [expr {[dict get $track_y vss] - 40}] [expr {$x + $column_w / 2}] [expr {$ty + 40}]
+        square via3 $x [dict get $track_y vss] $via3
+    }
+
     set clock_y [expr {$base + $tracks * $track_pitch + $row_margin + 200}]
     foreach terminal $wired {
         lassign $terminal net tx ty direction
@@ -1221,7 +1352,7 @@ draw_cell comparator $comparator $comparator_rows $comparator_ports $comparator_
 write_cell comparator
 draw_cell delay_line $delay_line $delay_line_rows $delay_line_ports
 write_cell delay_line
-draw_cell clock_gen $clock_gen $clock_gen_rows $clock_gen_ports
+draw_cell clock_gen $clock_gen $clock_gen_rows $clock_gen_ports {} 0 $tree_nets
 write_cell clock_gen
 draw_cell comparator_dummy $comparator $comparator_rows {vddd vss} $comparator_pairs 1
 draw_core
