@@ -88,13 +88,15 @@ At full scale the residue's margin to ±Vref is 0.926 mV at tt, 0.935 mV at slow
 the differential kick at the input pins at `phi1e`'s midpoint is 0.039, 0.255 and 0.260 mV against the
 plan's 0.3 mV (`function`).
 
-The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC and LVS for its four cells
-in the same `.ci/run` (`signoff run signoff/core.toml`), and with the sizes merged after it in
-`signoff run signoff/core.toml --only drc` and `signoff extract` on commit c1f0d69. Its two rows on the extracted layout give no
-value yet (pending): the extracted comparator decides against its input well past 1 mV, and the extracted
-core's tree bench sees no sampling edge in its first period.
+The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC, LVS and its planted fault
+in `signoff run signoff/core.toml` on commit 184c85a. On its extracted layout in that run the six sampling
+edges spread by 1.76 ps at tt, 1.88 ps at slow and 1.60 ps at fast (`smp_spread`, met), and the comparator
+finds its threshold within 1.7 mV of the ideal one at every corner. It decides 1 mV past that threshold in
+3.07 ns at tt and 2.66 ns at fast, and at slow not before its latch clock falls (`comparator_decision`,
+pending). The extracted delay line and clock generator put the sampling edges 4.9 ns after the fall of `clk`
+at code 32 at tt, against 0.85 to 1.85 ns in the plan (pending).
 
-That run's benches took more than 650 minutes, each run's from its first file to its last
+The fresh-clone run's benches took more than 650 minutes, each run's from its first file to its last
 with eight runs at once, against the 240 CPU-minutes that the whole run must stay within (pending): 214 in `vdda_ripple`'s
 11 runs, 84 in `convert`, 70 in `vddd_ripple`, 49 in `settling`, 44 in `function`, 80 in `delay`, 34 in `oor`,
 36 in `vdda_ripple_floor`, 5 in `startup` and 41 in `signoff/core.toml`'s two benches on

@@ -89,24 +89,32 @@ Every row has a channel of metal-3 tracks above it, which each terminal reaches 
 near its terminals. Ports leave each cell at its upper edge on those columns. A changed size in a
 schematic is one edit of its table.
 
-The comparator's two halves mirror each other, with the partners of every differential pair swapped.
-Its input pair, its sampling switches and its sampling capacitors are common-centroid (ABBA for the
-capacitors, ABBAABBA for the transistors). The dummy comparators have the same devices with every
-terminal on `vss` or `vddd`. The delay line's 64 load units and its 10 base units sit in one array of
-equal units, with the units of each thermometer element spread along it.
+The comparator's two halves mirror each other with the partners of every differential pair swapped, and
+so does its wiring, so that `tp` and `tn` see the same wires. Its input pair and its sampling capacitors
+are common-centroid as quads over two rows (A A | B B below, B B | A A above), because a common-centroid
+group within one row maps each net onto itself under the mirror. A net without a partner has a column on
+each side of the axis and spans its own mirror image in every mirrored channel. A pair whose tracks would
+overlap (`tp` and `tn`, `bp` and `bn`, `xp` and `xn` in some channels) gets two tracks of its own at the top
+of its channel between grounded shields, and the stubs of the lower net run on to the upper track. The row
+of logic gates, which has no mirror, lies above every row that holds a top plate. The dummy comparators
+have the same devices with every terminal on `vss` or `vddd`. The delay line's 64 load units and its 10
+base units sit in one array of equal units, with the units of each thermometer element spread along it.
 
 `core` holds, from left to right, a dummy, `xoorh`, `xcmp0` to `xcmp2`, `xdelay`, `xcmp3` to `xcmp5`,
 `xoorl` and a dummy, with a bus channel above the row. The clock generator is turned over above the bus
 channel, centred on the delay line, and its ports come down on metal 2 so that they cross the row's
-metal-4 columns without touching them. The branches to `smp0` to `smp5` are plain tracks of the bus
-channel and do not yet have equal lengths.
+metal-4 columns without touching them. The branches to `smp0` to `smp5` have equal lengths and the same
+neighbours. Each runs on a track of its own between grounded shields, above the bus and in every channel
+of the clock generator, and is as long as the longest branch there, the shorter ones carried on past their
+last terminal. In the clock generator their columns keep three pitches from every other column, with a
+grounded column on either side.
 
 | Cell | Size (um) | Units |
 |---|---|---|
-| `comparator` | 90 x 71 | 112 |
-| `delay_line` | 112 x 139 | 292 |
-| `clock_gen` | 200 x 208 | 429 |
-| `core` | 1031 x 377 | |
+| `comparator` | 87 x 89 | 122 |
+| `delay_line` | 112 x 145 | 299 |
+| `clock_gen` | 200 x 229 | 429 |
+| `core` | 1002 x 412 | |
 
 `make layout` writes `build/gds/CELL.gds` (one Magic run for each cell), and `make picture` draws
 `doc/core_layout.png` from `core.gds`. `signoff/core.toml` judges DRC, LVS and extraction of the four

@@ -538,7 +538,79 @@ were then placed near their terminals and the two halves of the comparator mirro
 latch back to about 0.5 ns, but the offset stayed beyond the bisection's range at all three corners (signoff run of
 `signoff/core.toml` on commit fb1c948, extracted layout). The common-centroid groups put `tp` and `tn` on different tracks with
 different neighbours, and `tp` couples 5.2 fF to `latclk` and 4.0 fF to `tap_on` against 1.4 and 1.0 fF
-for `tn`. This is open: the front end's nets need tracks of their own with shields or equal neighbours.
+for `tn`.
+
+The comparator's wiring is now the mirror image of itself with every partner swapped, not only its
+devices. A common-centroid group in one row cannot map `tp` onto `tn` under the mirror, so the input pair
+and the sampling capacitors are common-centroid as quads over two rows (`INP INP | INN INN` below,
+`INN INN | INP INP` above), and the top-plate switches simply mirror. A net without a partner has a column
+on each side of the axis and spans its own mirror image in every mirrored channel, so every track and
+column has its image. A pair whose spans meet in a channel (`tp` and `tn`, `bp` and `bn`, `xp` and `xn`)
+takes two tracks of its own at the top of that channel between grounded shields, and the lower net's stubs
+run on to the upper track, so that both nets cross the same wires. The logic row, which has no mirror, is
+drawn last, above every top-plate track. In the extraction `tp` and `tn` carry 70.7 fF of wiring each, and
+no coupling to any other net differs between them by more than 0.07 fF (`signoff extract signoff/core.toml
+comparator` on commit 184c85a). The offsets that `benches/comparator_decision.sp` then finds are in the
+next entry.
+
+## Decision deck without a change of output (comparator_decision)
+
+Once its bisection found a threshold, `benches/comparator_decision.sp` still gave no decision time. Each of its
+two runs held the input 1 mV past the threshold in both conversions, so `q` kept the first conversion's value
+through the second, and the `td` of each measure applied only to its target, so the trigger was the first
+conversion's latch edge. The first conversion of each run now decides 10 mV the other way (the input steps at
+6 ns, while the comparator tracks), and both trigger and target wait for 11 ns.
+
+## Extracted comparator: decision in 3 ns (comparator_decision)
+
+With the mirrored wiring the extracted comparator finds its threshold within a few millivolts at every
+corner, but it decides slowly (`signoff run signoff/core.toml` on commit 184c85a, extracted layout):
+
+| Corner | Offset | Rising decision | Falling decision |
+|---|---|---|---|
+| tt | -0.79 mV | 2896 ps | 3074 ps |
+| slow | -1.67 mV | none | 3934 ps |
+| fast | -1.32 mV | 2520 ps | 2656 ps |
+
+At slow the rising decision has not resolved when `lat` falls 3.1 ns after it rose, so the latch is reset
+and `q` keeps the first conversion's value. The schematic decides in 839 ps at tt and 1052.8 ps at slow
+(entry on the bottom plates settled on the taps). Two delays add up. The latch clock waits for `tap_on_d2`,
+and `tap_on` and `latclk` carry 78 fF of wiring each, so `latclk` rises 0.95 ns after `lat` instead of
+0.25 ns (scratch transient of the same deck at tt on commit 531679e, extracted layout and schematic). The
+latch then needs about 1.9 ns instead of about 0.57 ns, because `outp` and `xp` carry 37.5 and 38.8 fF of
+wiring, 7.4 fF of it between `outp` and `outn`, beside some 25 fF of their own devices (`signoff extract`
+on commit 184c85a). Moving the latch's devices beside the input pair at the axis took `outp` from 44.3 to
+37.5 fF, and giving the latch's nets the lowest tracks of each channel changed nothing. A faster latch needs
+its eight devices drawn as one group with short wires of its own, which the channel router does not give,
+and the schematic itself misses the row at slow. The row stays pending.
+
+## Sampling tree: no edge within 4 ns of the clock (smp_spread)
+
+`benches/core_tree.sp` saw no falling sampling edge within 4 ns of the first fall of `clk`, which looked like
+a clock generator that needs a period to start. The first period is sound: from the operating point the
+schematic core gives `smp0` 1.72 ns and `phi1e` 1.66 ns after the fall (scratch copy of the deck with a 20 ps
+step at tt on commit 531679e, schematic). The extracted clock path is slow instead. In the same deck on the
+extracted core `dl_out` follows `dl_in` by 3.97 ns against 1.43 ns in the schematic, `phi1e` falls 3.78 ns
+after `clk` and `smp0` 4.80 ns after it (extracted layout, same commit). The deck now runs to 14 ns from
+the same operating point, with the pacing tone of `benches/pace.inc` from 2.5 to 7.5 ns after the fall and
+a 0.2 ns step outside it, at about 4.7 CPU-minutes a corner. Moving the tone by half its period moved no
+edge by as much as 0.1 ps (scratch run at tt on commit 184c85a, extracted layout). The wiring of the delay
+line and the clock generator, which puts the sampling edges near 4.9 ns after the fall against the plan's
+0.85 to 1.85 ns, is not addressed here.
+
+## Sampling edges 70 ps apart (smp_spread)
+
+Once the deck reached them, the six edges spread by 69.7 ps at tt (`signoff sim` of this deck at tt with the
+layout of commit 531679e, extracted). Each branch was a plain track of the bus channel beside whatever the packing
+put there: `smp0` carried 38.6 fF to `sub_tap` and 8.7 fF to `trunk`, which rises while it falls, and `smp5`
+15.3 fF to `smpm`, which falls with it. Equal lengths on tracks of their own above the bus, between grounded
+shields, left 62.2 ps (scratch run at tt, extracted layout), because inside the clock generator `smp0` and
+`smp1` ran on neighbouring columns (6.8 fF) and the branches had different tracks and neighbours there. The
+branches now run the same way in every channel of the clock generator, each as long as the longest there,
+and their columns keep three pitches from every other column with a grounded column on either side. Each
+branch then carries 211.6 to 213.0 fF, with the same couplings inside its comparator (`signoff extract` on
+commit 184c85a), and the edges spread by 1.76 ps at tt, 1.88 ps at slow and 1.60 ps at fast
+(`signoff run signoff/core.toml` on commit 184c85a, extracted layout).
 
 ## Poly resistors without their implant in the second GDS
 
