@@ -24,11 +24,11 @@ build/netlist/%.spice: xschem/%.sch
 	     /^\*\*\.ends/ { sub(/^\*\*/, "") } !/^\.end$$/' build/netlist/$*.xschem.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
-# one Magic run for each drawn cell (layout/core.tcl says why); Magic keeps going after an error
-# in a batch script, so each GDS is checked for
+# one Magic run for each drawn cell (layout/core.tcl says why), with the device tables read from the
+# netlists; Magic keeps going after an error in a batch script, so each GDS is checked for
 DRAWN := comparator delay_line clock_gen core
 
-layout:
+layout: build/netlist/comparator.spice build/netlist/delay_line.spice build/netlist/clock_gen.spice
 	@mkdir -p build/gds
 	rm -f build/gds/*.gds
 	for cell in $(DRAWN); do \

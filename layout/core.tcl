@@ -42,10 +42,44 @@ proc internal {microns} {
     return [expr {round($microns * 200)}]
 }
 
-# device tables
+# device tables, read from the schematics' netlists in build/netlist
 # mos: name model w l drain gate source body units (split along w)
 # cap: name cap_mim w l top bottom units (split along l)
 # res: name res_high_po_0p69 w l end end body units (in series, split along l)
+# A device's width is its total over the schematic's m, and it has m units unless units gives a count.
+proc read_table {cell {units {}}} {
+    set file [open build/netlist/$cell.spice]
+    set text [string map [list "\n+" " "] [read $file]]
+    close $file
+    set table {}
+    foreach line [split $text \n] {
+        if {![string match X* $line]} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        set at [lsearch -glob $fields sky130_fd_pr__*]
+        set model [string range [lindex $fields $at] 14 end]
+        set nets [string tolower [lrange $fields 1 [expr {$at - 1}]]]
+        set params {}
+        foreach {match key value} [regexp -all -inline {(\w+)=('[^']*'|\S+)} [join [lrange $fields $at end]]] {
+            dict set params $key $value
+        }
+        set count [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        if {[string match cap_mim* $model]} {
+            set name [string range [lindex $fields 0] 1 end]
+            set entry [list $name cap_mim [dict get $params W] [dict get $params L] {*}$nets]
+        } elseif {[string match res_* $model]} {
+            set name [string range [lindex $fields 0] 1 end]
+            regexp {_(\d+)p(\d+)$} $model match whole fraction
+            set entry [list $name $model $whole.$fraction [dict get $params L] {*}$nets]
+        } else {
+            set name [string range [lindex $fields 0] 2 end]
+            set width [expr {[dict get $params W] * $count}]
+            set entry [list $name $model $width [dict get $params L] {*}$nets]
+        }
+        lappend entry [expr {[dict exists $units $name] ? [dict get $units $name] : $count}]
+        dict set table $name $entry
+    }
+    return $table
+}
 
 proc kind {model} {
     if {$model eq "cap_mim"} { return c }
@@ -708,71 +742,10 @@ proc split_rows {table names count} {
 }
 
 # comparator
-set comparator {
-    TP     {TP nfet_01v8_lvt 20 0.15 tp smp vcm vss 4}
-    TN     {TN nfet_01v8_lvt 20 0.15 tn smp vcm vss 4}
-    BPI    {BPI nfet_01v8_lvt 6 0.15 bp in_on inp vss 2}
-    BPIP   {BPIP pfet_01v8_lvt 34 0.35 bp in_onb inp inp 8}
-    BNI    {BNI nfet_01v8_lvt 6 0.15 bn in_on inn vss 2}
-    BNIP   {BNIP pfet_01v8_lvt 34 0.35 bn in_onb inn inn 8}
-    BPT    {BPT nfet_01v8_lvt 12 0.15 bp tap_on tapp vss 3}
-    BPTP   {BPTP pfet_01v8_lvt 24 0.35 bp tap_onb tapp vddd 6}
-    BNT    {BNT nfet_01v8_lvt 12 0.15 bn tap_on tapn vss 3}
-    BNTP   {BNTP pfet_01v8_lvt 24 0.35 bn tap_onb tapn vddd 6}
-    PIONa  {PIONa pfet_01v8 12 0.15 ion_s tap vddd vddd 3}
-    PIONb  {PIONb pfet_01v8 12 0.15 in_on tap_on ion_s vddd 3}
-    NIONa  {NIONa nfet_01v8 4 0.15 in_on tap vss vss 1}
-    NIONb  {NIONb nfet_01v8 4 0.15 in_on tap_on vss vss 1}
-    PIONI  {PIONI pfet_01v8 16 0.15 in_onb in_on vddd vddd 4}
-    NIONI  {NIONI nfet_01v8 8 0.15 in_onb in_on vss vss 2}
-    PTONa  {PTONa pfet_01v8 6 0.15 tap_onb tap vddd vddd 2}
-    PTONb  {PTONb pfet_01v8 6 0.15 tap_onb in_onb vddd vddd 2}
-    NTONa  {NTONa nfet_01v8 6 0.15 tap_onb tap ton_s vss 2}
-    NTONb  {NTONb nfet_01v8 6 0.15 ton_s in_onb vss vss 2}
-    PTONI  {PTONI pfet_01v8 6 0.15 tap_on tap_onb vddd vddd 2}
-    NTONI  {NTONI nfet_01v8 3 0.15 tap_on tap_onb vss vss 1}
-    PLD1   {PLD1 pfet_01v8 1.68 0.15 tap_on_d1 tap_on vddd vddd 1}
-    NLD1   {NLD1 nfet_01v8 0.84 0.15 tap_on_d1 tap_on vss vss 1}
-    PLD2   {PLD2 pfet_01v8 1.68 0.15 tap_on_d2 tap_on_d1 vddd vddd 1}
-    NLD2   {NLD2 nfet_01v8 0.84 0.15 tap_on_d2 tap_on_d1 vss vss 1}
-    PLCNa  {PLCNa pfet_01v8 2 0.15 lat_b lat vddd vddd 1}
-    PLCNb  {PLCNb pfet_01v8 2 0.15 lat_b tap_on_d2 vddd vddd 1}
-    NLCNa  {NLCNa nfet_01v8 2 0.15 lat_b lat lcn_s vss 1}
-    NLCNb  {NLCNb nfet_01v8 2 0.15 lcn_s tap_on_d2 vss vss 1}
-    PLC2   {PLC2 pfet_01v8 6 0.15 latclk lat_b vddd vddd 2}
-    NLC2   {NLC2 nfet_01v8 3 0.15 latclk lat_b vss vss 1}
-    CKP    {CKP cap_mim 1.85 1.85 tp latclk 1}
-    CKN    {CKN cap_mim 1.85 1.85 tn latclk 1}
-    TAIL   {TAIL nfet_01v8 10 0.15 tail latclk vss vss 2}
-    INP    {INP nfet_01v8 20 0.3 xp tp tail vss 4}
-    INN    {INN nfet_01v8 20 0.3 xn tn tail vss 4}
-    LNP    {LNP nfet_01v8 4 0.15 outp outn xp vss 1}
-    LNN    {LNN nfet_01v8 4 0.15 outn outp xn vss 1}
-    LPP    {LPP pfet_01v8 4 0.15 outp outn vddd vddd 1}
-    LPN    {LPN pfet_01v8 4 0.15 outn outp vddd vddd 1}
-    RXP    {RXP pfet_01v8 1.5 0.15 xp latclk vddd vddd 1}
-    RXN    {RXN pfet_01v8 1.5 0.15 xn latclk vddd vddd 1}
-    ROP    {ROP pfet_01v8 1.5 0.15 outp latclk vddd vddd 1}
-    RON    {RON pfet_01v8 1.5 0.15 outn latclk vddd vddd 1}
-    PBP1   {PBP1 pfet_01v8 1.68 0.15 outp_b outp vddd vddd 1}
-    NBP1   {NBP1 nfet_01v8 0.84 0.15 outp_b outp vss vss 1}
-    PBN1   {PBN1 pfet_01v8 1.68 0.15 outn_b outn vddd vddd 1}
-    NBN1   {NBN1 nfet_01v8 0.84 0.15 outn_b outn vss vss 1}
-    PBP2   {PBP2 pfet_01v8 4 0.15 setb_p outp_b vddd vddd 1}
-    NBP2   {NBP2 nfet_01v8 2 0.15 setb_p outp_b vss vss 1}
-    PBN2   {PBN2 pfet_01v8 4 0.15 setb_n outn_b vddd vddd 1}
-    NBN2   {NBN2 nfet_01v8 2 0.15 setb_n outn_b vss vss 1}
-    PSRQa  {PSRQa pfet_01v8 4 0.15 q setb_n vddd vddd 1}
-    PSRQb  {PSRQb pfet_01v8 4 0.15 q qb vddd vddd 1}
-    NSRQa  {NSRQa nfet_01v8 4 0.15 q setb_n srq_s vss 1}
-    NSRQb  {NSRQb nfet_01v8 4 0.15 srq_s qb vss vss 1}
-    PSRQBa {PSRQBa pfet_01v8 4 0.15 qb setb_p vddd vddd 1}
-    PSRQBb {PSRQBb pfet_01v8 4 0.15 qb q vddd vddd 1}
-    NSRQBa {NSRQBa nfet_01v8 4 0.15 qb setb_p srqb_s vss 1}
-    NSRQBb {NSRQBb nfet_01v8 4 0.15 srqb_s q vss vss 1}
-    CSP    {CSP cap_mim 5.3 5.3 tp bp 2}
-    CSN    {CSN cap_mim 5.3 5.3 tn bn 2}
-}
+set comparator [read_table comparator {
+    TP 4 TN 4 BPI 2 BNI 2 BPIP 8 BNIP 8 BPT 3 BNT 3 BPTP 6 BNTP 6 INP 4 INN 4 TAIL 2 CSP 2 CSN 2
+    PIONa 3 PIONb 3 PIONI 4 NIONI 2 PTONa 2 PTONb 2 NTONa 2 NTONb 2 PTONI 2 PLC2 2
+}]
 
 # each half mirrors the other with its partners swapped, so the top plates see the same wiring; the input
 # pair and the sampling pair are common-centroid as quads across two rows, and the logic row comes last,
@@ -793,158 +766,7 @@ set comparator_pairs {
 set comparator_ports {inp inn tapp tapn vcm smp tap lat q qb vddd vss}
 
 # delay line
-set delay_line {
-    DIODE  {DIODE nfet_01v8 0.5 0.25 bias_n bias_n vss vss 1}
-    DECAP  {DECAP nfet_01v8_lvt 32 8 vss bias_n vss vss 8}
-    PDECAP {PDECAP pfet_01v8 4 4 vddd bias_p vddd vddd 1}
-    NIN    {NIN nfet_01v8 2 0.15 inb in vss vss 1}
-    PIN    {PIN pfet_01v8 4 0.15 inb in vddd vddd 1}
-    PRE    {PRE pfet_01v8 2 0.15 x inb vddd vddd 1}
-    SW     {SW nfet_01v8 4 0.15 x inb mid vss 1}
-    STARVE {STARVE nfet_01v8 4 0.25 mid bias_n vss vss 8}
-    DET    {DET nfet_01v8 2 0.25 y x vss vss 4}
-    LOAD   {LOAD pfet_01v8_lvt 2 0.35 y bias_p vddd vddd 2}
-    NY1    {NY1 nfet_01v8 1 0.15 y1 y vss vss 1}
-    PY1    {PY1 pfet_01v8 0.5 0.15 y1 y vddd vddd 1}
-    NY2    {NY2 nfet_01v8 2 0.15 y2 y1 vss vss 1}
-    PY2    {PY2 pfet_01v8 4 0.15 y2 y1 vddd vddd 1}
-    NOUT   {NOUT nfet_01v8 4 0.15 out y2 vss vss 1}
-    POUT   {POUT pfet_01v8 8 0.15 out y2 vddd vddd 2}
-    NNA    {NNA nfet_01v8 0.42 0.15 na c5 vss vss 1}
-    PNA    {PNA pfet_01v8 0.42 0.15 na c5 vddd vddd 1}
-    NNB    {NNB nfet_01v8 0.42 0.15 nb c4 vss vss 1}
-    PNB    {PNB pfet_01v8 0.42 0.15 nb c4 vddd vddd 1}
-    NNC    {NNC nfet_01v8 0.42 0.15 nc c3 vss vss 1}
-    PNC    {PNC pfet_01v8 0.42 0.15 nc c3 vddd vddd 1}
-    PT1_0  {PT1_0 pfet_01v8 0.42 0.15 t1 na vddd vddd 1}
-    PT1_1  {PT1_1 pfet_01v8 0.42 0.15 t1 nb vddd vddd 1}
-    PT1_2  {PT1_2 pfet_01v8 0.42 0.15 t1 nc vddd vddd 1}
-    NT1_0  {NT1_0 nfet_01v8 0.42 0.15 t1 na t1_n0 vss 1}
-    NT1_1  {NT1_1 nfet_01v8 0.42 0.15 t1_n0 nb t1_n1 vss 1}
-    NT1_2  {NT1_2 nfet_01v8 0.42 0.15 t1_n1 nc vss vss 1}
-    PT2_0  {PT2_0 pfet_01v8 0.42 0.15 t2 na vddd vddd 1}
-    PT2_1  {PT2_1 pfet_01v8 0.42 0.15 t2 nb vddd vddd 1}
-    NT2_0  {NT2_0 nfet_01v8 0.42 0.15 t2 na t2_n0 vss 1}
-    NT2_1  {NT2_1 nfet_01v8 0.42 0.15 t2_n0 nb vss vss 1}
-    NT3_c  {NT3_c nfet_01v8 0.42 0.15 t3 na t3_n vss 1}
-    NT3_a  {NT3_a nfet_01v8 0.42 0.15 t3_n nb vss vss 1}
-    NT3_b  {NT3_b nfet_01v8 0.42 0.15 t3_n nc vss vss 1}
-    PT3_a  {PT3_a pfet_01v8 0.42 0.15 t3_p nb vddd vddd 1}
-    PT3_b  {PT3_b pfet_01v8 0.42 0.15 t3 nc t3_p vddd 1}
-    PT3_c  {PT3_c pfet_01v8 0.42 0.15 t3 na vddd vddd 1}
-    NT4    {NT4 nfet_01v8 0.42 0.15 t4 na vss vss 1}
-    PT4    {PT4 pfet_01v8 0.42 0.15 t4 na vddd vddd 1}
-    NT5_a  {NT5_a nfet_01v8 0.42 0.15 t5 nb t5_n vss 1}
-    NT5_b  {NT5_b nfet_01v8 0.42 0.15 t5_n nc vss vss 1}
-    NT5_c  {NT5_c nfet_01v8 0.42 0.15 t5 na vss vss 1}
-    PT5_a  {PT5_a pfet_01v8 0.42 0.15 t5_p nb vddd vddd 1}
-    PT5_b  {PT5_b pfet_01v8 0.42 0.15 t5_p nc vddd vddd 1}
-    PT5_c  {PT5_c pfet_01v8 0.42 0.15 t5 na t5_p vddd 1}
-    NT6_0  {NT6_0 nfet_01v8 0.42 0.15 t6 na vss vss 1}
-    NT6_1  {NT6_1 nfet_01v8 0.42 0.15 t6 nb vss vss 1}
-    PT6_0  {PT6_0 pfet_01v8 0.42 0.15 t6_p0 na vddd vddd 1}
-    PT6_1  {PT6_1 pfet_01v8 0.42 0.15 t6 nb t6_p0 vddd 1}
-    NT7_0  {NT7_0 nfet_01v8 0.42 0.15 t7 na vss vss 1}
-    NT7_1  {NT7_1 nfet_01v8 0.42 0.15 t7 nb vss vss 1}
-    NT7_2  {NT7_2 nfet_01v8 0.42 0.15 t7 nc vss vss 1}
-    PT7_0  {PT7_0 pfet_01v8 0.42 0.15 t7_p0 na vddd vddd 1}
-    PT7_1  {PT7_1 pfet_01v8 0.42 0.15 t7_p1 nb t7_p0 vddd 1}
-    PT7_2  {PT7_2 pfet_01v8 0.42 0.15 t7 nc t7_p1 vddd 1}
-    NDL0   {NDL0 nfet_01v8 0.5 0.15 bot_l0 c0 vss vss 1}
-    PDL0   {PDL0 pfet_01v8 0.5 0.15 bot_l0 c0 vddd vddd 1}
-    NDL1   {NDL1 nfet_01v8 1 0.15 bot_l1 c1 vss vss 2}
-    PDL1   {PDL1 pfet_01v8 1 0.15 bot_l1 c1 vddd vddd 2}
-    NDL2   {NDL2 nfet_01v8 2 0.15 bot_l2 c2 vss vss 4}
-    PDL2   {PDL2 pfet_01v8 2 0.15 bot_l2 c2 vddd vddd 4}
-    NDM1   {NDM1 nfet_01v8 4 0.15 bot_m1 t1 vss vss 8}
-    PDM1   {PDM1 pfet_01v8 4 0.15 bot_m1 t1 vddd vddd 8}
-    NDM2   {NDM2 nfet_01v8 4 0.15 bot_m2 t2 vss vss 8}
-    PDM2   {PDM2 pfet_01v8 4 0.15 bot_m2 t2 vddd vddd 8}
-    NDM3   {NDM3 nfet_01v8 4 0.15 bot_m3 t3 vss vss 8}
-    PDM3   {PDM3 pfet_01v8 4 0.15 bot_m3 t3 vddd vddd 8}
-    NDM4   {NDM4 nfet_01v8 4 0.15 bot_m4 t4 vss vss 8}
-    PDM4   {PDM4 pfet_01v8 4 0.15 bot_m4 t4 vddd vddd 8}
-    NDM5   {NDM5 nfet_01v8 4 0.15 bot_m5 t5 vss vss 8}
-    PDM5   {PDM5 pfet_01v8 4 0.15 bot_m5 t5 vddd vddd 8}
-    NDM6   {NDM6 nfet_01v8 4 0.15 bot_m6 t6 vss vss 8}
-    PDM6   {PDM6 pfet_01v8 4 0.15 bot_m6 t6 vddd vddd 8}
-    NDM7   {NDM7 nfet_01v8 4 0.15 bot_m7 t7 vss vss 8}
-    PDM7   {PDM7 pfet_01v8 4 0.15 bot_m7 t7 vddd vddd 8}
-    CL0_0  {CL0_0 nfet_01v8_lvt 0.42 1 bot_l0 x bot_l0 vss 1}
-    CL1_0  {CL1_0 nfet_01v8_lvt 0.42 1 bot_l1 x bot_l1 vss 1}
-    CL1_1  {CL1_1 nfet_01v8_lvt 0.42 1 bot_l1 x bot_l1 vss 1}
-    CL2_0  {CL2_0 nfet_01v8_lvt 0.42 1 bot_l2 x bot_l2 vss 1}
-    CL2_1  {CL2_1 nfet_01v8_lvt 0.42 1 bot_l2 x bot_l2 vss 1}
-    CL2_2  {CL2_2 nfet_01v8_lvt 0.42 1 bot_l2 x bot_l2 vss 1}
-    CL2_3  {CL2_3 nfet_01v8_lvt 0.42 1 bot_l2 x bot_l2 vss 1}
-    CM1_0  {CM1_0 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
-    CM1_1  {CM1_1 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
-    CM1_2  {CM1_2 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
-    CM1_3  {CM1_3 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
-    CM1_4  {CM1_4 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
-    CM1_5  {CM1_5 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
-    CM1_6  {CM1_6 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
-    CM1_7  {CM1_7 nfet_01v8_lvt 0.42 1 bot_m1 x bot_m1 vss 1}
-    CM2_0  {CM2_0 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
-    CM2_1  {CM2_1 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
-    CM2_2  {CM2_2 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
-    CM2_3  {CM2_3 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
-    CM2_4  {CM2_4 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
-    CM2_5  {CM2_5 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
-    CM2_6  {CM2_6 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
-    CM2_7  {CM2_7 nfet_01v8_lvt 0.42 1 bot_m2 x bot_m2 vss 1}
-    CM3_0  {CM3_0 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
-    CM3_1  {CM3_1 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
-    CM3_2  {CM3_2 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
-    CM3_3  {CM3_3 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
-    CM3_4  {CM3_4 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
-    CM3_5  {CM3_5 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
-    CM3_6  {CM3_6 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
-    CM3_7  {CM3_7 nfet_01v8_lvt 0.42 1 bot_m3 x bot_m3 vss 1}
-    CM4_0  {CM4_0 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
-    CM4_1  {CM4_1 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
-    CM4_2  {CM4_2 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
-    CM4_3  {CM4_3 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
-    CM4_4  {CM4_4 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
-    CM4_5  {CM4_5 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
-    CM4_6  {CM4_6 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
-    CM4_7  {CM4_7 nfet_01v8_lvt 0.42 1 bot_m4 x bot_m4 vss 1}
-    CM5_0  {CM5_0 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
-    CM5_1  {CM5_1 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
-    CM5_2  {CM5_2 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
-    CM5_3  {CM5_3 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
-    CM5_4  {CM5_4 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
-    CM5_5  {CM5_5 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
-    CM5_6  {CM5_6 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
-    CM5_7  {CM5_7 nfet_01v8_lvt 0.42 1 bot_m5 x bot_m5 vss 1}
-    CM6_0  {CM6_0 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
-    CM6_1  {CM6_1 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
-    CM6_2  {CM6_2 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
-    CM6_3  {CM6_3 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
-    CM6_4  {CM6_4 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
-    CM6_5  {CM6_5 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
-    CM6_6  {CM6_6 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
-    CM6_7  {CM6_7 nfet_01v8_lvt 0.42 1 bot_m6 x bot_m6 vss 1}
-    CM7_0  {CM7_0 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
-    CM7_1  {CM7_1 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
-    CM7_2  {CM7_2 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
-    CM7_3  {CM7_3 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
-    CM7_4  {CM7_4 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
-    CM7_5  {CM7_5 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
-    CM7_6  {CM7_6 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
-    CM7_7  {CM7_7 nfet_01v8_lvt 0.42 1 bot_m7 x bot_m7 vss 1}
-    RD1    {RD1 res_high_po_0p69 0.69 98 vset vddd vss 3}
-    RD2    {RD2 res_high_po_0p69 0.69 98 vss vset vss 3}
-    RSET   {RSET res_high_po_0p69 0.69 98 vss nset vss 3}
-    PSET   {PSET pfet_01v8_lvt 1 0.35 nset bias_p vddd vddd 1}
-    PBN    {PBN pfet_01v8_lvt 1 0.35 bias_n bias_p vddd vddd 1}
-    IA     {IA nfet_01v8_lvt 2 1 o1 nset ota_s vss 1}
-    IB     {IB nfet_01v8_lvt 2 1 bias_p vset ota_s vss 1}
-    LA     {LA pfet_01v8_lvt 1 1 o1 o1 vddd vddd 1}
-    LB     {LB pfet_01v8_lvt 1 1 bias_p o1 vddd vddd 1}
-    RTAIL  {RTAIL res_high_po_0p69 0.69 98 vss ota_s vss 3}
-    CBASE  {CBASE nfet_01v8_lvt 7.14 1 vss x vss vss 17}
-}
+set delay_line [read_table delay_line {DECAP 8 POUT 2 RD1 3 RD2 3 RSET 3 RTAIL 3}]
 
 # load units in one array, each thermometer element spread along it
 set delay_line_loads {CL0_0 CL1_0 CL1_1 CL2_0 CL2_1 CL2_2 CL2_3}
@@ -960,225 +782,10 @@ set delay_line_rows [concat \
 set delay_line_ports {in out c0 c1 c2 c3 c4 c5 vddd vss}
 
 # clock generator
-set clock_gen {
-    NIB1     {NIB1 nfet_01v8 8 0.15 ck_b clk vss vss 2}
-    PIB1     {PIB1 pfet_01v8 6 0.15 ck_b clk vddd vddd 2}
-    NIB2     {NIB2 nfet_01v8 2 0.15 dl_in ck_b vss vss 1}
-    PIB2     {PIB2 pfet_01v8 4 0.15 dl_in ck_b vddd vddd 1}
-    NIB3     {NIB3 nfet_01v8 1 0.15 ckl ck_b vss vss 1}
-    PIB3     {PIB3 pfet_01v8 2 0.15 ckl ck_b vddd vddd 1}
-    NIB4     {NIB4 nfet_01v8 1 0.15 ckl_b ckl vss vss 1}
-    PIB4     {PIB4 pfet_01v8 2 0.15 ckl_b ckl vddd vddd 1}
-    CWIN     {CWIN cap_mim 2.05 2.05 dl_in vss 1}
-    DIODE    {DIODE nfet_01v8 0.5 0.25 bias_n bias_n vss vss 1}
-    DECAP    {DECAP nfet_01v8_lvt 32 8 vss bias_n vss vss 8}
-    PDECAP   {PDECAP pfet_01v8 4 4 vddd bias_p vddd vddd 1}
-    NIBR     {NIBR nfet_01v8 8 0.15 rin clk vss vss 2}
-    PIBR     {PIBR pfet_01v8 4 0.15 rin clk vddd vddd 1}
-    RPRE     {RPRE pfet_01v8 8 0.15 rx rin rpre vddd 2}
-    RPRE2    {RPRE2 pfet_01v8 8 0.15 rpre en1e_b vddd vddd 2}
-    RCAS     {RCAS nfet_01v8 10 0.15 rx vref rc vss 2}
-    RSW      {RSW nfet_01v8 4 0.15 rc rin rmid vss 1}
-    RSTARVE  {RSTARVE nfet_01v8 4 0.25 rmid bias_n vss vss 8}
-    RON      {RON nfet_01v8_lvt 13.44 1 vss rx vss vss 32}
-    ROFF     {ROFF nfet_01v8_lvt 13.02 1 vddd rx vddd vss 31}
-    RALIGN   {RALIGN nfet_01v8_lvt 28.56 1 vss rx vss vss 68}
-    RV       {RV res_high_po_0p69 0.69 98 vref vddd vss 3}
-    VREF1    {VREF1 nfet_01v8_lvt 4 0.5 vref vref vref_m vss 1}
-    VREF2    {VREF2 nfet_01v8_lvt 4 0.5 vref_m vref_m vss vss 1}
-    VREFC    {VREFC nfet_01v8_lvt 4 4 vss vref vss vss 1}
-    TAIL     {TAIL nfet_01v8 3 0.25 ctail bias_n vss vss 6}
-    CA       {CA nfet_01v8 4 0.15 ry rx ctail vss 1}
-    CB       {CB nfet_01v8 4 0.15 cm vcmp ctail vss 1}
-    CM       {CM pfet_01v8_lvt 1 0.35 cm cm vddd vddd 1}
-    CO       {CO pfet_01v8_lvt 1 0.35 ry cm vddd vddd 1}
-    NRY1     {NRY1 nfet_01v8 2 0.15 rep ry vss vss 1}
-    PRY1     {PRY1 pfet_01v8 0.5 0.15 rep ry vddd vddd 1}
-    NRY2     {NRY2 nfet_01v8 2 0.15 phi1e_b rep vss vss 1}
-    PRY2     {PRY2 pfet_01v8 4 0.15 phi1e_b rep vddd vddd 1}
-    NE1      {NE1 nfet_01v8 6 0.15 phi1e phi1e_b vss vss 2}
-    PE1      {PE1 pfet_01v8 12 0.15 phi1e phi1e_b vddd vddd 3}
-    NP2B     {NP2B nfet_01v8 0.5 0.15 phi2_b phi2 vss vss 1}
-    PP2B     {PP2B pfet_01v8 1 0.15 phi2_b phi2 vddd vddd 1}
-    PE       {PE pfet_01v8 1 0.15 xe phi2_b vddd vddd 1}
-    NE       {NE nfet_01v8 1 0.15 xe phi2_b r_e vss 1}
-    SE       {SE nfet_01v8 2 0.25 r_e tbias vss vss 4}
-    CE       {CE nfet_01v8_lvt 1.3 1.3 vss xe vss vss 1}
-    NXE      {NXE nfet_01v8 0.5 0.15 en1e xe vss vss 1}
-    PXE      {PXE pfet_01v8 1 0.15 en1e xe vddd vddd 1}
-    NXEB     {NXEB nfet_01v8 1 0.15 en1e_b en1e vss vss 1}
-    PXEB     {PXEB pfet_01v8 2 0.15 en1e_b en1e vddd vddd 1}
-    NP1EB    {NP1EB nfet_01v8 0.5 0.15 phi1e_b2 phi1e vss vss 1}
-    PP1EB    {PP1EB pfet_01v8 1 0.15 phi1e_b2 phi1e vddd vddd 1}
-    PP1      {PP1 pfet_01v8 1 0.15 x1 phi1e_b2 vddd vddd 1}
-    NP1      {NP1 nfet_01v8 1 0.15 x1 phi1e_b2 r_p1 vss 1}
-    SP1      {SP1 nfet_01v8 1 0.25 r_p1 tbias vss vss 2}
-    CP1      {CP1 nfet_01v8_lvt 1.3 1.3 vss x1 vss vss 1}
-    NX1A     {NX1A nfet_01v8 0.5 0.15 x1b x1 vss vss 1}
-    PX1A     {PX1A pfet_01v8 1 0.15 x1b x1 vddd vddd 1}
-    PP1_0    {PP1_0 pfet_01v8 1 0.15 phi1_m phi1e_b2 vddd vddd 1}
-    PP1_1    {PP1_1 pfet_01v8 1 0.15 phi1_m x1b vddd vddd 1}
-    NP1_0    {NP1_0 nfet_01v8 1 0.15 phi1_m phi1e_b2 p1_n0 vss 1}
-    NP1_1    {NP1_1 nfet_01v8 1 0.15 p1_n0 x1b vss vss 1}
-    NP1A     {NP1A nfet_01v8 1 0.15 phi1_mb phi1_m vss vss 1}
-    PP1A     {PP1A pfet_01v8 2 0.15 phi1_mb phi1_m vddd vddd 1}
-    NP1C     {NP1C nfet_01v8 2 0.15 phi1 phi1_mb vss vss 1}
-    PP1C     {PP1C pfet_01v8 4 0.15 phi1 phi1_mb vddd vddd 1}
-    NP1B     {NP1B nfet_01v8 0.5 0.15 phi1_b phi1 vss vss 1}
-    PP1B     {PP1B pfet_01v8 1 0.15 phi1_b phi1 vddd vddd 1}
-    PP2F     {PP2F pfet_01v8 1 0.15 xpf ckl vddd vddd 1}
-    NP2F     {NP2F nfet_01v8 1 0.15 xpf ckl r_p2f vss 1}
-    SP2F     {SP2F nfet_01v8 4 0.25 r_p2f tbias vss vss 8}
-    NXPF1    {NXPF1 nfet_01v8 0.5 0.15 xpf_b xpf vss vss 1}
-    PXPF1    {PXPF1 pfet_01v8 1 0.15 xpf_b xpf vddd vddd 1}
-    NXPF2    {NXPF2 nfet_01v8 0.5 0.15 p2en xpf_b vss vss 1}
-    PXPF2    {PXPF2 pfet_01v8 1 0.15 p2en xpf_b vddd vddd 1}
-    PP2R     {PP2R pfet_01v8 1 0.15 xpr p2en vddd vddd 1}
-    NP2R     {NP2R nfet_01v8 1 0.15 xpr p2en r_p2r vss 1}
-    SP2R     {SP2R nfet_01v8 0.5 0.25 r_p2r tbias vss vss 1}
-    CP2R     {CP2R nfet_01v8_lvt 2.8 2.8 vss xpr vss vss 1}
-    NXPR     {NXPR nfet_01v8 0.5 0.15 p2q xpr vss vss 1}
-    PXPR     {PXPR pfet_01v8 1 0.15 p2q xpr vddd vddd 1}
-    PP2_0    {PP2_0 pfet_01v8 1 0.15 phi2_n p2en vddd vddd 1}
-    PP2_1    {PP2_1 pfet_01v8 1 0.15 phi2_n p2q vddd vddd 1}
-    PP2_2    {PP2_2 pfet_01v8 1 0.15 phi2_n phi1_b vddd vddd 1}
-    NP2_0    {NP2_0 nfet_01v8 1.5 0.15 phi2_n p2en p2_n0 vss 1}
-    NP2_1    {NP2_1 nfet_01v8 1.5 0.15 p2_n0 p2q p2_n1 vss 1}
-    NP2_2    {NP2_2 nfet_01v8 1.5 0.15 p2_n1 phi1_b vss vss 1}
-    NP2A     {NP2A nfet_01v8 1.5 0.15 phi2_m phi2_n vss vss 1}
-    PP2A     {PP2A pfet_01v8 3 0.15 phi2_m phi2_n vddd vddd 1}
-    NP2C     {NP2C nfet_01v8 2 0.15 phi2_mb phi2_m vss vss 1}
-    PP2C     {PP2C pfet_01v8 4 0.15 phi2_mb phi2_m vddd vddd 1}
-    NP2D     {NP2D nfet_01v8 6 0.15 phi2 phi2_mb vss vss 2}
-    PP2D     {PP2D pfet_01v8 12 0.15 phi2 phi2_mb vddd vddd 3}
-    POS_0    {POS_0 pfet_01v8 1 0.15 oor_smp_b phi2 vddd vddd 1}
-    POS_1    {POS_1 pfet_01v8 1 0.15 oor_smp_b ck_b vddd vddd 1}
-    NOS_0    {NOS_0 nfet_01v8 1 0.15 oor_smp_b phi2 os_n0 vss 1}
-    NOS_1    {NOS_1 nfet_01v8 1 0.15 os_n0 ck_b vss vss 1}
-    NOS      {NOS nfet_01v8 1 0.15 oor_smp oor_smp_b vss vss 1}
-    POS      {POS pfet_01v8 2 0.15 oor_smp oor_smp_b vddd vddd 1}
-    PTAP     {PTAP pfet_01v8 1 0.15 xtap ckl vddd vddd 1}
-    NTAP     {NTAP nfet_01v8 1 0.15 xtap ckl r_tap vss 1}
-    STAP     {STAP nfet_01v8 2 0.25 r_tap tbias vss vss 4}
-    CTAP     {CTAP nfet_01v8_lvt 1.2 1.2 vss xtap vss vss 1}
-    NBTAP    {NBTAP nfet_01v8 0.5 0.15 xtap_b xtap vss vss 1}
-    PBTAP    {PBTAP pfet_01v8 1 0.15 xtap_b xtap vddd vddd 1}
-    PGTAP_0  {PGTAP_0 pfet_01v8 1 0.15 xtap_n ckl vddd vddd 1}
-    PGTAP_1  {PGTAP_1 pfet_01v8 1 0.15 xtap_n xtap_b vddd vddd 1}
-    NGTAP_0  {NGTAP_0 nfet_01v8 1 0.15 xtap_n ckl gtap_n0 vss 1}
-    NGTAP_1  {NGTAP_1 nfet_01v8 1 0.15 gtap_n0 xtap_b vss vss 1}
-    NDTAP    {NDTAP nfet_01v8 1 0.15 oor_tap_c xtap_n vss vss 1}
-    PDTAP    {PDTAP pfet_01v8 2 0.15 oor_tap_c xtap_n vddd vddd 1}
-    PLAT     {PLAT pfet_01v8 1 0.15 xlat ckl vddd vddd 1}
-    NLAT     {NLAT nfet_01v8 1 0.15 xlat ckl r_lat vss 1}
-    SLAT     {SLAT nfet_01v8 0.5 0.25 r_lat tbias vss vss 1}
-    CLAT     {CLAT nfet_01v8_lvt 1.9 1.9 vss xlat vss vss 1}
-    NBLAT    {NBLAT nfet_01v8 0.5 0.15 xlat_b xlat vss vss 1}
-    PBLAT    {PBLAT pfet_01v8 1 0.15 xlat_b xlat vddd vddd 1}
-    PGLAT_0  {PGLAT_0 pfet_01v8 1 0.15 xlat_n ckl vddd vddd 1}
-    PGLAT_1  {PGLAT_1 pfet_01v8 1 0.15 xlat_n xlat_b vddd vddd 1}
-    NGLAT_0  {NGLAT_0 nfet_01v8 1 0.15 xlat_n ckl glat_n0 vss 1}
-    NGLAT_1  {NGLAT_1 nfet_01v8 1 0.15 glat_n0 xlat_b vss vss 1}
-    NDLAT    {NDLAT nfet_01v8 1 0.15 oor_lat_c xlat_n vss vss 1}
-    PDLAT    {PDLAT pfet_01v8 2 0.15 oor_lat_c xlat_n vddd vddd 1}
-    POCLK    {POCLK pfet_01v8 1 0.15 xoclk ckl vddd vddd 1}
-    NOCLK    {NOCLK nfet_01v8 1 0.15 xoclk ckl r_oclk vss 1}
-    SOCLK    {SOCLK nfet_01v8 0.5 0.25 r_oclk tbias vss vss 1}
-    COCLK    {COCLK nfet_01v8_lvt 2.45 2.45 vss xoclk vss vss 1}
-    NBOCLK   {NBOCLK nfet_01v8 0.5 0.15 xoclk_b xoclk vss vss 1}
-    PBOCLK   {PBOCLK pfet_01v8 1 0.15 xoclk_b xoclk vddd vddd 1}
-    PGOCLK_0 {PGOCLK_0 pfet_01v8 1 0.15 xoclk_n ckl vddd vddd 1}
-    PGOCLK_1 {PGOCLK_1 pfet_01v8 1 0.15 xoclk_n xoclk_b vddd vddd 1}
-    NGOCLK_0 {NGOCLK_0 nfet_01v8 1 0.15 xoclk_n ckl goclk_n0 vss 1}
-    NGOCLK_1 {NGOCLK_1 nfet_01v8 1 0.15 goclk_n0 xoclk_b vss vss 1}
-    NDOCLK   {NDOCLK nfet_01v8 1 0.15 oor_clk xoclk_n vss vss 1}
-    PDOCLK   {PDOCLK pfet_01v8 2 0.15 oor_clk xoclk_n vddd vddd 1}
-    NST_0    {NST_0 nfet_01v8 1 0.15 st_go phi1 vss vss 1}
-    NST_1    {NST_1 nfet_01v8 1 0.15 st_go smpm vss vss 1}
-    NST_2    {NST_2 nfet_01v8 1 0.15 st_go ckl vss vss 1}
-    PST_0    {PST_0 pfet_01v8 3 0.15 st_p0 phi1 vddd vddd 1}
-    PST_1    {PST_1 pfet_01v8 3 0.15 st_p1 smpm st_p0 vddd 1}
-    PST_2    {PST_2 pfet_01v8 3 0.15 st_go ckl st_p1 vddd 1}
-    NXS1     {NXS1 nfet_01v8 1.5 0.15 st_m st_go vss vss 1}
-    PXS1     {PXS1 pfet_01v8 3 0.15 st_m st_go vddd vddd 1}
-    NXS2     {NXS2 nfet_01v8 6 0.15 sub_tap st_m vss vss 2}
-    PXS2     {PXS2 pfet_01v8 12 0.15 sub_tap st_m vddd vddd 3}
-    PSL      {PSL pfet_01v8 1 0.15 xsl st_go vddd vddd 1}
-    NSL      {NSL nfet_01v8 1 0.15 xsl st_go r_sl vss 1}
-    SSL      {SSL nfet_01v8 2 0.25 r_sl tbias vss vss 4}
-    CSL      {CSL nfet_01v8_lvt 1.8 1.8 vss xsl vss vss 1}
-    NXSL1    {NXSL1 nfet_01v8 0.5 0.15 xsl_b xsl vss vss 1}
-    PXSL1    {PXSL1 pfet_01v8 1 0.15 xsl_b xsl vddd vddd 1}
-    PGSL_0   {PGSL_0 pfet_01v8 1 0.15 xsl_n st_go vddd vddd 1}
-    PGSL_1   {PGSL_1 pfet_01v8 1 0.15 xsl_n xsl_b vddd vddd 1}
-    NGSL_0   {NGSL_0 nfet_01v8 1 0.15 xsl_n st_go gsl_n0 vss 1}
-    NGSL_1   {NGSL_1 nfet_01v8 1 0.15 gsl_n0 xsl_b vss vss 1}
-    NXSL2    {NXSL2 nfet_01v8 1 0.15 sl_a xsl_n vss vss 1}
-    PXSL2    {PXSL2 pfet_01v8 2 0.15 sl_a xsl_n vddd vddd 1}
-    NXSL3    {NXSL3 nfet_01v8 2 0.15 sl_b sl_a vss vss 1}
-    PXSL3    {PXSL3 pfet_01v8 4 0.15 sl_b sl_a vddd vddd 1}
-    NXSL4    {NXSL4 nfet_01v8 6 0.15 sub_lat sl_b vss vss 2}
-    PXSL4    {PXSL4 pfet_01v8 12 0.15 sub_lat sl_b vddd vddd 3}
-    RT       {RT res_high_po_0p69 0.69 98 tbias vddd vss 3}
-    TDIODE   {TDIODE nfet_01v8 0.5 0.25 tbias tbias vss vss 1}
-    TDECAP   {TDECAP nfet_01v8_lvt 8 8 vss tbias vss vss 2}
-    CWOUT    {CWOUT cap_mim 2.05 2.05 dl_out vss 1}
-    NTR      {NTR nfet_01v8 4 0.15 trunk dl_out vss vss 1}
-    PTR      {PTR pfet_01v8 8 0.15 trunk dl_out vddd vddd 2}
-    CWTR     {CWTR cap_mim 2.98 2.98 trunk vss 1}
-    NL0      {NL0 nfet_01v8 1.5 0.15 smp0 trunk vss vss 1}
-    PL0      {PL0 pfet_01v8 3 0.15 smp0 trunk vddd vddd 1}
-    CWL0     {CWL0 cap_mim 2.56 2.56 smp0 vss 1}
-    NL1      {NL1 nfet_01v8 1.5 0.15 smp1 trunk vss vss 1}
-    PL1      {PL1 pfet_01v8 3 0.15 smp1 trunk vddd vddd 1}
-    CWL1     {CWL1 cap_mim 2.56 2.56 smp1 vss 1}
-    NL2      {NL2 nfet_01v8 1.5 0.15 smp2 trunk vss vss 1}
-    PL2      {PL2 pfet_01v8 3 0.15 smp2 trunk vddd vddd 1}
-    CWL2     {CWL2 cap_mim 2.56 2.56 smp2 vss 1}
-    NL3      {NL3 nfet_01v8 1.5 0.15 smp3 trunk vss vss 1}
-    PL3      {PL3 pfet_01v8 3 0.15 smp3 trunk vddd vddd 1}
-    CWL3     {CWL3 cap_mim 2.56 2.56 smp3 vss 1}
-    NL4      {NL4 nfet_01v8 1.5 0.15 smp4 trunk vss vss 1}
-    PL4      {PL4 pfet_01v8 3 0.15 smp4 trunk vddd vddd 1}
-    CWL4     {CWL4 cap_mim 2.56 2.56 smp4 vss 1}
-    NL5      {NL5 nfet_01v8 1.5 0.15 smp5 trunk vss vss 1}
-    PL5      {PL5 pfet_01v8 3 0.15 smp5 trunk vddd vddd 1}
-    CWL5     {CWL5 cap_mim 2.56 2.56 smp5 vss 1}
-    NL6      {NL6 nfet_01v8 1.5 0.15 smpm trunk vss vss 1}
-    PL6      {PL6 pfet_01v8 3 0.15 smpm trunk vddd vddd 1}
-    CWL6     {CWL6 cap_mim 2.56 2.56 smpm vss 1}
-    CMON     {CMON cap_mim 1.82 1.82 smpm vss 1}
-    RD1      {RD1 res_high_po_0p69 0.69 98 vset vddd vss 3}
-    RD2      {RD2 res_high_po_0p69 0.69 98 vss vset vss 3}
-    RSET     {RSET res_high_po_0p69 0.69 98 vss nset vss 3}
-    PSET     {PSET pfet_01v8_lvt 1 0.35 nset bias_p vddd vddd 1}
-    PBN      {PBN pfet_01v8_lvt 1 0.35 bias_n bias_p vddd vddd 1}
-    IA       {IA nfet_01v8_lvt 2 1 o1 nset ota_s vss 1}
-    IB       {IB nfet_01v8_lvt 2 1 bias_p vset ota_s vss 1}
-    LA       {LA pfet_01v8_lvt 1 1 o1 o1 vddd vddd 1}
-    LB       {LB pfet_01v8_lvt 1 1 bias_p o1 vddd vddd 1}
-    RTAIL    {RTAIL res_high_po_0p69 0.69 98 vss ota_s vss 3}
-    RC1      {RC1 res_high_po_0p69 0.69 490 vcmp vddd vss 15}
-    RC2      {RC2 res_high_po_0p69 0.69 98 vref vcmp vss 3}
-    NOC1     {NOC1 nfet_01v8 1 0.15 oclk1 oor_clk vss vss 1}
-    POC1     {POC1 pfet_01v8 2 0.15 oclk1 oor_clk vddd vddd 1}
-    NOC2     {NOC2 nfet_01v8 1 0.15 oclk2 oclk1 vss vss 1}
-    POC2     {POC2 pfet_01v8 2 0.15 oclk2 oclk1 vddd vddd 1}
-    NOC3     {NOC3 nfet_01v8 1 0.15 oclk_b oclk2 vss vss 1}
-    POC3     {POC3 pfet_01v8 2 0.15 oclk_b oclk2 vddd vddd 1}
-    NTA      {NTA nfet_01v8 2 0.15 tap_nd oor_tap_c tap_ns vss 1}
-    NTB      {NTB nfet_01v8 2 0.15 tap_ns oclk_b vss vss 1}
-    PTA      {PTA pfet_01v8 2 0.15 tap_nd oor_tap_c vddd vddd 1}
-    PTB      {PTB pfet_01v8 2 0.15 tap_nd oclk_b vddd vddd 1}
-    NTI      {NTI nfet_01v8 1 0.15 oor_tap tap_nd vss vss 1}
-    PTI      {PTI pfet_01v8 2 0.15 oor_tap tap_nd vddd vddd 1}
-    NLA      {NLA nfet_01v8 2 0.15 lat_nd oor_lat_c lat_ns vss 1}
-    NLB      {NLB nfet_01v8 2 0.15 lat_ns oclk_b vss vss 1}
-    PLA      {PLA pfet_01v8 2 0.15 lat_nd oor_lat_c vddd vddd 1}
-    PLB      {PLB pfet_01v8 2 0.15 lat_nd oclk_b vddd vddd 1}
-    NLI      {NLI nfet_01v8 1 0.15 oor_lat lat_nd vss vss 1}
-    PLI      {PLI pfet_01v8 2 0.15 oor_lat lat_nd vddd vddd 1}
-}
+set clock_gen [read_table clock_gen {
+    NIB1 2 PIB1 2 DECAP 8 NIBR 2 RPRE 2 RPRE2 2 RCAS 2 RV 3 NE1 2 PE1 3 NP2D 2 PP2D 3 NXS2 2 PXS2 3
+    NXSL4 2 PXSL4 3 RT 3 TDECAP 2 PTR 2 RD1 3 RD2 3 RSET 3 RTAIL 3 RC1 15 RC2 3
+}]
 
 set clock_gen_rows [concat \
     [split_rows $clock_gen [pick $clock_gen nfet_01v8] 48] \
