@@ -82,12 +82,12 @@ margins in `runs/`. `make crossed-corners` runs the block benches of `benches/bl
 ## Layout
 
 `layout/core.tcl` draws `comparator`, `delay_line`, `clock_gen` and `core` in Magic from the kit's device
-generators and straight wires. Each cell is a device table (the schematic's devices with their sizes and
-nets, a large device split into equal units) and a list of rows. Every device has its own guard ring.
+generators and straight wires. Each cell is a device table, read from the schematic's netlist in
+`build/netlist` with a large device split into equal units, and a list of rows. Every device has its own guard ring.
 Every row has a channel of metal-3 tracks above it, which each terminal reaches on a metal-2 stub
 (metal 4 for the MIM capacitors), and a net in more than one row, or a port, runs on a metal-4 column
 near its terminals. Ports leave each cell at its upper edge on those columns. A changed size in a
-schematic is one edit of its table.
+schematic reaches the layout with the next `make layout`, and a new device of the comparator, or a new load unit of the delay line, needs a place in its cell's rows.
 
 The comparator's two halves mirror each other with the partners of every differential pair swapped, and
 so does its wiring, so that `tp` and `tn` see the same wires. Its input pair and its sampling capacitors

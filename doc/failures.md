@@ -632,7 +632,9 @@ The drawn core was started from the delay line with a fixed load of 10 units, an
 to 20 while the layout was drawn, so LVS of `delay_line` and `core` found `XMCBASE` at W=4.2 against
 W=8.4 (`signoff/core.toml` in a `.ci/run` on a fresh clone of commit 7fabeab, stopped after its drawn
 checks). The layout's table now draws 20 fingers, and `signoff run signoff/core.toml --only drc,lvs`
-passes all four cells.
+passes all four cells. Since commit ff14e70 `layout/core.tcl` reads every device's model, size and nets from
+`build/netlist`, and only the unit counts are its own. The extracted netlists of the four cells were the same,
+byte for byte, before and after that change.
 
 ## Out-of-range comparator missed an event at slow (oor_events)
 
