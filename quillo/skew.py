@@ -29,23 +29,43 @@ def held_instant(rising, second, falling):
     return {"instant": instant, "slope": slope, "offset": offset}
 
 
-def check_decisions(fit, conversions, polarity):
-    """Fail unless every decision agrees with its held sample and the rising flip lies between the rising delays.
+def threshold_delays(ramps, threshold, slope):
+    """Delays at which ramps given as (delay, sign) through zero cross threshold instead."""
+    _finite(threshold, slope)
+    if not slope > 0:
+        raise MeasurementError("the ramp's slope must be positive")
+    delays = []
+    for delay, sign in ramps:
+        _finite(delay)
+        if sign not in (1, -1):
+            raise MeasurementError(f"ramp sign {sign!r} is neither 1 nor -1")
+        delays.append(delay + sign * threshold / slope)
+    return delays
+
+
+def check_decisions(fit, conversions, polarity, bracketed=True, doubt=0.0):
+    """Fail unless every decision agrees with its held sample, and for a bracketed comparator the rising flip
+    lies between the rising delays.
 
     conversions holds (delay, held, decision, rising) for the three conversions. A comparator decides 1
-    where polarity * held is positive.
+    where polarity * held is positive. A held sample within doubt of zero may go either way with the
+    latch's own offset, so it is not judged, but the two rising samples of a bracketed comparator must
+    lie beyond it.
     """
-    rising = sorted(delay for delay, _, _, is_rising in conversions if is_rising)
+    rising = sorted((delay, held) for delay, held, _, is_rising in conversions if is_rising)
     if len(rising) != 2:
         raise MeasurementError("a comparator needs two rising conversions")
-    flip = fit["instant"] + fit["offset"] / fit["slope"]
-    if not rising[0] < flip < rising[1]:
-        raise MeasurementError(f"the interpolated flip at {flip * 1e12:.1f} ps lies outside the rising delays "
-                               f"{rising[0] * 1e12:.1f} and {rising[1] * 1e12:.1f} ps")
+    if bracketed:
+        flip = fit["instant"] + fit["offset"] / fit["slope"]
+        if not rising[0][0] < flip < rising[1][0]:
+            raise MeasurementError(f"the interpolated flip at {flip * 1e12:.1f} ps lies outside the rising delays "
+                                   f"{rising[0][0] * 1e12:.1f} and {rising[1][0] * 1e12:.1f} ps")
+        if min(abs(held) for _, held in rising) <= doubt:
+            raise MeasurementError(f"a rising held sample lies within {doubt * 1e3:.1f} mV of the flip")
     for delay, held, decision, is_rising in conversions:
         if decision not in (0, 1):
             raise MeasurementError(f"decision {decision!r} is not a bit")
-        if int(polarity * held > 0) != decision:
+        if abs(held) > doubt and int(polarity * held > 0) != decision:
             raise MeasurementError(f"{'rising' if is_rising else 'falling'} ramp at {delay * 1e12:.1f} ps: "
                                    f"decision {decision} against a held sample of {held * 1e3:+.3f} mV")
 

@@ -8,7 +8,7 @@ import numpy as np
 from quillo import conversion
 from quillo.edges import crossings, first_after
 from quillo.skew import (aligned_code, centre, check_decisions, gain_error, held_instant, largest_change,
-                         mdac_value, worst)
+                         mdac_value, threshold_delays, worst)
 from quillo.spice import Session, stage_deck
 from quillo.waveform import MeasurementError, environment, load, value_at
 
@@ -22,22 +22,30 @@ COMPARATORS = range(6)
 # a comparator decides 1 while its top plates hold tp below tn
 POLARITY = -1
 
-# ramps, each linear from RAMP_START before to RAMP_END after the clk source's fall
+# ramps, each linear from RAMP_START before to RAMP_END after the clk source's fall, all through zero, so
+# that one triple holds every comparator's instant: rising and falling at one delay, and rising once more
+# SECOND_DELAY later, where the input at the instants lies below comparator 2's threshold
 RAMP_START, RAMP_END = 0.5e-9, 4.5e-9
-FIRST_HALF_SPAN = 300e-12
-HALF_SPAN = 150e-12
+SECOND_DELAY = 800e-12
+BRACKETED = 2
 # the source's ramp reaches a comparator's switch some 200 ps late through the input network,
 # so the first guess of its instant lies ahead of the edge that opens the switch
 INPUT_LAG = 200e-12
 DC_LEVELS = (-0.04, 0.04)
-# conversions before those at the trim code, and one more triple of ramps that the code pick may need
+# conversions before those at the trim code
 FIRST_TRIM = 6
-SPARE = 3
+# a held sample this near zero may be decided either way by the latch's own offset
+DOUBT = 10e-3
 
-# fine time steps from each clk fall to the latest sampling edge (benches/pace.inc), and the pacing tone's
-# shift in ps for the floor's second pass, half its period
+# Fine time steps come from the pacing tone (benches/pace.inc), switched on by vpace_on only in each timed
+# conversion from just before the clk pin's fall to PACE_TAIL after its latest sampling edge. The fixed
+# window of the include is made wide enough to stay out of the way. The floor's second pass moves the
+# tone by FLOOR_SHIFT ps, half its period.
 PACE_FROM = 10e-9
-PACE = f".param pace_centre=1.3n pace_width=1.5n pace_from={PACE_FROM:.3e}"
+PACE = f".param pace_centre=1.3n pace_width=3n pace_from={PACE_FROM:.3e}"
+PACE_LEAD = -0.15e-9
+PACE_TAIL = 0.3e-9
+PACE_RAMP = 0.1e-9
 FLOOR_SHIFT = 50
 
 # inputs and codes change this long after the clk rise that starts a conversion's track phase,
@@ -68,16 +76,16 @@ def number(value):
 class Stage:
     """The whole stage in one ngspice process and one transient, paused to plan what follows.
 
-    The input, the code pins and the pacing tone's phase change with alter while the transient is paused,
-    which keeps the parsed circuit, its mismatch draw and its settled state.
+    The input, the code pins and the pacing tone's windows and phase change with alter while the transient is
+    paused, which keeps the parsed circuit, its mismatch draw and its settled state.
     """
 
     def __init__(self, name, conversions):
         self.vddd = float(environment("SIGNOFF_VDDD"))
         self.folder = environment("SIGNOFF_DIR")
         self.name = name
-        self.stop = (conversions + SPARE) * PERIOD + 1e-9
-        self.plan, self.codes = {}, {}
+        self.stop = conversions * PERIOD + 1e-9
+        self.plan, self.codes, self.windows = {}, {}, {}
         self.names = waves_of()
         self.started = False
         self.shift = 0
@@ -111,13 +119,12 @@ class Stage:
             elif kind[0] == "sine":
                 shape = [(start + 0.2e-9, 0.0)]
             else:
-                _, comparator, sign, delay = kind
+                _, level, sign, delay = kind
                 crossing = fall_of(index) + delay
                 begin, end = fall_of(index) - RAMP_START, fall_of(index) + RAMP_END
-                threshold = THRESHOLDS[comparator]
-                shape = [(start + 0.2e-9, threshold + sign * SLOPE * (begin - crossing)),
-                         (begin, threshold + sign * SLOPE * (begin - crossing)),
-                         (end, threshold + sign * SLOPE * (end - crossing))]
+                shape = [(start + 0.2e-9, level + sign * SLOPE * (begin - crossing)),
+                         (begin, level + sign * SLOPE * (begin - crossing)),
+                         (end, level + sign * SLOPE * (end - crossing))]
             if not points:
                 points.append((0.0, shape[0][1]))
                 shape = shape[1:]
@@ -139,6 +146,17 @@ class Stage:
             level = value
         return points
 
+    def pace_points(self):
+        points = [(0.0, 0.0)]
+        for index in sorted(self.windows):
+            start, stop = self.windows[index]
+            fall = fall_of(index)
+            points += [(fall + start - PACE_RAMP, 0.0), (fall + start, 1.0), (fall + stop, 1.0),
+                       (fall + stop + PACE_RAMP, 0.0)]
+        if len(points) == 1:
+            points.append((1.0, 0.0))
+        return points
+
     def apply(self):
         def pwl(points, scale, offset):
             return " ".join(f"{number(t)} {offset + scale * v:.7f}" for t, v in points)
@@ -148,14 +166,13 @@ class Stage:
         self.session.command(f"alter @vinn[pwl] = [ {pwl(points, -0.5, 0.9)} ]")
         for bit in range(6):
             self.session.command(f"alter @vc{bit}[pwl] = [ {pwl(self.code_points(bit), 1, 0)} ]")
+        self.session.command(f"alter @vpace_on[pwl] = [ {pwl(self.pace_points(), 1, 0)} ]")
         self.session.command(f"alter vpace_shift dc = {self.shift}")
 
     def start_sine(self, index):
-        # The sine starts at a zero crossing, as the track phase's inputs change. Its residues need no
-        # timed edge, so the pacing tone stops there.
+        # the sine starts at a zero crossing, as the track phase's inputs change, and its conversions are
+        # left without pacing because their residues need no timed edge
         begin = index * PERIOD + TRACK_CHANGE
-        corners = (0, 0, PACE_FROM, 0, PACE_FROM + 1e-9, 1, begin, 1, begin + 1e-9, 0)
-        self.session.command(f"alter @vpace_on[pwl] = [ {' '.join(number(value) for value in corners)} ]")
         self.session.command(f"alter @vsinep[sin] = [ 0 {VREF / 2} 47.3meg {number(begin)} ]")
         self.session.command(f"alter @vsinen[sin] = [ 0 {-VREF / 2} 47.3meg {number(begin)} ]")
 
@@ -241,57 +258,62 @@ class Record:
         return gain_error(levels, self.found["residue"][list(indices)], self.found["bits"][list(indices)])
 
 
-def plan_ramps(stage, first, comparators, centres, half_span):
-    """Three ramps a comparator from conversion first on: rising early and late, then falling early."""
-    delays = {}
-    index = first
-    for comparator in comparators:
-        early, late = centres[comparator] - half_span, centres[comparator] + half_span
-        for sign, delay in ((1, early), (1, late), (-1, early)):
-            stage.plan[index] = ("ramp", comparator, sign, delay)
-            delays[index] = delay
-            index += 1
-    return delays
+def plan_triple(stage, first, code, centre, window):
+    """Rising and falling ramps through zero at the delay centre, and a second rising one SECOND_DELAY later."""
+    for index, (sign, delay) in zip(range(first, first + 3), ((1, centre), (1, centre + SECOND_DELAY),
+                                                              (-1, centre))):
+        stage.plan[index] = ("ramp", 0.0, sign, delay)
+        stage.codes[index] = code
+        stage.windows[index] = window
+    return first + 3
 
 
-class SkewRun:
-    def __init__(self, stage, log):
-        self.stage, self.log = stage, log
-        self.eps = None
+def pace_window(edges):
+    return (PACE_LEAD, max(edges) + PACE_TAIL)
 
-    def fit(self, record, first, comparator):
-        indices = [first, first + 1, first + 2]
-        kinds = [self.stage.plan[i] for i in indices]
-        delays = [kind[3] for kind in kinds]
-        if [kind[2] for kind in kinds] != [1, 1, -1] or any(kind[1] != comparator for kind in kinds):
-            raise MeasurementError(f"conversions {indices} are not the ramps of comparator {comparator}")
-        held = [record.held(i, comparator) for i in indices]
-        decisions = [record.decision(i, comparator) for i in indices]
-        values = [record.mdac(i, self.eps) for i in indices]
-        for i, delay, h, d, v in zip(indices, delays, held, decisions, values):
-            self.log(f"conversion {i} comparator {comparator} {'rising' if self.stage.plan[i][2] > 0 else 'falling'} "
-                     f"delay {delay * 1e12:8.2f} ps held {h * 1e3:+8.3f} mV decision {d} mdac {v * 1e3:+9.4f} mV")
+
+def triple(stage, record, first, eps, log, bracketed):
+    """Sampling instants of the six comparators and of the MDAC from the three ramps of conversion first on.
+
+    Each comparator sees the shared ramps cross its own threshold at delays of its own. A bracketed triple
+    also requires the flip of comparator BRACKETED to lie between its two rising ramps.
+    """
+    indices = [first, first + 1, first + 2]
+    kinds = [stage.plan.get(i) for i in indices]
+    if any(kind is None or kind[0] != "ramp" or kind[1] != 0 for kind in kinds) or \
+            [kind[2] for kind in kinds] != [1, 1, -1]:
+        raise MeasurementError(f"conversions {indices} are not a triple of ramps through zero")
+    ramps = [(kind[3], kind[2]) for kind in kinds]
+
+    values = [record.mdac(i, eps) for i in indices]
+    mdac = held_instant(*zip([delay for delay, _ in ramps], values))
+    gain = mdac["slope"] / SLOPE
+    log(f"conversions {first} to {first + 2}: MDAC " + " ".join(f"{v * 1e3:+9.4f}" for v in values) +
+        f" mV, instant {mdac['instant'] * 1e12:.2f} ps, gain {gain:.4f}")
+    if not 0.8 < gain < 1.2:
+        raise MeasurementError(f"the MDAC follows the ramp with a gain of {gain:.3f}")
+
+    instants = {}
+    for k in COMPARATORS:
+        delays = threshold_delays(ramps, THRESHOLDS[k], SLOPE)
+        held = [record.held(i, k) for i in indices]
+        decisions = [record.decision(i, k) for i in indices]
         fit = held_instant(*zip(delays, held))
-        mdac = held_instant(*zip(delays, values))
-        gain = mdac["slope"] / SLOPE
-        self.log(f"comparator {comparator}: instant {fit['instant'] * 1e12:.2f} ps, alpha {fit['slope'] / SLOPE:.4f}, "
-                 f"MDAC instant {mdac['instant'] * 1e12:.2f} ps, gain {gain:.4f}")
-        if not 0.8 < gain < 1.2:
-            raise MeasurementError(f"the MDAC follows the ramp with a gain of {gain:.3f}")
-        return fit, mdac, list(zip(delays, held, decisions, [True, True, False]))
-
-    def triple(self, record, first, comparator):
-        fit, mdac, conversions = self.fit(record, first, comparator)
-        check_decisions(fit, conversions, POLARITY)
-        return fit["instant"], mdac["instant"]
+        log(f"comparator {k}: held " + " ".join(f"{h * 1e3:+8.3f}" for h in held) + " mV, decisions " +
+            "".join(str(d) for d in decisions) + f", instant {fit['instant'] * 1e12:.2f} ps, "
+            f"alpha {fit['slope'] / SLOPE:.4f}")
+        rows = list(zip(delays, held, decisions, [True, True, False]))
+        check_decisions(fit, rows, POLARITY, bracketed=bracketed and k == BRACKETED, doubt=DOUBT)
+        instants[k] = fit["instant"]
+    return instants, mdac["instant"]
 
 
-def pick_code(stage, run, log):
-    """Code nearest zero skew from the delays at codes 0, 32 and 63 and comparator 2's skew at code 32.
+def pick_code(stage, log):
+    """Code nearest zero skew from the delays at codes 0, 32 and 63 and the six skews at code 32.
 
     Conversion 0 settles the common-mode feedback, conversions 1 and 2 hold the DC inputs that give the
-    gain error, and conversions 3 to 5 ramp through comparator 2's threshold at code 32. The instants of
-    all six comparators at the chosen code follow from their edges.
+    gain error, and conversions 3 to 5 are a triple of ramps at code 32. None of the first three is paced,
+    because their edges serve only the step and the guess of the instants.
     """
     stage.plan[0] = ("dc", 0.0)
     stage.plan[1], stage.plan[2] = ("dc", DC_LEVELS[0]), ("dc", DC_LEVELS[1])
@@ -303,30 +325,19 @@ def pick_code(stage, run, log):
     if latest > RAMP_END - 0.15e-9:
         raise MeasurementError(f"a latch fires {latest * 1e12:.0f} ps after the clk pin's fall, too near the ramps' end")
 
-    # comparator 2 at code 32, its instant first guessed from its switch's edge, and once more from the
-    # first triple's flip when that lies outside its rising ramps
-    switches = edges[32]["switches"]
-    first, guess = 3, switches[2] - INPUT_LAG
-    while True:
-        for index in range(first, first + 3):
-            stage.codes[index] = 32
-        plan_ramps(stage, first, [2], {2: guess}, FIRST_HALF_SPAN)
-        time, waves = stage.run_until((first + 3) * PERIOD + PAUSE)
-        record = Record(time, waves, stage.vddd)
-        if run.eps is None:
-            run.eps = record.gain_error([1, 2], DC_LEVELS)
-            log(f"gain error {run.eps * 100:.4f} %")
-        fit, _, _ = run.fit(record, first, 2)
-        flip = fit["instant"] + fit["offset"] / fit["slope"]
-        if abs(flip - guess) < FIRST_HALF_SPAN or first > 3:
-            break
-        log(f"flip at {flip * 1e12:.1f} ps, outside the ramps around {guess * 1e12:.1f} ps: ramps once more")
-        first, guess = first + SPARE, flip
-    comparator32, mdac32 = run.triple(record, first, 2)
+    guess = float(np.mean(edges[32]["switches"])) - INPUT_LAG
+    window = pace_window(list(edges[32]["switches"]) + [edges[32]["mdac"]])
+    after = plan_triple(stage, 3, 32, guess, window)
+    time, waves = stage.run_until(after * PERIOD + PAUSE)
+    record = Record(time, waves, stage.vddd)
+    eps = record.gain_error([1, 2], DC_LEVELS)
+    log(f"gain error {eps * 100:.4f} %")
+    instants, mdac = triple(stage, record, 3, eps, log, bracketed=False)
+    skews32 = {k: instants[k] - mdac for k in COMPARATORS}
     step = (edges[63]["middle"] - edges[0]["middle"]) / 63
-    skew32 = comparator32 - mdac32
-    code = aligned_code(32, skew32, step)
-    log(f"code 32: comparator 2 skew {skew32 * 1e12:.2f} ps, step {step * 1e12:.3f} ps, code {code}")
+    code = aligned_code(32, centre(skews32.values()), step)
+    log(f"code 32: skews " + " ".join(f"{skews32[k] * 1e12:.2f}" for k in COMPARATORS) +
+        f" ps, step {step * 1e12:.3f} ps, code {code}")
 
     def at_code(values):
         if code <= 32:
@@ -334,16 +345,18 @@ def pick_code(stage, run, log):
         return values[32] + (values[63] - values[32]) * (code - 32) / 31
 
     switches = at_code({c: edges[c]["switches"] for c in edges})
-    offset = comparator32 - edges[32]["switches"][2]
-    return {"code": code, "step": step, "skew32": skew32, "edges": edges, "next": first + 3,
-            "centres": {k: switches[k] + offset for k in COMPARATORS}}
+    moved = switches - edges[32]["switches"]
+    expected = [instants[k] + moved[k] for k in COMPARATORS] + [mdac]
+    return {"code": code, "step": step, "skew32": centre(skews32.values()), "edges": edges, "eps": eps,
+            "next": after, "centre": float(np.mean(expected)), "expected": expected,
+            "window": pace_window(list(switches) + [edges[32]["mdac"]])}
 
 
-def print_code(picked, eps):
+def print_code(picked):
     for code in (0, 32, 63):
         print(f"delay_code{code}_ps = {picked['edges'][code]['middle'] * 1e12:.2f}")
     print(f"skew_code32_ps = {picked['skew32'] * 1e12:.2f}")
-    print(f"gain_error_pct = {eps * 100:.4f}")
+    print(f"gain_error_pct = {picked['eps'] * 100:.4f}")
     print(f"code = {picked['code']}")
 
 
@@ -352,44 +365,45 @@ def child_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def skew_bench():
-    # the floor's second pass runs at the corners, not in mismatch samples, to halve their cost
-    nominal = not os.environ.get("SIGNOFF_SEED")
-    passes = 2 if nominal else 1
-    stage = Stage("skew", FIRST_TRIM + 18 * passes)
-    log_file = open(os.path.join(stage.folder, "ramps.log"), "w")
+def open_log(folder):
+    log_file = open(os.path.join(folder, "ramps.log"), "w")
 
     def log(line):
         log_file.write(line + "\n")
         log_file.flush()
 
-    run = SkewRun(stage, log)
+    return log_file, log
+
+
+def skew_bench():
+    # the floor's second pass runs at the corners, not in mismatch samples, to halve their cost
+    nominal = not os.environ.get("SIGNOFF_SEED")
+    passes = 2 if nominal else 1
+    stage = Stage("skew", FIRST_TRIM + 3 * passes)
+    log_file, log = open_log(stage.folder)
     try:
-        picked = pick_code(stage, run, log)
+        picked = pick_code(stage, log)
         results, spreads = [], []
+        first = picked["next"]
         for repeat in range(passes):
-            first = picked["next"] + 18 * repeat
-            for index in range(first, first + 18):
-                stage.codes[index] = picked["code"]
-            plan_ramps(stage, first, COMPARATORS, picked["centres"], HALF_SPAN)
+            after = plan_triple(stage, first, picked["code"], picked["centre"], picked["window"])
             stage.shift = FLOOR_SHIFT * repeat
-            time, waves = stage.run_until((first + 18) * PERIOD + PAUSE)
+            time, waves = stage.run_until(after * PERIOD + PAUSE)
             record = Record(time, waves, stage.vddd)
-            skews = {}
-            for k in COMPARATORS:
-                instant, mdac = run.triple(record, first + 3 * k, k)
-                skews[k] = instant - mdac
+            instants, mdac = triple(stage, record, first, picked["eps"], log, bracketed=True)
+            skews = {k: instants[k] - mdac for k in COMPARATORS}
             results.append(skews)
             log(f"pass {repeat}: " + " ".join(f"{skews[k] * 1e12:.2f}" for k in COMPARATORS) + " ps")
-            edges = [record.edges(index) for index in range(first, first + 18)]
+            edges = [record.edges(index) for index in range(first, after)]
             spreads.append(max(np.ptp([e["mdac"] for e in edges]),
                                max(np.ptp([e["switches"][k] for e in edges]) for k in COMPARATORS)))
+            first = after
     finally:
         stage.close()
         log_file.close()
 
     skews = results[0]
-    print_code(picked, run.eps)
+    print_code(picked)
     for k in COMPARATORS:
         print(f"skew_c{k}_ps = {skews[k] * 1e12:.2f}")
     print(f"skew_ps = {abs(worst(skews.values())) * 1e12:.2f}")
@@ -407,15 +421,9 @@ SINE_CONVERSIONS = 100
 
 def convert_bench():
     stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS)
-    log_file = open(os.path.join(stage.folder, "ramps.log"), "w")
-
-    def log(line):
-        log_file.write(line + "\n")
-        log_file.flush()
-
-    run = SkewRun(stage, log)
+    log_file, log = open_log(stage.folder)
     try:
-        picked = pick_code(stage, run, log)
+        picked = pick_code(stage, log)
         first = picked["next"]
         for index in range(first, first + SINE_CONVERSIONS):
             stage.codes[index] = picked["code"]
@@ -431,7 +439,7 @@ def convert_bench():
     if found["sample"].size != SINE_CONVERSIONS:
         raise MeasurementError(f"{found['sample'].size} sine conversions instead of {SINE_CONVERSIONS}")
     draw(found, os.path.join(stage.folder, "convert.png"))
-    print_code(picked, run.eps)
+    print_code(picked)
     print(f"conversions = {found['sample'].size}")
     print(f"residue_peak_v = {np.max(np.abs(found['residue'])):.5f}")
     print(f"cpu_minutes = {child_minutes():.2f}")

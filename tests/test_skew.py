@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from quillo.skew import (aligned_code, centre, check_decisions, gain_error, held_instant, largest_change,
-                         mdac_sample, mdac_value, worst)
+                         mdac_sample, mdac_value, threshold_delays, worst)
 from quillo.waveform import MeasurementError
 
 SLOPE = 0.149e9  # V/s, full-scale slope at 47.3 MHz
@@ -167,3 +167,82 @@ def test_largest_change_in_both_orders():
         largest_change(first, {0: 1e-12})
     with pytest.raises(MeasurementError):
         largest_change({}, {})
+
+
+THRESHOLDS = np.array([-5, -3, -1, 1, 3, 5]) / 8 * VREF
+
+
+def shared(delay, sign, instant, threshold, alpha, offset):
+    """Held sample of a comparator on a ramp through zero at delay."""
+    return alpha * (sign * SLOPE * (instant - delay) - threshold) + offset
+
+
+def test_threshold_delays_known_answer():
+    ramps = [(1.4e-9, 1), (2.2e-9, 1), (1.4e-9, -1)]
+    delays = threshold_delays(ramps, -0.0625, SLOPE)
+    assert delays == pytest.approx([1.4e-9 - 0.0625 / SLOPE, 2.2e-9 - 0.0625 / SLOPE, 1.4e-9 + 0.0625 / SLOPE])
+    assert threshold_delays(ramps, 0.0, SLOPE) == pytest.approx([1.4e-9, 2.2e-9, 1.4e-9])
+    for bad in (([(1e-9, 0)], 0.1, SLOPE), ([(1e-9, 1)], 0.1, 0.0), ([(None, 1)], 0.1, SLOPE),
+                ([(1e-9, 1)], float("nan"), SLOPE)):
+        with pytest.raises(MeasurementError):
+            threshold_delays(*bad)
+
+
+def test_one_triple_gives_every_comparator_instant():
+    # six comparators with their own instants, gains and offsets see the same three ramps through zero
+    instants = 1.40e-9 + np.array([12.0, -7.5, 3.0, 0.0, -21.0, 30.0]) * 1e-12
+    alphas = [-0.58, -0.61, -0.55, -0.6, -0.52, -0.64]
+    offsets = [0.004, -0.006, 0.0, 0.009, -0.002, 0.001]
+    ramps = [(1.405e-9, 1), (2.205e-9, 1), (1.405e-9, -1)]
+    for threshold, instant, alpha, offset in zip(THRESHOLDS, instants, alphas, offsets):
+        held = [shared(delay, sign, instant, threshold, alpha, offset) for delay, sign in ramps]
+        delays = threshold_delays(ramps, threshold, SLOPE)
+        fit = held_instant(*zip(delays, held))
+        assert fit["instant"] == pytest.approx(instant, abs=0.01e-12)
+        assert fit["slope"] == pytest.approx(alpha * SLOPE, rel=1e-9)
+        assert fit["offset"] == pytest.approx(offset, abs=1e-9)
+        # the falling ramp taken as rising moves the outer instants, and a mirrored threshold leaves the
+        # instant but not the offset that the decisions are checked against
+        swapped = threshold_delays([(1.405e-9, 1), (2.205e-9, 1), (1.405e-9, 1)], threshold, SLOPE)
+        mirrored = threshold_delays(ramps, -threshold, SLOPE)
+        if abs(threshold) > 0.1:
+            assert abs(held_instant(*zip(swapped, held))["instant"] - instant) > 100e-12
+        assert held_instant(*zip(mirrored, held))["instant"] == pytest.approx(instant, abs=0.01e-12)
+        assert abs(held_instant(*zip(mirrored, held))["offset"] - offset) > abs(threshold)
+
+
+def test_unbracketed_decisions_are_judged_outside_the_doubt_only():
+    ramps = [(1.4e-9, 1), (2.2e-9, 1), (1.4e-9, -1)]
+    threshold, instant, alpha = THRESHOLDS[5], 1.41e-9, -0.58
+    held = [shared(delay, sign, instant, threshold, alpha, 0.0) for delay, sign in ramps]
+    delays = threshold_delays(ramps, threshold, SLOPE)
+    fit = held_instant(*zip(delays, held))
+    rows = [(d, h, int(-h > 0), sign > 0) for d, h, (_, sign) in zip(delays, held, ramps)]
+    check_decisions(fit, rows, -1, bracketed=False, doubt=0.01)
+    with pytest.raises(MeasurementError):
+        check_decisions(fit, rows, -1)
+    flipped = [rows[0], rows[1], (rows[2][0], rows[2][1], 1 - rows[2][2], False)]
+    with pytest.raises(MeasurementError):
+        check_decisions(fit, flipped, -1, bracketed=False, doubt=0.01)
+    # a held sample of 4 mV may go either way
+    near = [(1e-9, 0.004, 1, True), (1.8e-9, -0.1, 1, True), (1e-9, 0.05, 0, False)]
+    check_decisions({"instant": 1e-9, "offset": 0.0, "slope": 1e8}, near, -1, bracketed=False, doubt=0.01)
+    with pytest.raises(MeasurementError):
+        check_decisions({"instant": 1e-9, "offset": 0.0, "slope": 1e8}, near, -1, bracketed=False, doubt=0.001)
+
+
+def test_bracket_needs_rising_samples_beyond_the_doubt():
+    ramps = [(1.4e-9, 1), (2.2e-9, 1), (1.4e-9, -1)]
+    threshold, alpha = THRESHOLDS[2], -0.58
+    for instant, passes in ((1.40e-9, True), (0.9e-9, False), (1.7e-9, False)):
+        held = [shared(delay, sign, instant, threshold, alpha, 0.0) for delay, sign in ramps]
+        delays = threshold_delays(ramps, threshold, SLOPE)
+        fit = held_instant(*zip(delays, held))
+        rows = [(d, h, int(-h > 0), sign > 0) for d, h, (_, sign) in zip(delays, held, ramps)]
+        if passes:
+            check_decisions(fit, rows, -1, bracketed=True, doubt=0.01)
+            with pytest.raises(MeasurementError):
+                check_decisions(fit, rows, -1, bracketed=True, doubt=0.05)
+        else:
+            with pytest.raises(MeasurementError):
+                check_decisions(fit, rows, -1, bracketed=True, doubt=0.01)
