@@ -28,9 +28,9 @@ POLARITY = -1
 RAMP_START, RAMP_END = 0.5e-9, 4.5e-9
 SECOND_DELAY = 800e-12
 BRACKETED = 2
-# the source's ramp reaches a comparator's switch some 200 ps late through the input network,
-# so the first guess of its instant lies ahead of the edge that opens the switch
-INPUT_LAG = 200e-12
+# the comparators' instants lie some 300 ps ahead of their switches' edges at 0.7 vddd at tt, mostly the
+# input network's lag, and the first triple is centred there
+INPUT_LAG = 300e-12
 DC_LEVELS = (-0.04, 0.04)
 # conversions before those at the trim code
 FIRST_TRIM = 6
@@ -38,15 +38,19 @@ FIRST_TRIM = 6
 DOUBT = 10e-3
 
 # Fine time steps come from the pacing tone (benches/pace.inc), switched on by vpace_on only in each timed
-# conversion from just before the clk pin's fall to PACE_TAIL after its latest sampling edge. The fixed
-# window of the include is made wide enough to stay out of the way. The floor's second pass moves the
-# tone by FLOOR_SHIFT ps, half its period.
+# conversion: from just before the clk pin's fall to PACE_TAIL after its latest sampling edge, and again
+# while the bottom plates settle on their taps until the latch clock, where the held sample is read. The
+# fixed window of the include is made wide enough to stay out of the way. The floor's second pass moves
+# the tone by FLOOR_SHIFT ps, half its period.
 PACE_FROM = 10e-9
-PACE = f".param pace_centre=1.3n pace_width=3n pace_from={PACE_FROM:.3e}"
+PACE = f".param pace_centre=2n pace_width=4n pace_from={PACE_FROM:.3e}"
 PACE_LEAD = -0.15e-9
 PACE_TAIL = 0.3e-9
+LATCH_LEAD, LATCH_TAIL = 0.45e-9, 0.1e-9
 PACE_RAMP = 0.1e-9
 FLOOR_SHIFT = 50
+# the limit of skew_after_trim, which the floor's share of the margin is taken against
+SKEW_LIMIT = 40e-12
 
 # inputs and codes change this long after the clk rise that starts a conversion's track phase,
 # and the transient pauses before it
@@ -149,10 +153,16 @@ class Stage:
     def pace_points(self):
         points = [(0.0, 0.0)]
         for index in sorted(self.windows):
-            start, stop = self.windows[index]
             fall = fall_of(index)
-            points += [(fall + start - PACE_RAMP, 0.0), (fall + start, 1.0), (fall + stop, 1.0),
-                       (fall + stop + PACE_RAMP, 0.0)]
+            merged = []
+            for start, stop in sorted(self.windows[index]):
+                if merged and start - PACE_RAMP <= merged[-1][1] + PACE_RAMP:
+                    merged[-1][1] = max(merged[-1][1], stop)
+                else:
+                    merged.append([start, stop])
+            for start, stop in merged:
+                points += [(fall + start - PACE_RAMP, 0.0), (fall + start, 1.0), (fall + stop, 1.0),
+                           (fall + stop + PACE_RAMP, 0.0)]
         if len(points) == 1:
             points.append((1.0, 0.0))
         return points
@@ -258,18 +268,18 @@ class Record:
         return gain_error(levels, self.found["residue"][list(indices)], self.found["bits"][list(indices)])
 
 
-def plan_triple(stage, first, code, centre, window):
+def plan_triple(stage, first, code, centre, windows):
     """Rising and falling ramps through zero at the delay centre, and a second rising one SECOND_DELAY later."""
     for index, (sign, delay) in zip(range(first, first + 3), ((1, centre), (1, centre + SECOND_DELAY),
                                                               (-1, centre))):
         stage.plan[index] = ("ramp", 0.0, sign, delay)
         stage.codes[index] = code
-        stage.windows[index] = window
+        stage.windows[index] = windows
     return first + 3
 
 
-def pace_window(edges):
-    return (PACE_LEAD, max(edges) + PACE_TAIL)
+def pace_windows(edges, latch):
+    return [(PACE_LEAD, max(edges) + PACE_TAIL), (latch - LATCH_LEAD, latch + LATCH_TAIL)]
 
 
 def triple(stage, record, first, eps, log, bracketed):
@@ -326,8 +336,8 @@ def pick_code(stage, log):
         raise MeasurementError(f"a latch fires {latest * 1e12:.0f} ps after the clk pin's fall, too near the ramps' end")
 
     guess = float(np.mean(edges[32]["switches"])) - INPUT_LAG
-    window = pace_window(list(edges[32]["switches"]) + [edges[32]["mdac"]])
-    after = plan_triple(stage, 3, 32, guess, window)
+    windows = pace_windows(list(edges[32]["switches"]) + [edges[32]["mdac"]], np.max(edges[32]["latches"]))
+    after = plan_triple(stage, 3, 32, guess, windows)
     time, waves = stage.run_until(after * PERIOD + PAUSE)
     record = Record(time, waves, stage.vddd)
     eps = record.gain_error([1, 2], DC_LEVELS)
@@ -345,11 +355,12 @@ def pick_code(stage, log):
         return values[32] + (values[63] - values[32]) * (code - 32) / 31
 
     switches = at_code({c: edges[c]["switches"] for c in edges})
+    latch = np.max(at_code({c: edges[c]["latches"] for c in edges}))
     moved = switches - edges[32]["switches"]
     expected = [instants[k] + moved[k] for k in COMPARATORS] + [mdac]
     return {"code": code, "step": step, "skew32": centre(skews32.values()), "edges": edges, "eps": eps,
             "next": after, "centre": float(np.mean(expected)), "expected": expected,
-            "window": pace_window(list(switches) + [edges[32]["mdac"]])}
+            "windows": pace_windows(list(switches) + [edges[32]["mdac"]], latch)}
 
 
 def print_code(picked):
@@ -386,7 +397,7 @@ def skew_bench():
         results, spreads = [], []
         first = picked["next"]
         for repeat in range(passes):
-            after = plan_triple(stage, first, picked["code"], picked["centre"], picked["window"])
+            after = plan_triple(stage, first, picked["code"], picked["centre"], picked["windows"])
             stage.shift = FLOOR_SHIFT * repeat
             time, waves = stage.run_until(after * PERIOD + PAUSE)
             record = Record(time, waves, stage.vddd)
@@ -412,7 +423,11 @@ def skew_bench():
     # shows the time step's error in every run, the mismatch samples too
     print(f"edge_spread_ps = {max(spreads) * 1e12:.2f}")
     if nominal:
-        print(f"skew_floor_ps = {largest_change(results[0], results[1]) * 1e12:.3f}")
+        floor = largest_change(results[0], results[1])
+        margin = SKEW_LIMIT - abs(worst(skews.values()))
+        print(f"skew_floor_ps = {floor * 1e12:.3f}")
+        # a skew beyond its limit leaves no margin, and the share is then printed as 99
+        print(f"skew_floor_share = {floor / margin if margin > 0 else 99:.4f}")
     print(f"cpu_minutes = {child_minutes():.2f}")
 
 

@@ -39,7 +39,7 @@ class Circuit:
 
 def test_triple_plan_and_pacing_windows():
     stage = bare_stage()
-    after = plan_triple(stage, 3, 31, 1.4e-9, (-0.15e-9, 1.9e-9))
+    after = plan_triple(stage, 3, 31, 1.4e-9, [(2.8e-9, 3.3e-9), (-0.15e-9, 1.9e-9)])
     assert after == 6
     assert [stage.plan[i] for i in (3, 4, 5)] == [("ramp", 0.0, 1, 1.4e-9), ("ramp", 0.0, 1, 1.4e-9 + SECOND_DELAY),
                                                   ("ramp", 0.0, -1, 1.4e-9)]
@@ -49,8 +49,15 @@ def test_triple_plan_and_pacing_windows():
     assert np.all(np.diff(times) > 0)
     assert points[0] == (0.0, 0.0)
     # the tone is on exactly inside each window and off between them
-    assert points[1:5] == [(fall_of(3) - 0.15e-9 - PACE_RAMP, 0.0), (fall_of(3) - 0.15e-9, 1.0),
-                           (fall_of(3) + 1.9e-9, 1.0), (fall_of(3) + 1.9e-9 + PACE_RAMP, 0.0)]
+    assert len(points) == 1 + 3 * 8
+    assert points[1:9] == [(fall_of(3) - 0.15e-9 - PACE_RAMP, 0.0), (fall_of(3) - 0.15e-9, 1.0),
+                           (fall_of(3) + 1.9e-9, 1.0), (fall_of(3) + 1.9e-9 + PACE_RAMP, 0.0),
+                           (fall_of(3) + 2.8e-9 - PACE_RAMP, 0.0), (fall_of(3) + 2.8e-9, 1.0),
+                           (fall_of(3) + 3.3e-9, 1.0), (fall_of(3) + 3.3e-9 + PACE_RAMP, 0.0)]
+    # overlapping windows merge into one
+    plan_triple(stage, 3, 31, 1.4e-9, [(-0.15e-9, 2.1e-9), (1.9e-9, 3.3e-9)])
+    assert stage.pace_points()[1:5] == [(fall_of(3) - 0.15e-9 - PACE_RAMP, 0.0), (fall_of(3) - 0.15e-9, 1.0),
+                                        (fall_of(3) + 3.3e-9, 1.0), (fall_of(3) + 3.3e-9 + PACE_RAMP, 0.0)]
     assert fall_of(4) - fall_of(3) == pytest.approx(PERIOD)
     assert fall_of(0) == FIRST_FALL
     assert bare_stage().pace_points() == [(0.0, 0.0), (1.0, 0.0)]
@@ -59,7 +66,7 @@ def test_triple_plan_and_pacing_windows():
 def run_triple(instants, mdac, **circuit):
     stage = bare_stage()
     centre = float(np.mean(list(instants) + [mdac]))
-    plan_triple(stage, 3, 31, centre, (-0.15e-9, 1.9e-9))
+    plan_triple(stage, 3, 31, centre, [(-0.15e-9, 1.9e-9)])
     lines = []
     found = triple(stage, Circuit(stage, instants, mdac, **circuit), 3, 0.004, lines.append, bracketed=True)
     return found, lines
@@ -93,7 +100,7 @@ def test_triple_rejects_a_wrong_decision_a_lost_bracket_and_a_wrong_gain():
 
 def test_triple_needs_its_own_ramps():
     stage = bare_stage()
-    plan_triple(stage, 3, 31, 1.4e-9, (-0.15e-9, 1.9e-9))
+    plan_triple(stage, 3, 31, 1.4e-9, [(-0.15e-9, 1.9e-9)])
     stage.plan[5] = ("ramp", 0.0, 1, 1.4e-9)
     with pytest.raises(MeasurementError):
         triple(stage, Circuit(stage, [1.4e-9] * 6, 1.4e-9), 3, 0.004, print, bracketed=True)
