@@ -322,12 +322,16 @@ def pick_code(stage, log):
     """Code nearest zero skew from the delays at codes 0, 32 and 63 and the six skews at code 32.
 
     Conversion 0 settles the common-mode feedback, conversions 1 and 2 hold the DC inputs that give the
-    gain error, and conversions 3 to 5 are a triple of ramps at code 32. None of the first three is paced,
-    because their edges serve only the step and the guess of the instants.
+    gain error, and conversions 3 to 5 are a triple of ramps at code 32. Conversion 0 is not paced, because
+    its edges serve only the step and the guess of the instants. The DC residues moved the gain error from
+    0.19 to 1.80 % with the time step, so conversions 1 and 2 are paced up to the MDAC's edge.
     """
     stage.plan[0] = ("dc", 0.0)
     stage.plan[1], stage.plan[2] = ("dc", DC_LEVELS[0]), ("dc", DC_LEVELS[1])
     stage.codes[0], stage.codes[1], stage.codes[2] = 0, 63, 32
+    time, waves = stage.run_until(fall_of(0) + 10e-9)
+    phi1e = Record(time, waves, stage.vddd).edges(0)["mdac"]
+    stage.windows[1] = stage.windows[2] = [(PACE_LEAD, phi1e + PACE_TAIL)]
     time, waves = stage.run_until(fall_of(2) + 10e-9)
     record = Record(time, waves, stage.vddd)
     edges = {0: record.edges(0), 63: record.edges(1), 32: record.edges(2)}
