@@ -150,7 +150,7 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
        aligned codes 31, 32 and 37 at tt, slow and fast (scratch runs on commit 17a86ee, schematic).
        ``skew`` has not run on that circuit at every corner, so the finding stays open (pending).
      - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
-       corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``long/quillo_long.toml``.
+       corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``signoff/quillo.toml``.
    * - F3
      - moderate
      - ``phi1e`` came 1544, 1516 and 1527 ps after the ``clk`` pin at codes 0, 32 and 63.
@@ -232,7 +232,7 @@ Review of the changed plan
      - The aligned code was 49 at tt, and the comparator front end does not track the ``phi1e``
        replica over the crossings.
      - The delay ahead of ``phi1e`` is set so that code 32 aligns at tt.
-     - ``aligned_code`` and ``aligned_code_typical`` in ``long/quillo_long.toml``; the crossed-corner
+     - ``aligned_code`` and ``aligned_code_typical`` in ``signoff/quillo.toml``; the crossed-corner
        run once it is repeated.
    * - G4
      - serious

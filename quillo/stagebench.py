@@ -215,8 +215,9 @@ class Record:
 
     def __init__(self, time, waves, vddd):
         self.time, self.waves, self.vddd = time, waves, vddd
-        self.found = conversion.read(time, waves, vddd, VREF)
         self.clock_falls = crossings(time, waves["clk"], vddd / 2, "fall")
+        # the first pause comes before any conversion is complete, where only edges are read
+        self.found = conversion.read(time, waves, vddd, VREF) if self.clock_falls.size > 1 else None
 
     def count(self):
         return self.clock_falls.size
@@ -250,7 +251,7 @@ class Record:
         return float(value_at(self.time, difference, read)[0])
 
     def complete(self, index):
-        if index >= self.found["sample"].size:
+        if self.found is None or index >= self.found["sample"].size:
             raise MeasurementError(f"conversion {index} is not complete")
 
     def decision(self, index, comparator):

@@ -59,21 +59,30 @@ judges, while the common-mode feedback settles.
 | `loop` | `opamp_dm_stability`, `opamp_cm_stability`, `opamp_reset_stability` | `.ac` loop gains of the op-amp with the MDAC around it |
 | `startup` | `startup` | Bias reference and clocked op-amp after supply ramps of 100 ns and 10 us from 0 V |
 | `convert` | `residue_after_trim`, `model_agreement` | Picks the trim code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine in the same ngspice process |
+| `skew` | `skew_after_trim`, `skew_after_trim_mismatch`, `aligned_code`, `aligned_code_typical`, `skew_floor`, `skew_floor_share` | Picks the trim code as `convert` does, then measures the six comparators' skew at it from one triple of ramps |
 
 Every bench that times an edge or reads a moving sample includes `benches/pace.inc`. It forces steps of
 about 3.5 ps from each fall of `clk` to the last timed edge with the truncation error of a 10 GHz tone on a
 capacitor of its own, and sets `trtol=1` and `chgtol=1e-13`. Breakpoints are not used for this, because
 ngspice restarts its integration at first order at each one. Outside the window the largest step is 2 ns.
 
-`skew` (`long/quillo_long.toml`, `make skew`) is the held-sample ramp method of the plan. In one paused
-transient it measures the stage's gain error and the clock edges, picks the code from the skew of one
-comparator at code 32, and then fires three ramps through each comparator's threshold at that code. Each
-comparator's held sample (its top-plate differential when its latch clock rises) on a rising and a falling
-ramp at one delay and a second rising ramp at another delay gives its sampling instant, and the settled
-residue of the same conversions gives the MDAC's, read as vres / (4 (1 - ε)) + D Vref / 4. At the corners a
-second pass with the pacing tone moved by half a period gives `skew_floor_ps`. It cost 29.85 CPU-minutes
-at tt with the pacing tone (`signoff sim` of the long configuration on the tree of commit 92b1cbb,
-schematic), so it runs outside CI.
+`skew` (`make skew`) is the held-sample ramp method of the plan. In one paused transient it measures the
+stage's gain error and the clock edges at codes 0, 32 and 63, fires a triple of ramps at code 32, picks
+the code that brings the middle of the six skews to zero, and fires a second triple at that code. A triple
+is a rising and a falling ramp of the full-scale slope through zero at one delay, and a second rising ramp
+800 ps later. Every comparator sees the ramps cross its own threshold at delays of its own, so its held
+sample (the top-plate differential when its latch clock rises) on the three conversions gives its sampling
+instant. The settled residue of the same conversions gives the MDAC's, read as vres / (4 (1 - ε)) + D Vref / 4.
+Every decision must agree with its held sample wherever that lies more than 10 mV from zero. The second
+rising ramp holds the input at the instants about 119 mV below zero, so at the trim code comparator 2's
+flip must lie between the two rising ramps, with both held samples beyond 10 mV. At the corners a second
+triple with the pacing tone moved by half a period gives `skew_floor_ps` and its share of the margin,
+and the mismatch samples leave it out.
+
+The pacing tone is on only in the timed conversions, from just before the fall of `clk` to 0.3 ns after
+the last sampling edge, and again from 0.45 ns before the latch clock, while the bottom plates settle on
+their taps, to 0.1 ns after it. Pacing only around the sampling edges moved the skews by 13 ps
+(`doc/failures.md`).
 
 `make mismatch-margins` runs `function` and `convert` on ten mismatch samples and records the full-scale
 margins in `runs/`. `make crossed-corners` runs the block benches of `benches/blocks/` with `delay`,

@@ -572,3 +572,26 @@ the entry on unsettled bottom plates: at slow about 10 % of the input-to-tap ste
 comparator's bottom plates when its latch fires, which for the out-of-range pair is some 30 mV on a
 residue near full scale. With the wider tap switches and the later latch that settle the bottom plates,
 `oor` at slow gives 4 high and 4 low events and no mismatch (`signoff sim` on commit c1f0d69, schematic).
+
+## Held-sample skew from one triple of ramps (skew)
+
+The skew bench now fires three ramps through zero, which every comparator sees cross its own threshold at
+a delay of its own, and paces only the timed conversions. Three faults were found on the way, all in
+scratch runs at tt on the tree of commit a523817 (schematic), each against the per-comparator bench on
+commit 7a0caf8, which gave -1.11 to -2.26 ps at code 31 with a floor of 0.372 ps in 28.44 CPU-minutes.
+
+With pacing only up to the last sampling edge, the floor was 8.8 ps and the six skews fell from +4.4 to
+-8.9 ps in the comparators' order. The held sample is read as the latch clock rises, where the top
+plates still move by about 0.15 mV/ps as the latch starts, and with the 20 to 30 ps steps outside the
+window the latch clock's crossing moved by 15 ps from one conversion to the next and the held samples by
+1 to 2 mV. A second window from 0.45 ns before to 0.1 ns after the latch clock brought the floor to
+0.28 ps and the skews to -0.95 to -2.65 ps.
+
+A window around the sampling edges alone, from 1.2 ns after the fall of `clk`, left the clock path's
+first 1.2 ns in long steps. It moved `phi1e` by 9 ps and the skews by 13 ps, while its own floor was
+only 0.5 ps, because the long steps are the same in both passes. The first window therefore starts
+just before the fall of `clk`.
+
+The two DC conversions that give the gain error read 1.80 % without pacing and 0.19 % with the edge
+window, against 0.40 % in the per-comparator bench. They are now paced from the fall of `clk` to the
+MDAC's edge.
