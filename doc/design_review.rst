@@ -148,7 +148,8 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - The delay line's fixed load was raised, the comparators' tap switches widened and their latch
        delayed at slow, so that they no longer latch on moving bottom plates. Whole-stage picks give
        aligned codes 31, 32 and 37 at tt, slow and fast (scratch runs on commit 17a86ee, schematic).
-       ``skew`` has not run on that circuit at every corner, so the finding stays open (pending).
+       ``skew`` gives aligned codes 31, 33 and 36 at tt, slow and fast (``runs/skew.txt``, commit
+       e76b05f, schematic). Mismatch samples and crossings are not measured yet (pending).
      - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
        corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``signoff/quillo.toml``.
    * - F3
@@ -165,19 +166,20 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - serious
      - A fresh CI run took 136 CPU-minutes of benches with ``skew`` and ``convert`` left out, and both
        as built would add some 220 more.
-     - ``convert`` runs in ``signoff/quillo.toml``. The whole-stage decks start from a short transient
-       operating point and take a 2 ns largest step outside their pacing windows. The pacing tone that
-       the floors need costs about twice the CPU time of a tran, and ``skew`` costs 29.85 CPU-minutes a
-       run at tt, so the budget is not met (pending).
-     - The README records the CPU-minutes of each bench and of the whole run. ``skew`` stays outside CI
-       until its cost and floor allow it (pending).
+     - ``convert`` and ``skew`` run in ``signoff/quillo.toml``. The whole-stage decks start from a short
+       transient operating point and take a 2 ns largest step outside their pacing windows. The pacing
+       tone that the floors need costs about twice the CPU time of a tran. ``skew`` paces only its timed
+       conversions and costs 7.06 to 7.53 CPU-minutes a corner run, so the budget is not met yet (pending).
+     - The README records the CPU-minutes of each bench and of the whole run.
    * - F6
      - moderate
      - Bisecting decisions costs some 70 conversions a skew run and is not repeatable near the flip.
-     - ``skew`` reads each comparator's held sample on three ramps and reads the MDAC with the stage's
+     - ``skew`` reads all six comparators' held samples on one triple of ramps through zero, 9
+       conversions a mismatch sample and 12 a corner with the floor, and reads the MDAC with the stage's
        own gain error and the reference at its pins.
-     - ``tests/test_skew.py``, with a case whose ``D`` changes between the rising and falling
-       conversion; ``skew`` prints ``skew_floor_ps`` (project row ``skew_floor``, 2 ps).
+     - ``tests/test_skew.py`` and ``tests/test_stagebench.py``, with a case whose ``D`` changes between
+       the rising and falling conversion; ``skew`` prints ``skew_floor_ps`` and ``skew_floor_share``
+       (project rows ``skew_floor``, 2 ps, and ``skew_floor_share``, 0.25).
    * - F7
      - moderate
      - ``make convert``, the main job, took about an hour and exited 1.

@@ -59,15 +59,22 @@ marked (project) are the project's own.
 | `tap_after_sample` (project) | ≥ 0 ps | 305 (3) | 419 (3) | 244 (3) | met |
 | `mdac_instant_spread` (project) | ≤ 2 ps | 0.35 (3) | 0.55 (3) | 0.38 (3) | met |
 | `residue_after_trim` | ≤ 0.5 V | 0.49533 | no code (1) | 0.49575 | pending |
-| `skew_after_trim`, `skew_after_trim_mismatch` | ≤ 40 ps | 10.4 (2) | | | pending |
+| `skew_after_trim` | ≤ 40 ps | 2.68 (2) | 14.28 (2) | 9.04 (2) | met |
+| `skew_after_trim_mismatch` | ≤ 40 ps, 20 samples | 251.63, no value (2) | | | pending |
+| `aligned_code` (project) | 16 to 47 | 31 (2) | 33 (2) | 36 (2) | met |
+| `aligned_code_typical` (project) | 28 to 36 | 31 (2) | | | met |
+| `skew_floor` (project) | ≤ 2 ps | 0.251 (2) | 0.597 (2) | 0.612 (2) | met |
+| `skew_floor_share` (project) | ≤ 0.25 | 0.0067 (2) | 0.0232 (2) | 0.0198 (2) | met |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
 (1) At slow `convert`'s code pick stops, because comparator 2 decides against its held sample (decision 1
 against +21.4 mV): its bottom plates still move when its latch fires. `make convert` at tt took 34.3
 CPU-minutes for code 30 and 0.49533 V (`runs/convert.txt`, picture in `doc/convert.png`, tree of commit
 b1f2e56), over the 20 minutes that the main job may take.
-(2) Outside CI: `skew` at tt (`runs/skew-tt.txt`, tree of commit 92b1cbb) gave code 30 and 10.4 ps in
-29.85 CPU-minutes, with a floor of 2.296 ps against the 2 ps of its project row `skew_floor`.
+(2) From `signoff sim signoff/quillo.toml skew` on the tree of commit e76b05f (`runs/skew.txt`, schematic),
+which measures all six comparators from one triple of ramps (`doc/runs.md`). A corner run took 7.06 to 7.53
+CPU-minutes and the first mismatch sample 6.64. Both mismatch samples fail
+(`doc/failures.md`): the first by its clock timing, the second by a gain error of -17 % that the bench refuses.
 (3) From `signoff sim` outside that run: `vdda_ripple_floor` on the tree of commit 92b1cbb, because that
 run's had not ended, and `delay` on the circuit with the wider tap switches and the 17-unit fixed load
 (schematic, from the run that set that load). That run's own `delay` gave step floors of 0.003, 0.029 and
@@ -98,7 +105,8 @@ That run's benches took more than 650 minutes, each run's from its first file to
 with eight runs at once, against the 240 CPU-minutes that the whole run must stay within (pending): 214 in `vdda_ripple`'s
 11 runs, 84 in `convert`, 70 in `vddd_ripple`, 49 in `settling`, 44 in `function`, 80 in `delay`, 34 in `oor`,
 36 in `vdda_ripple_floor`, 5 in `startup` and 41 in `signoff/core.toml`'s two benches on
-the extracted layout. The pacing tone about doubles the cost of a tran, and `skew` is not in it yet.
+the extracted layout. The pacing tone about doubles the cost of a tran. `skew` was not in that run, and its
+three corners and 20 samples come to some 155 CPU-minutes at the cost of the runs in `runs/skew.txt`.
 
 ## Set-up
 

@@ -576,8 +576,8 @@ residue near full scale. With the wider tap switches and the later latch that se
 ## Held-sample skew from one triple of ramps (skew)
 
 The skew bench now fires three ramps through zero, which every comparator sees cross its own threshold at
-a delay of its own, and paces only the timed conversions. Three faults were found on the way, all in
-scratch runs at tt on the tree of commit a523817 (schematic), each against the per-comparator bench on
+a delay of its own, and paces only the timed conversions. Three faults were found on the way, in scratch
+runs at tt on the trees of commits a523817 and 7606b79 (schematic), against the per-comparator bench on
 commit 7a0caf8, which gave -1.11 to -2.26 ps at code 31 with a floor of 0.372 ps in 28.44 CPU-minutes.
 
 With pacing only up to the last sampling edge, the floor was 8.8 ps and the six skews fell from +4.4 to
@@ -595,3 +595,26 @@ just before the fall of `clk`.
 The two DC conversions that give the gain error read 1.80 % without pacing and 0.19 % with the edge
 window, against 0.40 % in the per-comparator bench. They are now paced from the fall of `clk` to the
 MDAC's edge.
+
+## Code pick one code off at fast (skew)
+
+At fast the pick chose code 37 from a skew of -67.99 ps at code 32 and a 14.49 ps step, while the skews at
+code 37 gave an aligned code of 36 (`signoff sim skew --corner fast` on commit e76b05f, schematic). The
+code-32 triple is centred on the first guess of the comparators' instants, 300 ps ahead of their switches'
+edges, and the MDAC's instant read from an uncentred triple came 3.4 to 6.9 ps earlier than from a triple
+centred on it at tt and slow, although the same conversions' comparators agreed within 2 ps. The cause is
+not found. The skews are taken from the trim code's triple, which is centred on the predicted instants, so
+only the code moves.
+
+## Clock timing far off in a mismatch sample (skew_after_trim_mismatch)
+
+In the first mismatch sample of `signoff sim signoff/quillo.toml skew --corner tt --samples 2` (tree of
+commit e76b05f, schematic, mismatch only), `phi1e` fell 1891 ps after the `clk` pin against 1618 ps without
+mismatch, the sampling edge at code 32 came at 1349 ps against 1690 ps, and the delay line's range over
+codes 0 to 63 was 680 ps against 1002 ps (step 10.8 ps). The gain error read -1.37 % against 0.43 %. The
+skew at code 32 was -595 ps, the pick went to code 63, and the skew there was -251.6 ps, beyond the 40 ps
+of `skew_after_trim_mismatch`. The cause is not found yet. The delay line's starving current and the
+`phi1e` replica moved in opposite directions, which points at their bias under mismatch rather than at
+the bench. In the second sample `phi1e` fell at 1530 ps, and the DC conversions of the pick gave residues of
++118, -106 and +269 mV for inputs of 0, -40 and +40 mV, a gain error of -17.2 %, which the bench refuses as
+implausible. Neither sample is usable until the stage's behaviour under mismatch is understood.

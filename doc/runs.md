@@ -21,20 +21,43 @@ The MDAC's own sampling network therefore moved by a tenth of the whole stage's 
 time, whose sine case was set by the time step at the clock path's edges (`doc/failures.md`). With the
 pacing tone the whole stage gives 0.0845 mVpp at tt and 0.122 mVpp at slow.
 
-## Skew after trim at tt
+## Skew after trim
 
-`signoff sim long/quillo_long.toml skew --corner tt --samples 0` (`runs/skew-tt.txt`) on the tree of commit 92b1cbb
-(schematic, pacing tone, delay line's fixed load at 20 units) picked code 30 from a skew of 39.47 ps at
-code 32 with a 15.94 ps step, and measured each comparator at code 30 in 29.85 CPU-minutes:
+`skew` on the tree of commit e76b05f (schematic) gave these figures, each from `signoff sim signoff/quillo.toml
+skew --corner CORNER --samples 0` with its output in `runs/skew.txt`. A corner run is 12 conversions, a
+mismatch sample 9.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Skew at code 32, middle of the six | 20.01 ps | -3.31 ps | -67.99 ps |
+| Trim code | 31 | 32 | 37 |
+| Skews at the trim code, comparators 0 to 5 | -2.68, -1.78, -1.08, -0.99, -1.53, -2.39 ps | -5.66, -9.42, -14.10, -14.28, -9.64, -5.62 ps | 8.06, 8.77, 9.04, 9.00, 8.64, 7.88 ps |
+| `skew_ps` | 2.68 ps | 14.28 ps | 9.04 ps |
+| `aligned_code` | 31 | 33 | 36 |
+| `skew_floor_ps` | 0.251 ps | 0.597 ps | 0.612 ps |
+| `skew_floor_share` | 0.0067 | 0.0232 | 0.0198 |
+| Gain error | 0.4347 % | 1.2856 % | 0.6217 % |
+| CPU-minutes | 7.20 | 7.06 | 7.53 |
+
+The per-comparator bench that it replaces (`signoff sim long/quillo_long.toml skew --corner tt --samples 0`
+on commit 7a0caf8, schematic, 42 conversions) gave code 31, skews of -1.11, -1.65, -1.24, -1.39, -1.93 and
+-2.26 ps and a floor of 0.372 ps in 28.44 CPU-minutes at tt. A scratch run on the tree of commit 7606b79
+(schematic) fired both kinds of triple at code 31 at tt with the same pacing windows:
 
 | Comparator | 0 | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|
-| Skew (ps) | 10.40 | 0.89 | -2.02 | -2.57 | -0.02 | 7.51 |
+| Three ramps through each threshold (ps) | -2.37 | -2.30 | -1.67 | -1.59 | -2.46 | -2.51 |
+| One triple through zero (ps) | -2.54 | -1.63 | -0.95 | -0.89 | -1.46 | -2.34 |
 
-`skew_ps` is 10.4 ps against the 40 ps of `skew_after_trim`, and `aligned_code` is 30. The floor, the
-largest change of a comparator's skew with the pacing tone moved by half a period, is 2.296 ps against the
-2 ps of `skew_floor`, while the clock edges themselves moved by at most 0.41 ps between conversions. The
-held samples are read as the latch clock rises, while the bottom plates still move on the taps.
+The two methods agree within 1.0 ps at tt. They differ in the bottom plates' step onto the taps, which in
+the shared triple is the threshold less the input at release (up to 0.5 V for the outer comparators), and
+in operation and in the per-comparator triple about 0.2 V for each comparator. At slow the shared triple
+gives the inner comparators 8.5 ps more negative skews than the outer ones, although the six are the same
+circuit and see the same input, so part of that spread is likely the taps' settling.
+
+The code pick's triple at code 32 is centred on the comparators' first guess and not on the MDAC, whose
+instant it read 3.4 to 6.9 ps earlier than the centred triple did (at tt and slow). The trim code can
+therefore be one code from `aligned_code`, as at fast. The figures come from the centred triple.
 
 ## Crossed corners
 
