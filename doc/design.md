@@ -79,6 +79,10 @@ flip must lie between the two rising ramps, with both held samples beyond 10 mV.
 triple with the pacing tone moved by half a period gives `skew_floor_ps` and its share of the margin,
 and the mismatch samples leave it out.
 
+A comparator's instant depends on the input level at its front end, and the shared triple holds every
+comparator near zero input. At tt the two agree within 1.0 ps, while at slow the worst skew reads 3 ps low
+against ramps through each threshold (`doc/runs.md`).
+
 The pacing tone is on only in the timed conversions, from just before the fall of `clk` to 0.3 ns after
 the last sampling edge, and again from 0.45 ns before the latch clock, while the bottom plates settle on
 their taps, to 0.1 ns after it. Pacing only around the sampling edges moved the skews by 13 ps

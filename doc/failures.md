@@ -618,3 +618,14 @@ of `skew_after_trim_mismatch`. The cause is not found yet. The delay line's star
 the bench. In the second sample `phi1e` fell at 1530 ps, and the DC conversions of the pick gave residues of
 +118, -106 and +269 mV for inputs of 0, -40 and +40 mV, a gain error of -17.2 %, which the bench refuses as
 implausible. Neither sample is usable until the stage's behaviour under mismatch is understood.
+
+## One triple misses the comparators' level dependence at slow (skew)
+
+At slow the ramps through each comparator's own threshold gave skews of 17.34, -0.35, -12.85, -15.03,
+-3.28 and 9.78 ps at code 32, while one triple through zero gave -5.66 to -14.28 ps (scratch run with both
+methods and the same pacing windows on the tree of commit e76b05f, schematic). The comparators are the same
+circuit, so the spread of the first set comes from the input level at which each samples, through its
+front end's time constant over the input range. The shared triple holds every comparator near zero input
+and reads its worst skew 3 ps low at slow, against 1 ps at tt. The bench keeps the shared triple for now,
+and its figures at slow and in mismatch samples are not trusted until each comparator is measured at its
+own threshold.

@@ -49,11 +49,20 @@ on commit 7a0caf8, schematic, 42 conversions) gave code 31, skews of -1.11, -1.6
 | Three ramps through each threshold (ps) | -2.37 | -2.30 | -1.67 | -1.59 | -2.46 | -2.51 |
 | One triple through zero (ps) | -2.54 | -1.63 | -0.95 | -0.89 | -1.46 | -2.34 |
 
-The two methods agree within 1.0 ps at tt. They differ in the bottom plates' step onto the taps, which in
-the shared triple is the threshold less the input at release (up to 0.5 V for the outer comparators), and
-in operation and in the per-comparator triple about 0.2 V for each comparator. At slow the shared triple
-gives the inner comparators 8.5 ps more negative skews than the outer ones, although the six are the same
-circuit and see the same input, so part of that spread is likely the taps' settling.
+The same scratch run at slow, at code 32 (tree of commit e76b05f, schematic), gave:
+
+| Comparator | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| Three ramps through each threshold (ps) | 17.34 | -0.35 | -12.85 | -15.03 | -3.28 | 9.78 |
+| One triple through zero (ps) | -5.66 | -9.42 | -14.10 | -14.28 | -9.64 | -5.62 |
+
+The two methods agree within 1.0 ps at tt but not at slow, where the outer comparators sample up to 23 ps
+later when the ramp crosses their own thresholds. A comparator's instant depends on the input level at its
+front end, whose time constant spreads by 30 ps over the input range at slow (`signoff/pending`,
+`crossed-comparator`). The shared triple samples every comparator near zero input, so it misses that
+spread, and its worst skew at slow is 14.28 ps against 17.34 ps from the ramps through each threshold.
+Both meet the 40 ps of `skew_after_trim`. The two methods also differ in the bottom plates' step onto the
+taps, which in the shared triple is the threshold less the input at release.
 
 The code pick's triple at code 32 is centred on the comparators' first guess and not on the MDAC, whose
 instant it read 3.4 to 6.9 ps earlier than the centred triple did (at tt and slow). The trim code can
