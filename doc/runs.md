@@ -39,6 +39,10 @@ mismatch sample 9.
 | Gain error | 0.4347 % | 1.2856 % | 0.6217 % |
 | CPU-minutes | 7.20 | 7.06 | 7.53 |
 
+On two mismatch samples at tt (`--samples 2`, same tree) the first gave 251.63 ps at code 63 in 6.64
+CPU-minutes, and the second stopped on an implausible gain error of -17.2 %. Both are design failures
+(`doc/failures.md`).
+
 The per-comparator bench that it replaces (`signoff sim long/quillo_long.toml skew --corner tt --samples 0`
 on commit 7a0caf8, schematic, 42 conversions) gave code 31, skews of -1.11, -1.65, -1.24, -1.39, -1.93 and
 -2.26 ps and a floor of 0.372 ps in 28.44 CPU-minutes at tt. A scratch run on the tree of commit 7606b79
