@@ -75,9 +75,9 @@ b1f2e56), over the 20 minutes that the main job may take.
 which measures all six comparators from one triple of ramps (`doc/runs.md`). That triple holds every
 comparator near zero input and agrees with ramps through each threshold within 1.0 ps at tt, but at slow
 the ramps through each threshold give 17.34 ps, because the front ends sample later at the outer
-thresholds (pending, `skew-method`). A corner run took 7.06 to 7.53
-CPU-minutes and the first mismatch sample 6.64. Both mismatch samples fail
-(`doc/failures.md`): the first by its clock timing, the second by a gain error of -17 % that the bench refuses.
+thresholds (pending, `skew-method`). A corner run took 7.06 to 7.53 CPU-minutes and the first mismatch
+sample 6.64. Both mismatch samples fail (`doc/failures.md`), the first by its clock timing and the second
+by a gain error of -17 % that the bench refuses.
 (3) From `signoff sim` outside that run: `vdda_ripple_floor` on the tree of commit 92b1cbb, because that
 run's had not ended, and `delay` on the circuit with the wider tap switches and the 17-unit fixed load
 (schematic, from the run that set that load). That run's own `delay` gave step floors of 0.003, 0.029 and
