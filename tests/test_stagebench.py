@@ -107,3 +107,11 @@ def test_triple_needs_its_own_ramps():
     del stage.plan[4]
     with pytest.raises(MeasurementError):
         triple(stage, Circuit(stage, [1.4e-9] * 6, 1.4e-9), 3, 0.004, print, bracketed=True)
+
+
+def test_pace_windows_end_after_the_latest_edge_in_either_order():
+    for edges in ([1.60e-9, 1.67e-9, 1.62e-9], [1.67e-9, 1.62e-9, 1.60e-9]):
+        windows = stagebench.pace_windows(edges, 3.25e-9)
+        assert windows[0] == pytest.approx((stagebench.PACE_LEAD, 1.67e-9 + stagebench.PACE_TAIL))
+        assert windows[1] == pytest.approx((3.25e-9 - stagebench.LATCH_LEAD, 3.25e-9 + stagebench.LATCH_TAIL))
+        assert windows[0][0] < 0 < windows[0][1] < windows[1][0]
