@@ -73,7 +73,7 @@ CPU-minutes for code 30 and 0.49533 V (`runs/convert.txt`, picture in `doc/conve
 b1f2e56), over the 20 minutes that the main job may take.
 (2) From `signoff sim signoff/quillo.toml skew` on the tree of commit e76b05f (`runs/skew.txt`, schematic),
 which measures all six comparators from one triple of ramps (`doc/runs.md`). That triple holds every
-comparator near zero input and agrees with ramps through each threshold within 1.0 ps at tt, but at slow
+comparator near zero input and agrees with ramps through each threshold within 1.0 ps at tt and fast, but at slow
 the ramps through each threshold give 17.34 ps, because the front ends sample later at the outer
 thresholds (pending, `skew-method`). A corner run took 7.06 to 7.53 CPU-minutes and the first mismatch
 sample 6.64. Both mismatch samples fail (`doc/failures.md`), the first by its clock timing and the second

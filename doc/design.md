@@ -80,7 +80,7 @@ triple with the pacing tone moved by half a period gives `skew_floor_ps` and its
 and the mismatch samples leave it out.
 
 A comparator's instant depends on the input level at its front end, and the shared triple holds every
-comparator near zero input. At tt it agrees with ramps through each threshold within 1.0 ps, while at slow
+comparator near zero input. At tt and fast it agrees with ramps through each threshold within 1.0 ps, while at slow
 its worst skew reads 3 ps low (`doc/runs.md`).
 
 The pacing tone is on only in the timed conversions, from just before the fall of `clk` to 0.3 ns after

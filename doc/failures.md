@@ -626,6 +626,6 @@ At slow the ramps through each comparator's own threshold gave skews of 17.34, -
 methods and the same pacing windows on the tree of commit e76b05f, schematic). The comparators are the same
 circuit, so the spread of the first set comes from the input level at which each samples, through its
 front end's time constant over the input range. The shared triple holds every comparator near zero input
-and reads its worst skew 3 ps low at slow, against 1 ps at tt. The bench keeps the shared triple for now,
+and reads its worst skew 3 ps low at slow, while at tt and fast the two agree within 1.0 ps. The bench keeps the shared triple for now,
 and its figures at slow and in mismatch samples are not trusted until each comparator is measured at its
 own threshold.

@@ -53,14 +53,21 @@ on commit 7a0caf8, schematic, 42 conversions) gave code 31, skews of -1.11, -1.6
 | Three ramps through each threshold (ps) | -2.37 | -2.30 | -1.67 | -1.59 | -2.46 | -2.51 |
 | One triple through zero (ps) | -2.54 | -1.63 | -0.95 | -0.89 | -1.46 | -2.34 |
 
-The same scratch run at slow, at code 32 (tree of commit e76b05f, schematic), gave:
+The same scratch run on the tree of commit e76b05f (schematic) gave at slow, at code 32:
 
 | Comparator | 0 | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|
 | Three ramps through each threshold (ps) | 17.34 | -0.35 | -12.85 | -15.03 | -3.28 | 9.78 |
 | One triple through zero (ps) | -5.66 | -9.42 | -14.10 | -14.28 | -9.64 | -5.62 |
 
-The two methods agree within 1.0 ps at tt but not at slow, where the outer comparators sample up to 23 ps
+and at fast, at code 37:
+
+| Comparator | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| Three ramps through each threshold (ps) | 7.78 | 8.10 | 8.17 | 8.30 | 8.19 | 7.98 |
+| One triple through zero (ps) | 8.06 | 8.77 | 9.04 | 9.00 | 8.64 | 7.88 |
+
+The two methods agree within 1.0 ps at tt and fast but not at slow, where the outer comparators sample up to 23 ps
 later when the ramp crosses their own thresholds. A comparator's instant depends on the input level at its
 front end, whose time constant spreads by 30 ps over the input range at slow (`signoff/pending`,
 `crossed-comparator`). The shared triple samples every comparator near zero input, so it misses that
