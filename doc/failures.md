@@ -175,7 +175,9 @@ mismatch samples) came to some six core-hours. The whole stage simulates at abou
 in ngspice, so a ramp-method search of six comparators and both edges costs about 15 core-minutes even
 with every comparator's ramps sharing one transient. The `skew` bench now runs outside CI as
 `make skew` (`long/quillo_long.toml`), its two rows stay pending with that reason, and the delay rows
-are judged on the clock generator and delay line with estimated comparator loads.
+are judged on the clock generator and delay line with estimated comparator loads. The bench is back in
+`signoff/quillo.toml` now that one triple of ramps serves all six comparators (held-sample skew from one
+triple of ramps, below).
 
 ## Residue in the first conversions after the operating point
 
