@@ -175,7 +175,9 @@ mismatch samples) came to some six core-hours. The whole stage simulates at abou
 in ngspice, so a ramp-method search of six comparators and both edges costs about 15 core-minutes even
 with every comparator's ramps sharing one transient. The `skew` bench now runs outside CI as
 `make skew` (`long/quillo_long.toml`), its two rows stay pending with that reason, and the delay rows
-are judged on the clock generator and delay line with estimated comparator loads.
+are judged on the clock generator and delay line with estimated comparator loads. The bench is back in
+`signoff/quillo.toml` now that one triple of ramps serves all six comparators (held-sample skew from one
+triple of ramps, below).
 
 ## Residue in the first conversions after the operating point
 
@@ -663,3 +665,60 @@ On the reordered bench, whose sine comes right after the settling conversions, s
 `vdda_ripple` decks now set `reltol=2e-4`. A `vdda_ripple` run at tt then took 1473 CPU-seconds, against
 908 for the former bench, with 15 more conversions, at the default tolerance (runs on copies of the
 tree, schematic, eight runs sharing the machine).
+
+## Held-sample skew from one triple of ramps (skew)
+
+The skew bench now fires three ramps through zero, which every comparator sees cross its own threshold at
+a delay of its own, and paces only the timed conversions. Three faults were found on the way, in scratch
+runs at tt on the trees of commits a523817 and 7606b79 (schematic), against the per-comparator bench on
+commit 7a0caf8, which gave -1.11 to -2.26 ps at code 31 with a floor of 0.372 ps in 28.44 CPU-minutes.
+
+With pacing only up to the last sampling edge, the floor was 8.8 ps and the six skews fell from +4.4 to
+-8.9 ps in the comparators' order. The held sample is read as the latch clock rises, where the top
+plates still move by about 0.15 mV/ps as the latch starts, and with the 20 to 30 ps steps outside the
+window the latch clock's crossing moved by 15 ps from one conversion to the next and the held samples by
+1 to 2 mV. A second window from 0.45 ns before to 0.1 ns after the latch clock brought the floor to
+0.28 ps and the skews to -0.95 to -2.65 ps.
+
+A window around the sampling edges alone, from 1.2 ns after the fall of `clk`, left the clock path's
+first 1.2 ns in long steps. It moved `phi1e` by 9 ps and the skews by 13 ps, while its own floor was
+only 0.5 ps, because the long steps are the same in both passes. The first window therefore starts
+just before the fall of `clk`.
+
+The two DC conversions that give the gain error read 1.80 % without pacing and 0.19 % with the edge
+window, against 0.40 % in the per-comparator bench. They are now paced from the fall of `clk` to the
+MDAC's edge.
+
+## Code pick one code off at fast (skew)
+
+At fast the pick chose code 37 from a skew of -67.99 ps at code 32 and a 14.49 ps step, while the skews at
+code 37 gave an aligned code of 36 (`signoff sim skew --corner fast` on commit e76b05f, schematic). The
+code-32 triple is centred on the first guess of the comparators' instants, 300 ps ahead of their switches'
+edges, and the MDAC's instant read from an uncentred triple came 3.4 to 6.9 ps earlier than from a triple
+centred on it at tt and slow, although the same conversions' comparators agreed within 2 ps. The cause is
+not found. The skews are taken from the trim code's triple, which is centred on the predicted instants, so
+only the code moves.
+
+## Clock timing far off in a mismatch sample (skew_after_trim_mismatch)
+
+In the first mismatch sample of `signoff sim signoff/quillo.toml skew --corner tt --samples 2` (tree of
+commit e76b05f, schematic, mismatch only), `phi1e` fell 1891 ps after the `clk` pin against 1618 ps without
+mismatch, the sampling edge at code 32 came at 1349 ps against 1690 ps, and the delay line's range over
+codes 0 to 63 was 680 ps against 1002 ps (step 10.8 ps). The gain error read -1.37 % against 0.43 %. The
+skew at code 32 was -595 ps, the pick went to code 63, and the skew there was -251.6 ps, beyond the 40 ps
+of `skew_after_trim_mismatch`. The cause is not found yet. The delay line's starving current and the
+`phi1e` replica moved in opposite directions, which points at their bias under mismatch rather than at
+the bench. In the second sample `phi1e` fell at 1530 ps, and the DC conversions of the pick gave residues of
++118, -106 and +269 mV for inputs of 0, -40 and +40 mV, a gain error of -17.2 %, which the bench refuses as
+implausible. Neither sample is usable until the stage's behaviour under mismatch is understood.
+
+## One triple misses the comparators' level dependence at slow (skew)
+
+At slow the ramps through each comparator's own threshold gave skews of 17.34, -0.35, -12.85, -15.03,
+-3.28 and 9.78 ps at code 32, while one triple through zero gave -5.66 to -14.28 ps (scratch run with both
+methods and the same pacing windows on the tree of commit e76b05f, schematic). The comparators are the same
+circuit, so the spread of the first set comes from the input level at which each samples, through its
+front end's time constant over the input range. The shared triple holds every comparator near zero input
+and reads its worst skew 3 ps low at slow, while at tt and fast the two agree within 1.0 ps. The bench keeps the shared triple for now,
+and its figures at slow and in mismatch samples are not trusted until each comparator is measured at its
+own threshold.
