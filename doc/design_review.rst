@@ -151,9 +151,11 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
        delayed at slow, so that they no longer latch on moving bottom plates. Whole-stage picks give
        aligned codes 31, 32 and 37 at tt, slow and fast (scratch runs on commit 17a86ee, schematic).
        ``skew`` gives aligned codes 31, 33 and 36 at tt, slow and fast (``runs/skew.txt``, commit
-       e76b05f, schematic). Mismatch samples and crossings are not measured yet (pending).
+       e76b05f, schematic). Of the two mismatch samples run so far the first aligns at code 63 and the
+       second gives no value, and the crossings are not measured yet (pending).
      - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
-       corner) and ``aligned_code_typical`` (28 to 36 at tt) in ``signoff/quillo.toml``.
+       corner), ``aligned_code_mismatch`` (16 to 47 on the 20 samples) and ``aligned_code_typical``
+       (28 to 36 at tt) in ``signoff/quillo.toml``.
    * - F3
      - moderate
      - ``phi1e`` came 1544, 1516 and 1527 ps after the ``clk`` pin at codes 0, 32 and 63.
@@ -193,7 +195,9 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - serious
      - The DC full-scale margin is 0.45 mV at tt, and no mismatch run had looked at it.
      - None in the plan.
-     - ``make mismatch-margins`` on 10 samples, recorded in ``runs/``.
+     - ``make mismatch-margins`` on 10 samples, recorded in ``runs/``, not run yet. ``skew``'s 20 mismatch
+       samples in the ``.ci/run`` of commit c3911c8 show DC gain errors of up to 61 % in half of them, so
+       the stage fails under mismatch before its margins can be read (pending).
    * - F9
      - moderate
      - The out-of-range release was hand-written transistors in ``spice/core.spice``, which no block

@@ -31,87 +31,77 @@ outside CI in `doc/runs.md`.
 ## Results
 
 Every figure below comes from the schematic of the stage, with estimated wire loads, from the whole
-`signoff run` of commit 786f1b4 made by `.ci/run` on a fresh clone, unless its line names another run.
+`signoff run` of commit c3911c8 made by `.ci/run` on a fresh clone, unless its line names another run.
 The drawn core is checked on its own (below) and is not yet simulated inside the stage. That run ended
-SIGNOFF FAIL for the stage, on `oor_events` at slow (4), and SIGNOFF OPEN for the core. Every row that is not met stands on the pending list (`signoff/pending`) with its reason. Rows
-marked (project) are the project's own.
+SIGNOFF OPEN for the stage (30 of 38 spec items passed in 6801 s, its planted fault caught) and
+SIGNOFF OPEN for the core, and `.ci/run` exited 0. Every row that is not met stands on the pending
+list (`signoff/pending`) with its reason. Rows marked (project) are the project's own.
 
 | Row | Limit | tt | slow | fast | |
 |---|---|---|---|---|---|
 | `function_typical`, `function_corners` | 0 gross errors | 0 | 0 | 0 | met |
-| `power` | ≤ 5 mW | 2.31 | | | met |
-| `switch_voltage` (project) | ≤ 1.95 V | 1.852 | 1.801 | 1.942 | met |
-| `settling` | ≤ 1 mV | 0.002 | 0.026 | 0.050 | met |
-| `settling_floor_share` (project) | ≤ 0.25 | 0.003 | 0.017 | 0.041 | met |
-| `digital_ripple` | ≤ 25 ps | 4.03 | 7.69 | 2.53 | met |
-| `digital_ripple_floor` (project) | ≤ 2 ps | 0.068 | 0.326 | 0.050 | met |
-| `digital_ripple_floor_share` (project) | ≤ 0.25 | 0.0033 | 0.0188 | 0.0022 | met |
-| `analog_ripple` | ≤ 0.2 mVpp | 0.046 | 0.122 | 0.043 | met |
-| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.043 to 0.094 | | | met |
-| `analog_ripple_floor` (project) | ≤ 0.05 mVpp | 0.013 (3) | 0.040 (3) | 0.003 (3) | met |
+| `power` | ≤ 5 mW | 2.32 | | | met |
+| `switch_voltage` (project) | ≤ 1.95 V | 1.852 | 1.806 | 1.941 | met |
+| `settling` | ≤ 1 mV | 0.003 | 0.028 | 0.158 | met |
+| `settling_floor_share` (project) | ≤ 0.25 | 0.001 | 0.029 | 0.023 | met |
+| `digital_ripple` | ≤ 25 ps | 4.11 | 8.00 | 2.54 | met |
+| `digital_ripple_floor` (project) | ≤ 2 ps | 0.138 | 0.105 | 0.120 | met |
+| `digital_ripple_floor_share` (project) | ≤ 0.25 | 0.0066 | 0.0062 | 0.0053 | met |
+| `analog_ripple` | ≤ 0.2 mVpp | 0.062 | 0.107 | 0.039 | met |
+| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.043 to 0.060 | | | met |
+| `analog_ripple_floor` (project) | ≤ 0.05 mVpp | 0.0001 | 0.0018 | 0.0003 | met |
 | `opamp_dm_stability` | ≥ 60° | 91.8 | 94.5 | 91.2 | met |
 | `opamp_cm_stability` | ≥ 45° | 103.4 | 103.0 | 103.8 | met |
 | `opamp_reset_stability` | ≥ 45° | 58.3 | 54.1 | 54.3 | met |
 | `startup` | 0 blocks | 0 | 0 | 0 | met |
-| `oor_events` (project) | 0 conversions | 0 | 1 | 0 | missed (4) |
-| `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.73, 16.37, 1005 (3) | 15.95, 17.44, 1050 (3) | 14.25, 14.98, 927 (3) | met |
-| `delay_floor`, `mdac_instant_spread_floor` (project) | ≤ 0.2 ps | 0.075, 0.055 (3) | 0.144, 0.018 (3) | 0.051, 0.008 (3) | met |
-| `tap_after_sample` (project) | ≥ 0 ps | 305 (3) | 419 (3) | 244 (3) | met |
-| `mdac_instant_spread` (project) | ≤ 2 ps | 0.35 (3) | 0.55 (3) | 0.38 (3) | met |
-| `residue_after_trim` | ≤ 0.5 V | 0.49533 | no code (1) | 0.49575 | pending |
-| `skew_after_trim` | ≤ 40 ps | 2.68 (2) | 14.28 (2) | 9.04 (2) | met |
-| `skew_after_trim_mismatch` | ≤ 40 ps, 20 samples | 251.63, no value (2) | | | pending |
-| `aligned_code` (project) | 16 to 47 | 31 (2) | 33 (2) | 36 (2) | met |
-| `aligned_code_typical` (project) | 28 to 36 | 31 (2) | | | met |
-| `skew_floor` (project) | ≤ 2 ps | 0.251 (2) | 0.597 (2) | 0.612 (2) | met |
-| `skew_floor_share` (project) | ≤ 0.25 | 0.0067 (2) | 0.0232 (2) | 0.0198 (2) | met |
+| `oor_events` (project) | 0 conversions | 0 | 0 | 0 | met |
+| `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.73, 16.18, 1005 | 15.98, 17.29, 1050 | 14.32, 14.97, 927 | met |
+| `delay_floor`, `mdac_instant_spread_floor` (project) | ≤ 0.2 ps | 0.076, 0.017 | 0.102, 0.032 | 0.120, 0.016 | met |
+| `tap_after_sample` (project) | ≥ 0 ps | 305 | 419 | 244 | met |
+| `mdac_instant_spread` (project) | ≤ 2 ps | 0.38 | 0.57 | 0.38 | met |
+| `residue_after_trim` | ≤ 0.5 V | 0.49522 | 0.49462 | 0.49565 | met |
+| `skew_after_trim` | ≤ 40 ps | 2.68 | 14.28 (1) | 9.04 | met |
+| `skew_after_trim_mismatch` | ≤ 40 ps, 20 samples | 8.89 to 251.63, 10 give none (2) | | | pending |
+| `aligned_code` (project) | 16 to 47 | 31 | 33 | 36 | met |
+| `aligned_code_typical` (project) | 28 to 36 | 31 | | | met |
+| `aligned_code_mismatch` (project) | 16 to 47, 20 samples | 6 to 63, 10 give none (2) | | | pending |
+| `skew_floor` (project) | ≤ 2 ps | 0.251 | 0.597 | 0.612 | met |
+| `skew_floor_share` (project) | ≤ 0.25 | 0.0067 | 0.0232 | 0.0198 | met |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
-(1) At slow `convert`'s code pick stops, because comparator 2 decides against its held sample (decision 1
-against +21.4 mV): its bottom plates still move when its latch fires. `make convert` at tt took 34.3
-CPU-minutes for code 30 and 0.49533 V (`runs/convert.txt`, picture in `doc/convert.png`, tree of commit
-b1f2e56), over the 20 minutes that the main job may take.
-(2) From `signoff sim signoff/quillo.toml skew` on the tree of commit e76b05f (`runs/skew.txt`, schematic),
-which measures all six comparators from one triple of ramps (`doc/runs.md`). That triple holds every
-comparator near zero input and agrees with ramps through each threshold within 1.0 ps at tt and fast, but at slow
-the ramps through each threshold give 17.34 ps, because the front ends sample later at the outer
-thresholds (pending, `skew-method`). A corner run took 7.06 to 7.53 CPU-minutes and the first mismatch
-sample 6.64. Both mismatch samples fail (`doc/failures.md`), the first by its clock timing and the second
-by a gain error of -17 % that the bench refuses.
-(3) From `signoff sim` outside that run: `vdda_ripple_floor` on the tree of commit 92b1cbb, because that
-run's had not ended, and `delay` on the circuit with the wider tap switches and the 17-unit fixed load
-(schematic, from the run that set that load). That run's own `delay` gave step floors of 0.003, 0.029 and
-0.115 ps.
-(4) In that run `oor_hi` missed one event 22 mV past +5/8 Vref at slow, a row that had been met. The
-likely cause, bottom plates that still move when the latch fires, and its fix are in `doc/failures.md`.
+(1) `skew` reads all six comparators from one triple of ramps through zero input (`doc/runs.md`). At slow
+ramps through each comparator's own threshold gave 17.34 ps for comparator 0 in a scratch run on commit
+e76b05f (schematic), because the front ends sample later at the outer thresholds (pending, `skew-method`).
+(2) Under mismatch the stage does not hold its plan. Of the 20 samples of `skew`, 10 stop in the code pick
+on gain errors of -61 % to +30 % from its DC conversions (sample 5 gives residues of +3, -334 and +182 mV
+for 0, -40 and +40 mV at the same code), and of the other 10, six exceed 40 ps and their aligned codes
+range from 6 to 63. The cause is not found yet (`doc/failures.md`, pending).
 
-After that run the comparators' tap switches were widened, their latch was delayed at slow, and the delay
-line's fixed load went to 17 units, as drawn in the core. Whole-stage picks on that circuit give aligned
-codes 31, 32 and 37 at tt, slow and fast (scratch runs, schematic), and `oor` at slow meets `oor_events`
-with 4 high and 4 low events and no mismatch (`signoff sim` on commit c1f0d69, schematic). `function` on
-commit c62f6d2 gives no gross error at slow and fast, with `switch_voltage` at 1.806 and 1.941 V and a
-full-scale margin of 0.937 and 0.108 mV (schematic). The other rows have not run on it yet.
+The numerical floor of `analog_ripple` is below a quarter of the row's margin at every corner: 0.0007, 0.019 and 0.002
+at tt, slow and fast, as the floor over 0.2 mVpp less the figure. Both analog-ripple decks run at
+`reltol=2e-4`, because at the default tolerance the floor at slow was 0.06 mVpp and the figure itself
+0.172 mVpp where it is now 0.107 (`doc/failures.md`). At full scale the residue's margin to ±Vref is 0.920 mV
+at tt, 0.937 mV at slow and 0.108 mV at fast, and the differential kick at the input pins at `phi1e`'s
+midpoint is 0.227, 0.270 and 0.190 mV against the plan's 0.3 mV (`function`). `convert` at tt gave code 31
+and a residue peak of 0.49522 V in 30.44 CPU-minutes, over the 20 minutes that the main job may take
+(`convert` in that run, schematic).
 
-Every bench that times an edge or reads a moving sample now forces its time step with a 10 GHz pacing
-tone instead of breakpoints (`doc/failures.md`), and its floor moved from several ps to a tenth of one.
-At full scale the residue's margin to ±Vref is 0.926 mV at tt, 0.935 mV at slow and 0.388 mV at fast, and
-the differential kick at the input pins at `phi1e`'s midpoint is 0.039, 0.255 and 0.260 mV against the
-plan's 0.3 mV (`function`).
+The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC, LVS, extraction and its
+planted fault in `signoff run signoff/core.toml` in the same `.ci/run`. On its extracted layout the six
+sampling edges spread by 1.76 ps at tt, 1.88 ps at slow and 1.60 ps at fast (`smp_spread`, met), and the
+comparator finds its threshold within 1.7 mV of the ideal one at every corner. It decides 1 mV past that
+threshold in 3.07 ns at tt and 2.66 ns at fast, and at slow not before its latch clock falls
+(`comparator_decision`, pending). The extracted delay line and clock generator put the sampling edges
+4.9 ns after the fall of `clk` at code 32 at tt, against 0.85 to 1.85 ns in the plan (pending), because
+the core carries 18.7 pF of wiring on 0.41 mm².
 
-The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC, LVS and its planted fault
-in `signoff run signoff/core.toml` on commit 184c85a. On its extracted layout in that run the six sampling
-edges spread by 1.76 ps at tt, 1.88 ps at slow and 1.60 ps at fast (`smp_spread`, met), and the comparator
-finds its threshold within 1.7 mV of the ideal one at every corner. It decides 1 mV past that threshold in
-3.07 ns at tt and 2.66 ns at fast, and at slow not before its latch clock falls (`comparator_decision`,
-pending). The extracted delay line and clock generator put the sampling edges 4.9 ns after the fall of `clk`
-at code 32 at tt, against 0.85 to 1.85 ns in the plan (pending).
-
-The fresh-clone run's benches took more than 650 minutes, each run's from its first file to its last
-with eight runs at once, against the 240 CPU-minutes that the whole run must stay within (pending): 214 in `vdda_ripple`'s
-11 runs, 84 in `convert`, 70 in `vddd_ripple`, 49 in `settling`, 44 in `function`, 80 in `delay`, 34 in `oor`,
-36 in `vdda_ripple_floor`, 5 in `startup` and 41 in `signoff/core.toml`'s two benches on
-the extracted layout. The pacing tone about doubles the cost of a tran. `skew` was not in that run, and its
-three corners and 20 samples come to some 155 CPU-minutes at the cost of the runs in `runs/skew.txt`.
+That run's stage benches took 808 minutes, each run's from its first file to its last with eight runs
+at once, and the core's two benches 26 more, against the 240 CPU-minutes that the whole run must stay
+within (pending): 289 in `vdda_ripple`'s 11 runs, 133 in `skew`'s 23, 103 in `convert`, 61 in
+`vddd_ripple`, 56 in `vdda_ripple_floor`, 55 in `delay`, 43 in `function`, 39 in `settling`, 27 in `oor`
+and 4 in `startup`. Its stage benches took 6801 s on eight cores. The tolerance that the analog-ripple
+floor needs raised those two benches from 250 to 345 minutes against the run of commit 786f1b4, `skew` costs 5.7 to 7.9 CPU-minutes a run by its own count, and
+`convert` 28.9 to 32.8.
 
 ## Set-up
 

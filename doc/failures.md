@@ -712,6 +712,14 @@ the bench. In the second sample `phi1e` fell at 1530 ps, and the DC conversions 
 +118, -106 and +269 mV for inputs of 0, -40 and +40 mV, a gain error of -17.2 %, which the bench refuses as
 implausible. Neither sample is usable until the stage's behaviour under mismatch is understood.
 
+In the `.ci/run` of commit c3911c8 on a fresh clone, all 20 samples ran (schematic). Ten stopped in the
+code pick on gain errors from -61 % to +30 %. In sample 5 the three DC conversions gave residues of +3,
+-334 and +182 mV for 0, -40 and +40 mV, all at D = 0, with `phi1e` at 1846 to 1849 ps and the sampling
+edges at 1145 to 2085 ps over codes 0, 63 and 32. The other ten gave worst skews from 8.89 to 251.63 ps,
+six of them beyond 40 ps, at aligned codes from 6 to 63. Against 4 vin the residue errors of sample 5
+are +3, -174 and +22 mV, which no single offset or gain explains, so the MDAC, the op-amp's stored offset
+and the decoder under mismatch are the next things to look at.
+
 ## One triple misses the comparators' level dependence at slow (skew)
 
 At slow the ramps through each comparator's own threshold gave skews of 17.34, -0.35, -12.85, -15.03,
