@@ -7,6 +7,7 @@ import numpy as np
 
 from quillo import conversion
 from quillo.edges import crossings, first_after
+from quillo.post import print_floor_share, spec_limit
 from quillo.skew import (aligned_code, centre, check_decisions, gain_error, held_instant, largest_change,
                          mdac_value, threshold_delays, worst)
 from quillo.spice import Session, stage_deck
@@ -49,8 +50,6 @@ PACE_TAIL = 0.3e-9
 LATCH_LEAD, LATCH_TAIL = 0.45e-9, 0.1e-9
 PACE_RAMP = 0.1e-9
 FLOOR_SHIFT = 50
-# the limit of skew_after_trim, which the floor's share of the margin is taken against
-SKEW_LIMIT = 40e-12
 
 # inputs and codes change this long after the clk rise that starts a conversion's track phase,
 # and the transient pauses before it
@@ -429,10 +428,9 @@ def skew_bench():
     print(f"edge_spread_ps = {max(spreads) * 1e12:.2f}")
     if nominal:
         floor = largest_change(results[0], results[1])
-        margin = SKEW_LIMIT - abs(worst(skews.values()))
         print(f"skew_floor_ps = {floor * 1e12:.3f}")
-        # a skew beyond its limit leaves no margin, and the share is then printed as 99
-        print(f"skew_floor_share = {floor / margin if margin > 0 else 99:.4f}")
+        print_floor_share("skew_floor_share", floor, abs(worst(skews.values())),
+                          spec_limit("skew_after_trim", "max") * 1e-12)
     print(f"cpu_minutes = {child_minutes():.2f}")
 
 
