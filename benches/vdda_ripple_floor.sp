@@ -9,15 +9,7 @@ vddd vddd_s 0 {vddd}
 * the first nine conversions of benches/vdda_ripple.sp: three settling, then six of the sine
 vinp vinp_dc 0 0.9
 vinn vinn_dc 0 0.9
-vsine_on sine_on 0 pwl(0 0 {3*per} 0 {3*per+200p} 1 {9*per} 1 {9*per+200p} 0)
-.param sine_start={3*per}
-bsinp vinp_s vinp_dc v = 0.25*sin(2.971947e8*(time - sine_start))*v(sine_on)
-bsinn vinn_s vinn_dc v = -0.25*sin(2.971947e8*(time - sine_start))*v(sine_on)
-
-* fine steps and tolerances as in benches/vdda_ripple.sp
-.param pace_centre=1.0n pace_width=1.2n pace_from={3*per-10n}
-.include $ROOT/benches/pace.inc
-.option reltol=2e-4
+.include $ROOT/benches/ripple_sine.inc
 
 .control
 optran 0 0 0 10n 1u 0
