@@ -31,7 +31,8 @@ vinn vinn_s 0 pwl(
 
 * gear, because trapezoidal steps rang 0.13 V below ground on phi1 and the device voltages are read at the edges
 .option method=gear
-.tran 0.5n 2.705u
+* steps of up to 2 ns in the quiet amplify and track phases, as in the other whole-stage benches
+.tran 0.5n 2.705u 0 2n
 .control
 optran 0 0 0 10n 1u 0
 * terminals of the bootstrap and MDAC switches, for the device voltages

@@ -10,8 +10,9 @@ vripple vddd_ripple 0 sin(0 0 1.3meg)
 vinp vinp_s 0 0.91
 vinn vinn_s 0 0.89
 
-* from the clk fall to the sampling edges at code 63 and at the slow corner
-.param pace_centre=1.3n pace_width=1.5n pace_from=10n
+* from the clk fall to the sampling edges at code 63 and at the slow corner, in the five judged
+* conversions only: the tone starts 60 ns before the fourth fall of clk
+.param pace_centre=1.3n pace_width=1.5n pace_from=290n
 .include $ROOT/benches/pace.inc
 
 * three conversions while the clock path's bias settles from the operating point, then five whose

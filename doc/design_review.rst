@@ -137,8 +137,12 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
        capacitor of its own (``benches/pace.inc``, with ``trtol=1``), and prints the same figure from
        two undisturbed runs whose tones differ by half a period. The analog-ripple decks also set
        ``reltol=2e-4``, because at slow the sine case's floor was 0.06 mVpp at the default 1e-3 and
-       0.023 mVpp at 5e-4 against 0.002 mVpp at 2e-4 (``doc/failures.md``).
-     - ``vdda_ripple_floor`` (project row ``analog_ripple_floor``, at most 0.05 mVpp),
+       0.023 mVpp at 5e-4 against 0.002 mVpp at 2e-4 (``doc/failures.md``). The sine case now samples
+       the sine at its zero crossing, where the slope is steepest, and its DC cases run at the default
+       tolerances in a transient of their own.
+     - ``vdda_ripple`` at the corners (project rows ``analog_ripple_floor``, at most 0.05 mVpp, and
+       ``analog_ripple_floor_share``), ``convert`` (``residue_floor_share``, the peak's conversion
+       repeated at the same phase of the sine),
        ``vddd_ripple`` (``digital_ripple_floor``, at most 2 ps, and ``digital_ripple_floor_share``, at
        most a quarter of the margin), ``delay`` (``delay_floor`` and ``mdac_instant_spread_floor``, at
        most 0.2 ps) and ``settling`` (``settling_floor_share``, with one breakpoint moved). ``skew``

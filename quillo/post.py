@@ -85,13 +85,17 @@ def settling():
     print(f"fullscale_residue_v = {np.max(np.abs(normal['residue'][conversion.SETTLING:])):.4f}")
 
 
-# six conversions on the sine and five at each dc input, after the settling ones, as benches/vdda_ripple.sp
-# applies them; the run without ripple stops after the sine
-_first = conversion.SETTLING
-RIPPLE_CASES = {"sine": slice(_first, _first + 6), "dc_low": slice(_first + 6, _first + 11),
-                "dc_mid": slice(_first + 11, _first + 16), "dc_high": slice(_first + 16, _first + 21)}
-RIPPLE_CONVERSIONS = _first + 21
-REFERENCE_CONVERSIONS = _first + 6
+# benches/vdda_ripple.sp: the sine's runs have three settling conversions and five on the sine, each at its
+# zero crossing; the dc run five settling conversions and five at each dc input
+SINE_CASE = slice(conversion.SETTLING, conversion.SETTLING + 5)
+SINE_RUN = conversion.SETTLING + 5
+DC_SETTLING = 5
+DC_CASES = {"dc_low": slice(DC_SETTLING, DC_SETTLING + 5), "dc_mid": slice(DC_SETTLING + 5, DC_SETTLING + 10),
+            "dc_high": slice(DC_SETTLING + 10, DC_SETTLING + 15)}
+DC_RUN = DC_SETTLING + 15
+# the sine's conversions must sample where its slope is within 2 % of the steepest, 11.5 degrees or
+# 0.67 ns from its zero crossing, as they still do with the MDAC's instant moved by mismatch
+ZERO_CROSSING = 0.2 * VREF
 
 
 def converted_run(name, count):
@@ -106,42 +110,50 @@ def converted_pair(first, second, count):
     return converted_run(first, count), converted_run(second, count)
 
 
-def ripple_figures(with_ripple, without):
-    """Input-referred ripple of each case: the sine against the run without ripple, a dc case on its own.
+def ripple_figures(with_ripple, without, dc):
+    """Input-referred ripple of each case: the sine against its run without ripple, a dc case on its own.
 
     A dc case needs no reference run, because its residue would be constant, so any drift that it still
-    has is counted as ripple.
+    has is counted as ripple. The sine's run needs one, because the clock path's drift after the operating
+    point moves its samples.
     """
     with_ripple, without = np.asarray(with_ripple, dtype=float), np.asarray(without, dtype=float)
-    if with_ripple.size != RIPPLE_CONVERSIONS or without.size != REFERENCE_CONVERSIONS:
-        raise MeasurementError(f"{with_ripple.size} and {without.size} conversions instead of "
-                               f"{RIPPLE_CONVERSIONS} and {REFERENCE_CONVERSIONS}")
-    figures = {}
-    for case, conversions in RIPPLE_CASES.items():
-        disturbed = with_ripple[conversions]
-        reference = without[conversions] if case == "sine" else np.zeros_like(disturbed)
-        figures[case] = input_referred_ripple(disturbed, reference, gain=1.0)
+    dc = np.asarray(dc, dtype=float)
+    if with_ripple.size != SINE_RUN or without.size != SINE_RUN or dc.size != DC_RUN:
+        raise MeasurementError(f"{with_ripple.size}, {without.size} and {dc.size} conversions instead of "
+                               f"{SINE_RUN}, {SINE_RUN} and {DC_RUN}")
+    figures = {"sine": input_referred_ripple(with_ripple[SINE_CASE], without[SINE_CASE], gain=1.0)}
+    for case, conversions in DC_CASES.items():
+        figures[case] = input_referred_ripple(dc[conversions], np.zeros(dc[conversions].size), gain=1.0)
     return figures
 
 
+def sine_run(name):
+    """Input-referred residues of a run on the sine, whose conversions must sample its zero crossing."""
+    found = converted_run(name, SINE_RUN)
+    held = found["input_referred"][SINE_CASE]
+    if np.max(np.abs(held)) > ZERO_CROSSING:
+        raise MeasurementError(f"{name}: the sine's conversions held up to {np.max(np.abs(held)) * 1e3:.1f} mV, "
+                               "not its zero crossing")
+    return found["input_referred"]
+
+
 def vdda_ripple():
-    without = converted_run("ripple_without.txt", REFERENCE_CONVERSIONS)["input_referred"]
-    with_ripple = converted_run("ripple_with.txt", RIPPLE_CONVERSIONS)["input_referred"]
-    figures = ripple_figures(with_ripple, without)
+    without = sine_run("ripple_without.txt")
+    with_ripple = sine_run("ripple_with.txt")
+    dc = converted_run("ripple_dc.txt", DC_RUN)["input_referred"]
+    print(f"sine_held_mv = {np.max(np.abs(without[SINE_CASE])) * 1e3:.3f}")
+    figures = ripple_figures(with_ripple, without, dc)
     for case, figure in figures.items():
         print(f"{case}_mvpp = {figure * 1e3:.4f}")
     _, worst = worst_case(figures)
     print(f"ripple_mvpp = {worst * 1e3:.4f}")
-
-
-FLOOR_CONVERSIONS = conversion.SETTLING + 6
-
-
-def vdda_ripple_floor():
-    first, shifted = converted_pair("floor_first.txt", "floor_shifted.txt", FLOOR_CONVERSIONS)
-    floor = input_referred_ripple(shifted["input_referred"][conversion.SETTLING:],
-                                  first["input_referred"][conversion.SETTLING:], gain=1.0)
-    print(f"ripple_floor_mvpp = {floor * 1e3:.4f}")
+    # the floor's second pass runs at the corners, not in mismatch samples
+    if not os.environ.get("SIGNOFF_SEED"):
+        shifted = sine_run("ripple_shifted.txt")
+        floor = input_referred_ripple(shifted[SINE_CASE], without[SINE_CASE], gain=1.0)
+        print(f"ripple_floor_mvpp = {floor * 1e3:.4f}")
+        print_floor_share("ripple_floor_share", floor, worst, spec_limit("analog_ripple", "max") * 1e-3)
 
 
 EDGES = ["clk", "phi1e"] + [f"smp{i}" for i in range(6)]
@@ -223,7 +235,7 @@ def oor():
 
 def main(argv):
     benches = {"oor": oor, "function": function, "settling": settling, "vdda_ripple": vdda_ripple,
-               "vdda_ripple_floor": vdda_ripple_floor, "vddd_ripple": vddd_ripple}
+               "vddd_ripple": vddd_ripple}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m quillo.post {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

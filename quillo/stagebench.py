@@ -178,12 +178,26 @@ class Stage:
         self.session.command(f"alter @vpace_on[pwl] = [ {pwl(self.pace_points(), 1, 0)} ]")
         self.session.command(f"alter vpace_shift dc = {self.shift}")
 
-    def start_sine(self, index):
-        # the sine starts at a zero crossing, as the track phase's inputs change, and its conversions are
-        # left without pacing because their residues need no timed edge
+    def start_sine(self, index, phase=0.0):
+        # the sine starts at phase (degrees, 0 a zero crossing) as the track phase's inputs change, and its
+        # conversions are left without pacing because their residues need no timed edge
         begin = index * PERIOD + TRACK_CHANGE
-        self.session.command(f"alter @vsinep[sin] = [ 0 {VREF / 2} 47.3meg {number(begin)} ]")
-        self.session.command(f"alter @vsinen[sin] = [ 0 {-VREF / 2} 47.3meg {number(begin)} ]")
+        self.session.command(f"alter @vsinep[sin] = [ 0 {VREF / 2} 47.3meg {number(begin)} 0 {phase:.6f} ]")
+        self.session.command(f"alter @vsinen[sin] = [ 0 {-VREF / 2} 47.3meg {number(begin)} 0 {phase:.6f} ]")
+
+    def restart(self, conversions, options):
+        """Start over from the operating point with the given options, an empty plan and the sine off.
+
+        A paused transient keeps the options that it started with, so a part of the run that needs no
+        timed edge gets a transient of its own.
+        """
+        self.session.command(f"option {options}")
+        self.plan, self.codes, self.windows = {}, {}, {}
+        self.stop = conversions * PERIOD + 1e-9
+        self.started = False
+        self.shift = 0
+        self.session.command("alter @vsinep[sin] = [ 0 0 47.3meg ]")
+        self.session.command("alter @vsinen[sin] = [ 0 0 47.3meg ]")
 
     # simulation
 
@@ -435,31 +449,73 @@ def skew_bench():
 
 
 SINE_CONVERSIONS = 100
+# The floor of the residue peak: after the hundred, one conversion on the restarted sine and then the
+# conversion that set the peak once more, at the same phase of the sine. Its time points differ from the
+# first time, and so does the conversion before it, so the floor bounds the time step's error and the
+# stage's memory of one conversion together.
+REPEAT = 2
+OMEGA = 2 * math.pi * 47.3e6
+
+
+def repeat_phase(offset):
+    """Phase in degrees for a sine restarted at a conversion's track change, so that the conversion after it
+    samples where the first sine, started offset conversions before the peak's, sampled the peak.
+
+    The first sine is at OMEGA (offset PERIOD + s) at the peak's sample, s after its track change; the
+    restarted one at OMEGA (PERIOD + s) + theta one conversion on, so theta = OMEGA (offset - 1) PERIOD.
+    """
+    if offset < 0:
+        raise MeasurementError(f"the peak lies {-offset} conversions before the sine")
+    return math.degrees(OMEGA * (offset - 1) * PERIOD) % 360.0
+
+
+# the sine's conversions time no edge, so they run at the default truncation and charge tolerances
+SINE_OPTIONS = "trtol=7 chgtol=1e-14"
 
 
 def convert_bench():
-    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS)
+    stage = Stage("convert", FIRST_TRIM)
     log_file, log = open_log(stage.folder)
     try:
         picked = pick_code(stage, log)
-        first = picked["next"]
-        for index in range(first, first + SINE_CONVERSIONS):
+
+        # settling conversions at the code, the hundred and the repeat of the peak
+        first = conversion.SETTLING
+        end = first + SINE_CONVERSIONS
+        stage.restart(end + REPEAT, SINE_OPTIONS)
+        for index in range(end + REPEAT):
             stage.codes[index] = picked["code"]
-            stage.plan[index] = ("sine",)
+            stage.plan[index] = ("dc", 0.0) if index < first else ("sine",)
         stage.start_sine(first)
-        time, waves = stage.run_until((first + SINE_CONVERSIONS) * PERIOD + PAUSE)
+        time, waves = stage.run_until(end * PERIOD + PAUSE)
         record = Record(time, waves, stage.vddd)
+        record.complete(end - 1)
+        peak = first + int(np.argmax(np.abs(record.found["residue"][first:end])))
+        stage.start_sine(end, repeat_phase(peak - first))
+        time, waves = stage.run_until((end + REPEAT) * PERIOD + PAUSE)
+        record = Record(time, waves, stage.vddd)
+        record.complete(end + 1)
+        again = record.found
+        inputs = (again["vin"][peak], again["vin"][end + 1])
+        log(f"peak at conversion {peak}: input {inputs[0] * 1e3:+.3f} mV, residue {again['residue'][peak] * 1e3:+.3f} mV; "
+            f"repeated at {end + 1}: input {inputs[1] * 1e3:+.3f} mV, residue {again['residue'][end + 1] * 1e3:+.3f} mV")
     finally:
         stage.close()
         log_file.close()
 
-    found = {key: value[first:first + SINE_CONVERSIONS] for key, value in record.found.items()}
+    found = {key: value[first:end] for key, value in again.items()}
     if found["sample"].size != SINE_CONVERSIONS:
         raise MeasurementError(f"{found['sample'].size} sine conversions instead of {SINE_CONVERSIONS}")
     draw(found, os.path.join(stage.folder, "convert.png"))
     print_code(picked)
     print(f"conversions = {found['sample'].size}")
-    print(f"residue_peak_v = {np.max(np.abs(found['residue'])):.5f}")
+    residue_peak = float(np.max(np.abs(found["residue"])))
+    print(f"residue_peak_v = {residue_peak:.5f}")
+    if abs(inputs[1] - inputs[0]) > 1e-3:
+        raise MeasurementError(f"the repeat sampled {inputs[1] * 1e3:.3f} mV against {inputs[0] * 1e3:.3f} mV")
+    floor = abs(abs(again["residue"][end + 1]) - residue_peak)
+    print(f"residue_floor_mv = {floor * 1e3:.4f}")
+    print_floor_share("residue_floor_share", floor, residue_peak, spec_limit("residue_after_trim", "max"))
     print(f"cpu_minutes = {child_minutes():.2f}")
 
 

@@ -89,20 +89,21 @@ def test_spec_limit_reads_the_locked_row_and_fails_when_absent(tmp_path):
 
 
 def ripple_runs(sine_change, dc_levels):
-    """Input-referred residues of the two vdda_ripple runs, the sine case first and then three dc cases."""
-    first = post.conversion.SETTLING
-    without = np.zeros(post.REFERENCE_CONVERSIONS)
-    without[first:] = 0.3 * np.sin(np.arange(6))
-    with_ripple = np.zeros(post.RIPPLE_CONVERSIONS)
-    with_ripple[first:first + 6] = without[first:] + sine_change
-    with_ripple[first + 6:] = np.concatenate(dc_levels)
-    return with_ripple, without
+    """Input-referred residues of the three vdda_ripple runs: the sine's with and without ripple, and the dc run."""
+    without = np.full(post.SINE_RUN, 0.3)
+    without[post.SINE_CASE] = 1e-3 * np.sin(np.arange(5))
+    with_ripple = without.copy()
+    with_ripple[post.SINE_CASE] += sine_change
+    dc = np.full(post.DC_RUN, -0.1)
+    dc[post.DC_SETTLING:] = np.concatenate(dc_levels)
+    return with_ripple, without, dc
 
 
 def test_ripple_figures_read_each_case_against_its_own_reference():
-    sine = np.array([0, 40e-6, -20e-6, 0, 10e-6, 0])
+    sine = np.array([0, 40e-6, -20e-6, 0, 10e-6])
     dc = [np.full(5, -0.2) + np.array([0, 5e-6, 0, 0, 0]), np.full(5, 0.01), np.full(5, 0.2) + np.array([0, 0, -7e-6, 0, 0])]
     figures = post.ripple_figures(*ripple_runs(sine, dc))
+    # the sine's own movement and the settling conversions, far from the cases' levels, are left out
     assert figures["sine"] == pytest.approx(60e-6, abs=1e-12)
     assert figures["dc_low"] == pytest.approx(5e-6, abs=1e-12)
     assert figures["dc_mid"] == pytest.approx(0.0, abs=1e-12)
@@ -110,20 +111,28 @@ def test_ripple_figures_read_each_case_against_its_own_reference():
 
 
 def test_ripple_figures_pick_the_worst_case_in_both_orders():
-    quiet = np.zeros(6)
+    quiet = np.zeros(5)
     for loud, calm in ((30e-6, 10e-6), (10e-6, 30e-6)):
         dc = [np.array([0, loud, 0, 0, 0]), np.zeros(5), np.array([0, 0, calm, 0, 0])]
         name, worst = post.worst_case(post.ripple_figures(*ripple_runs(quiet, dc)))
         assert worst == pytest.approx(30e-6, abs=1e-12)
         assert name == ("dc_low" if loud > calm else "dc_high")
+    for loud, calm in ((30e-6, 10e-6), (10e-6, 30e-6)):
+        sine = np.array([0, loud, 0, 0, 0])
+        dc = [np.array([0, calm, 0, 0, 0]), np.zeros(5), np.zeros(5)]
+        name, worst = post.worst_case(post.ripple_figures(*ripple_runs(sine, dc)))
+        assert worst == pytest.approx(30e-6, abs=1e-12)
+        assert name == ("sine" if loud > calm else "dc_low")
 
 
 def test_ripple_figures_fail_on_a_short_or_garbled_run():
-    with_ripple, without = ripple_runs(np.zeros(6), [np.zeros(5)] * 3)
+    with_ripple, without, dc = ripple_runs(np.zeros(5), [np.zeros(5)] * 3)
     with pytest.raises(MeasurementError):
-        post.ripple_figures(with_ripple[:-1], without)
+        post.ripple_figures(with_ripple[:-1], without, dc)
     with pytest.raises(MeasurementError):
-        post.ripple_figures(with_ripple, without[:-2])
+        post.ripple_figures(with_ripple, without[:-2], dc)
+    with pytest.raises(MeasurementError):
+        post.ripple_figures(with_ripple, without, dc[:-1])
     without[4] = np.nan
     with pytest.raises(MeasurementError):
-        post.ripple_figures(with_ripple, without)
+        post.ripple_figures(with_ripple, without, dc)

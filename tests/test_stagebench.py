@@ -115,3 +115,20 @@ def test_pace_windows_end_after_the_latest_edge_in_either_order():
         assert windows[0] == pytest.approx((stagebench.PACE_LEAD, 1.67e-9 + stagebench.PACE_TAIL))
         assert windows[1] == pytest.approx((3.25e-9 - stagebench.LATCH_LEAD, 3.25e-9 + stagebench.LATCH_TAIL))
         assert windows[0][0] < 0 < windows[0][1] < windows[1][0]
+
+
+def test_repeat_phase_puts_the_repeat_on_the_peak_phase():
+    # one conversion after the restart is 4.73 periods of the sine on, so 0.73 of a turn
+    assert stagebench.repeat_phase(1) == pytest.approx(0.0, abs=1e-9)
+    assert stagebench.repeat_phase(2) == pytest.approx(262.8, abs=1e-6)
+    assert stagebench.repeat_phase(0) == pytest.approx(97.2, abs=1e-6)
+    # the two sines agree at their conversions' samples, wherever the sample lies in the period
+    for offset in (1, 5, 37, 99):
+        theta = np.radians(stagebench.repeat_phase(offset))
+        for after in (51.4e-9, 49e-9, 60e-9):
+            first = stagebench.OMEGA * (offset * PERIOD + after - stagebench.TRACK_CHANGE)
+            again = stagebench.OMEGA * (PERIOD + after - stagebench.TRACK_CHANGE) + theta
+            assert np.sin(first) == pytest.approx(np.sin(again), abs=1e-9)
+            assert np.cos(first) == pytest.approx(np.cos(again), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        stagebench.repeat_phase(-1)

@@ -53,12 +53,11 @@ judges, while the common-mode feedback settles.
 | `settling` | `settling`, `settling_floor_share` | Worst residue steps, converted with the normal and a four-times-longer amplify phase; a third run with one breakpoint moved by half a step gives the floor |
 | `delay` | `delay_monotonic`, `delay_step`, `delay_range`, `tap_after_sample`, `mdac_instant_spread`, `delay_floor`, `mdac_instant_spread_floor` | Clock generator and delay line with estimated comparator loads, code stepped each period; a second pass with the pacing tone moved by half a period gives the floors |
 | `vddd_ripple` | `digital_ripple`, `digital_ripple_floor`, `digital_ripple_floor_share` | 50 mVpp at 1.3 MHz on `vddd` at code 63, judged on five sampling edges that meet the ripple from crest to trough, against the same run without it; a third run without ripple, its pacing tone moved by half a period, gives the floor |
-| `vdda_ripple` | `analog_ripple`, `analog_ripple_mismatch` | 20 mVpp at 1 MHz on `vdda`, three DC inputs and a full-scale 47.3 MHz sine |
-| `vdda_ripple_floor` | `analog_ripple_floor` | The sine case of `vdda_ripple` twice without ripple, the pacing tone moved by half a period, at the corners only |
+| `vdda_ripple` | `analog_ripple`, `analog_ripple_mismatch`, `analog_ripple_floor`, `analog_ripple_floor_share` | 20 mVpp at 1 MHz on `vdda`. Five conversions sample a full-scale 47.3 MHz sine at its rising zero crossing, where its slope is steepest, against the same run without ripple, at `reltol=2e-4` with the pacing tone. Three DC inputs of five conversions each are read on their own at the default tolerances. At the corners a third run on the sine without ripple, its tone moved by half a period, gives the floor |
+| `convert` | `residue_after_trim`, `residue_floor_share`, `model_agreement` | Picks the trim code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine in the same ngspice process, and repeats the conversion that set the peak at the same phase of the sine for the floor |
 | `oor` | `oor_events` | Full-scale 47.3 MHz sine at codes 0 and 63; each qualified out-of-range output against the residue and code of its conversion |
 | `loop` | `opamp_dm_stability`, `opamp_cm_stability`, `opamp_reset_stability` | `.ac` loop gains of the op-amp with the MDAC around it |
 | `startup` | `startup` | Bias reference and clocked op-amp after supply ramps of 100 ns and 10 us from 0 V |
-| `convert` | `residue_after_trim`, `model_agreement` | Picks the trim code from the transistors, then converts 100 samples of the full-scale 47.3 MHz sine in the same ngspice process |
 | `skew` | `skew_after_trim`, `skew_after_trim_mismatch`, `aligned_code`, `aligned_code_typical`, `skew_floor`, `skew_floor_share` | Picks the trim code as `convert` does, then measures the six comparators' skew at it from one triple of ramps |
 
 Every bench that times an edge or reads a moving sample includes `benches/pace.inc`. It forces steps of

@@ -730,3 +730,14 @@ front end's time constant over the input range. The shared triple holds every co
 and reads its worst skew 3 ps low at slow, while at tt and fast the two agree within 1.0 ps. The bench keeps the shared triple for now,
 and its figures at slow and in mismatch samples are not trusted until each comparator is measured at its
 own threshold.
+
+## Sine case read on its own run (analog_ripple)
+
+To spare the run without ripple, the sine was locked so that every conversion sampled its rising zero
+crossing, and the sine case was read as the spread of its own input-referred residues, as the DC cases
+are. With no ripple at all, the locked conversions 1 to 12 drifted from -0.80 to +0.10 mV input-referred,
+0.68 mVpp over conversions 3 to 8 (scratch deck at tt, 1 us operating-point transient, `reltol=2e-4`,
+tree of commit fcd41a8, schematic). The clock path is still settling some 5 ps/us after its operating
+point, and at the sine's slope of 0.148 V/ns that drift alone is three times the 0.2 mVpp limit. The run
+without ripple stays. Against it the same locked conversions read 0.042 mVpp with 20 mVpp of ripple at
+tt (same deck).
