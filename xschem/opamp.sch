@@ -828,7 +828,7 @@ C {devices/lab_pin.sym} 740 770 0 1 {name=l188 sig_type=std_logic lab=low}
 C {devices/lab_pin.sym} 740 740 0 1 {name=l189 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 980 740 0 0 {name=Msgp
 W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -840,14 +840,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1000 710 0 1 {name=l190 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1000 710 0 1 {name=l190 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 960 740 0 0 {name=l191 sig_type=std_logic lab=low}
-C {devices/lab_pin.sym} 1000 770 0 1 {name=l192 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1000 770 0 1 {name=l192 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1000 740 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {lift the gates to vcm in phi2, when they float} 950 785 0 0 0.2 0.2 {layer=4}
+T {hold the common-mode control at pbias, its working point, so that M8 lifts the outputs. the floating gates carry the residue in phi2 and are left alone. L=0.5 keeps the leakage off the floating node at fast} 950 785 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 740 0 0 {name=Msgn
 W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -859,9 +859,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 710 0 1 {name=l194 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1260 710 0 1 {name=l194 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1220 740 0 0 {name=l195 sig_type=std_logic lab=low}
-C {devices/lab_pin.sym} 1260 770 0 1 {name=l196 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1260 770 0 1 {name=l196 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1260 740 0 1 {name=l197 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 740 0 0 {name=Msxp
 W=1
