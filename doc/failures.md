@@ -730,3 +730,74 @@ front end's time constant over the input range. The shared triple holds every co
 and reads its worst skew 3 ps low at slow, while at tt and fast the two agree within 1.0 ps. The bench keeps the shared triple for now,
 and its figures at slow and in mismatch samples are not trusted until each comparator is measured at its
 own threshold.
+
+## Residue errors in the first conversions under mismatch (skew, tt sample 5)
+
+Half of skew's mismatch samples stopped in the code pick on implausible gain errors from its DC conversions,
+which are the second and third after the operating point. A scratch deck of the whole stage on
+`benches/stage.inc` reproduces it at code 32 with DC inputs of 0, -40, +40 and 0 mV in four conversions from
+the operating point. The residues below are read 0.5 ns before each rising edge of `clk` (tt, seed 5 with
+mismatch and the same deck without, schematic).
+
+| Conversion | Input | Ideal | Sample 5, commit fcd41a8 | No mismatch, fcd41a8 | Sample 5, commit 45f9c96 | No mismatch, 45f9c96 |
+|---|---|---|---|---|---|---|
+| 0 | 0 mV | 0 mV | +36.8 mV | 0.0 mV | +16.5 mV | 0.0 mV |
+| 1 | -40 mV | -160 mV | -69.6 mV | -159.5 mV | -158.4 mV | -159.6 mV |
+| 2 | +40 mV | +160 mV | +151.3 mV | +159.3 mV | +161.1 mV | +159.7 mV |
+| 3 | 0 mV | 0 mV | +1.35 mV | +0.01 mV | +1.40 mV | +0.01 mV |
+| Gain from 1 and 2 | | 4 | 2.761 | 3.984 | 3.993 | 3.991 |
+
+The switched-capacitor common-mode feedback has no DC path at `cmfb`, so the operating point leaves that
+node where the solver puts it, 1.00 V in sample 5 and 1.11 V without mismatch, against about 0.60 V
+(`pbias`) in operation. M8 is then nearly off, the loads carry about half of the second stage's current, and
+the output common mode falls until the output-low detector trips at about 0.6 V. The detector turns M6
+off and the outputs rise, it releases, and the common mode falls again, because the refresh capacitors need
+about three periods to bring `cmfb` down. Node `low` toggles between 0.04 and 1.4 V every 10 to 20 ns, in
+reset and in amplify alike. In the first three amplify phases of sample 5 it reaches 1.38, 1.41 and 0.95 V,
+and the output common mode ends them at 0.70, 0.57 and 0.60 V, against 0.84 V once settled.
+
+While `low` is high, Msgp and Msgn (2/0.15) tied the op-amp's gates to `vcm`. In `phi2` those gates float
+and hold the residue. Without mismatch the two pulls are equal and only move the common mode, so the nominal
+deck converts correctly although its detector fires as well (`low` up to 1.16 V). In a mismatch sample the
+small devices pull unequally, and the difference is integrated on the gates, so the residue rings with the
+detector and drifts.
+
+Msgp and Msgn now tie `cmfb` to `pbias` instead, with L = 0.5 um to keep their leakage off that floating
+node at fast. When the detector fires, M8 is set to its working point and the common-mode feedback restarts
+from there, and the gates are never touched. Msxp and Msxn still turn M6 off, which the latched state at
+ground needs. With this change `low` stays below 0.07 V from conversion 1 on, and the output common mode
+ends the amplify phases at 0.83, 0.87 and 0.89 V in sample 5. Conversion 0 of sample 5 still carries
++16.5 mV, because the operating point itself has the detector half on (`low` at 0.83 V, output common mode
+0.62 V). The first reset clears it, and skew converts that sample only to settle.
+
+Seeds 1 to 4 on the same deck at tt behave alike (schematic, commits fcd41a8 and 45f9c96). The gain is
+taken from conversions 1 and 2, and `low` is its peak in those two amplify phases.
+
+| Seed | Gain, fcd41a8 | Peak of `low`, fcd41a8 | Gain, 45f9c96 | Peak of `low`, 45f9c96 | Conversion 0, 45f9c96 |
+|---|---|---|---|---|---|
+| 1 | 3.719 | 0.98 V | 3.986 | 0.07 V | -4.98 mV |
+| 2 | 2.912 | 1.33 V | 3.986 | 0.06 V | +55.29 mV |
+| 3 | 3.747 | 1.31 V | 3.994 | 0.10 V | +7.99 mV |
+| 4 | 4.124 | 1.19 V | 3.992 | 0.06 V | -17.94 mV |
+| 5 | 2.761 | 1.41 V | 3.993 | 0.05 V | +16.50 mV |
+
+The op-amp's block and loop benches barely move (schematic). Each cell of the table gives the figure before
+and after the change. `opamp_settling` ran from its deck with a corner header for each corner on commits
+fcd41a8 and 45f9c96. `startup` ran with `signoff sim` on 45f9c96, and its earlier figures come from the run
+of commit c3911c8, whose op-amp, bias, MDAC and benches are those of fcd41a8.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `opamp_settling` settling time | 25.01 to 25.08 ns | 37.60 to 37.59 ns | 18.55 to 18.92 ns |
+| `opamp_settling` gain error | 0.188 to 0.181 % | 0.221 to 0.220 % | 0.138 to 0.114 % |
+| `opamp_settling` output common mode | 0.889 to 0.900 V | 0.886 to 0.893 V | 0.905 to 0.957 V |
+| `startup` output common mode, 0 failures | 0.908 V to 0.908 V | 0.904 V to 0.904 V | 0.906 V to 0.906 V |
+
+At fast the op-amp's output common mode now starts high in the block bench (1.53 V at 150 ns), and it
+is still at 0.956 V when the bench reads it at 550 ns. A 2 us run of the same deck settles it to 0.9053 V by
+1.55 us, as before the change, so the fast column is read during that approach. `signoff sim` of `loop` at tt
+gives 91.77° (differential), 103.41° (common mode) and 57.94° (reset) with a DC gain of 71.44 dB, against
+91.77°, 103.44° and 58.27° in the run of commit c3911c8.
+
+The skew bench itself, `function`, `convert` and `settling` were not run on this change, and no mismatch
+sample was checked at slow or fast.
