@@ -200,8 +200,11 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - The DC full-scale margin is 0.45 mV at tt, and no mismatch run had looked at it.
      - None in the plan.
      - ``make mismatch-margins`` on 10 samples, recorded in ``runs/``, not run yet. ``skew``'s 20 mismatch
-       samples in the ``.ci/run`` of commit c3911c8 show DC gain errors of up to 61 % in half of them, so
-       the stage fails under mismatch before its margins can be read (pending).
+       samples in the ``.ci/run`` of commit c3911c8 showed DC gain errors of up to 61 % in half of them.
+       The op-amp's start-up detector fired while the common-mode feedback settled and pulled the floating
+       gates unequally. It now holds the common-mode control at ``pbias`` (``doc/failures.md``), and in
+       ``signoff sim`` of ``skew`` at tt with 5 samples (commit 15a24a2, schematic) every sample passes the
+       code pick. Two of the five still skew beyond 40 ps (pending).
    * - F9
      - moderate
      - The out-of-range release was hand-written transistors in ``spice/core.spice``, which no block

@@ -185,20 +185,6 @@ class Stage:
         self.session.command(f"alter @vsinep[sin] = [ 0 {VREF / 2} 47.3meg {number(begin)} 0 {phase:.6f} ]")
         self.session.command(f"alter @vsinen[sin] = [ 0 {-VREF / 2} 47.3meg {number(begin)} 0 {phase:.6f} ]")
 
-    def restart(self, conversions, options):
-        """Start over from the operating point with the given options, an empty plan and the sine off.
-
-        A paused transient keeps the options that it started with, so a part of the run that needs no
-        timed edge gets a transient of its own.
-        """
-        self.session.command(f"option {options}")
-        self.plan, self.codes, self.windows = {}, {}, {}
-        self.stop = conversions * PERIOD + 1e-9
-        self.started = False
-        self.shift = 0
-        self.session.command("alter @vsinep[sin] = [ 0 0 47.3meg ]")
-        self.session.command("alter @vsinen[sin] = [ 0 0 47.3meg ]")
-
     # simulation
 
     def run_until(self, until):
@@ -469,23 +455,18 @@ def repeat_phase(offset):
     return math.degrees(OMEGA * (offset - 1) * PERIOD) % 360.0
 
 
-# the sine's conversions time no edge, so they run at the default truncation and charge tolerances
-SINE_OPTIONS = "trtol=7 chgtol=1e-14"
-
-
 def convert_bench():
-    stage = Stage("convert", FIRST_TRIM)
+    stage = Stage("convert", FIRST_TRIM + SINE_CONVERSIONS + REPEAT)
     log_file, log = open_log(stage.folder)
     try:
         picked = pick_code(stage, log)
 
-        # settling conversions at the code, the hundred and the repeat of the peak
-        first = conversion.SETTLING
+        # the hundred at the code, then the repeat of the peak
+        first = picked["next"]
         end = first + SINE_CONVERSIONS
-        stage.restart(end + REPEAT, SINE_OPTIONS)
-        for index in range(end + REPEAT):
+        for index in range(first, end + REPEAT):
             stage.codes[index] = picked["code"]
-            stage.plan[index] = ("dc", 0.0) if index < first else ("sine",)
+            stage.plan[index] = ("sine",)
         stage.start_sine(first)
         time, waves = stage.run_until(end * PERIOD + PAUSE)
         record = Record(time, waves, stage.vddd)
