@@ -811,3 +811,13 @@ tree of commit fcd41a8, schematic). The clock path is still settling some 5 ps/u
 point, and at the sine's slope of 0.148 V/ns that drift alone is three times the 0.2 mVpp limit. The run
 without ripple stays. Against it the same locked conversions read 0.042 mVpp with 20 mVpp of ripple at
 tt (same deck).
+
+## Convert's sine at the default tolerances (residue_after_trim)
+
+To save CPU time the hundred sine conversions of `convert` were moved into a transient of their own at the
+default `trtol=7` and `chgtol=1e-14`, after the code pick's transient at the pacing include's `trtol=1`. At tt
+the residue peak then read 0.49745 V against 0.49522 V in the pick's own transient, at the same phase of
+the sine and the same code 31 (`signoff sim signoff/quillo.toml convert --corner tt` on the trees of commits
+fcd41a8 and 85fe367, schematic). Repeating the peak's conversion after the hundred changed it by only
+0.44 mV, so the repeat bounds the time points' scatter but not a bias that both conversions share. The sine
+stays in the pick's transient at `trtol=1`, where its repeat gave 0.114 mV.
