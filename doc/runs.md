@@ -79,6 +79,22 @@ The code pick's triple at code 32 is centred on the comparators' first guess and
 instant it read 3.4 to 6.9 ps earlier than the centred triple did (at tt and slow). The trim code can
 therefore be one code from `aligned_code`, as at fast. The figures come from the centred triple.
 
+## Cost of a whole-stage transient
+
+A scratch deck of the whole stage at code 32 on a full-scale 47.3 MHz sine, run alone at tt with
+`.option klu` (tree of commit fcd41a8, schematic), spent 54 s before its first step: 40 s expanding the
+kit's device subcircuits for some 1500 transistors and 14 s parsing. The 1 us operating-point transient
+(`optran 0 0 0 10n 1u 0`) took 52 s, and every `tran` of a deck repeats it. The conversions cost 12.3 s each
+at the default tolerances, with 242 accepted and 223 rejected time points a conversion, most of them within
+5 ns of the edges of `clk`. A larger `itl4` left the rejections unchanged, `method=gear` and `trtol=3` cost 40 %
+more, and `.option bypass=1` cost 18 % less but moved the residues by up to 1.6 mV. With six such decks
+sharing the machine, the operating-point transient and five conversions took 102 s at the defaults, 203 s at
+`trtol=1`, which the pacing include sets, and 165 s at `reltol=2e-4`.
+
+An `option` command between two `tran` commands applies to the second, which then reads the same residues
+as a deck that sets the option from the start. An `option` command while a transient is paused has no
+effect on its resumed part.
+
 ## Crossed corners
 
 `make crossed-corners` runs each block's short bench of `benches/blocks/`, with `delay`, `loop` and `startup`, once
