@@ -174,10 +174,14 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - serious
      - A fresh CI run took 136 CPU-minutes of benches with ``skew`` and ``convert`` left out, and both
        as built would add some 220 more.
-     - ``convert`` and ``skew`` run in ``signoff/quillo.toml``. The whole-stage decks start from a short
-       transient operating point and take a 2 ns largest step outside their pacing windows. The pacing
-       tone that the floors need costs about twice the CPU time of a tran. ``skew`` paces only its timed
-       conversions and costs 7.06 to 7.53 CPU-minutes a corner run, so the budget is not met yet (pending).
+     - ``convert`` and ``skew`` run in ``signoff/quillo.toml``. The whole-stage decks take a 2 ns largest
+       step outside their pacing windows. ``vdda_ripple`` reads a locked sine against one run without
+       ripple and its DC cases at the default tolerances, and prints its floor at the corners only, and
+       ``vddd_ripple`` paces only its judged conversions. The ``.ci/run`` of commit a734e62 spent 623
+       minutes in the stage's benches against 808 in that of c3911c8, each run's from its first file to
+       its last with eight at once. A conversion costs some 12 s alone, every transient repeats a 52 s
+       operating-point transient, and the pacing tone's ``trtol=1`` about doubles a run
+       (``doc/runs.md``), so the budget is not met yet (pending).
      - The README records the CPU-minutes of each bench and of the whole run.
    * - F6
      - moderate

@@ -31,60 +31,63 @@ outside CI in `doc/runs.md`.
 ## Results
 
 Every figure below comes from the schematic of the stage, with estimated wire loads, from the whole
-`signoff run` of commit c3911c8 made by `.ci/run` on a fresh clone, unless its line names another run.
-The drawn core is checked on its own (below) and is not yet simulated inside the stage. That run ended
-SIGNOFF OPEN for the stage (30 of 38 spec items passed in 6801 s, its planted fault caught) and
-SIGNOFF OPEN for the core, and `.ci/run` exited 0. Every row that is not met stands on the pending
-list (`signoff/pending`) with its reason. Rows marked (project) are the project's own.
+`signoff run` of commit a734e62 made by `.ci/run` on a fresh clone, unless its line names another run. The
+drawn core is checked on its own (below) and is not yet simulated inside the stage. That run ended SIGNOFF
+OPEN for the stage (32 of 40 spec items passed in 4923 s, its planted fault caught) and SIGNOFF OPEN for
+the core, and `.ci/run` exited 0. Every row that is not met stands on the pending list (`signoff/pending`)
+with its reason. Rows marked (project) are the project's own.
 
 | Row | Limit | tt | slow | fast | |
 |---|---|---|---|---|---|
 | `function_typical`, `function_corners` | 0 gross errors | 0 | 0 | 0 | met |
 | `power` | ≤ 5 mW | 2.32 | | | met |
-| `switch_voltage` (project) | ≤ 1.95 V | 1.852 | 1.806 | 1.941 | met |
-| `settling` | ≤ 1 mV | 0.003 | 0.028 | 0.158 | met |
-| `settling_floor_share` (project) | ≤ 0.25 | 0.001 | 0.029 | 0.023 | met |
-| `digital_ripple` | ≤ 25 ps | 4.11 | 8.00 | 2.54 | met |
-| `digital_ripple_floor` (project) | ≤ 2 ps | 0.138 | 0.105 | 0.120 | met |
-| `digital_ripple_floor_share` (project) | ≤ 0.25 | 0.0066 | 0.0062 | 0.0053 | met |
-| `analog_ripple` | ≤ 0.2 mVpp | 0.062 | 0.107 | 0.039 | met |
-| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.043 to 0.060 | | | met |
-| `analog_ripple_floor` (project) | ≤ 0.05 mVpp | 0.0001 | 0.0018 | 0.0003 | met |
+| `switch_voltage` (project) | ≤ 1.95 V | 1.852 | 1.807 | 1.941 | met |
+| `settling` | ≤ 1 mV | 0.0012 | 0.0315 | 0.167 | met |
+| `settling_floor_share` (project) | ≤ 0.25 | 0.0025 | 0.028 | 0.196 | met |
+| `digital_ripple` | ≤ 25 ps | 4.12 | 7.97 | 2.60 | met |
+| `digital_ripple_floor` (project) | ≤ 2 ps | 0.047 | 0.587 | 0.172 | met |
+| `digital_ripple_floor_share` (project) | ≤ 0.25 | 0.0023 | 0.034 | 0.0077 | met |
+| `analog_ripple` | ≤ 0.2 mVpp | 0.044 | 0.106 | 0.123 (1) | met |
+| `analog_ripple_mismatch` | ≤ 0.2 mVpp, 8 samples | 0.042 to 0.1997 (1) | | | met |
+| `analog_ripple_floor` (project) | ≤ 0.05 mVpp | 0.0009 | 0.0021 | 0.0013 | met |
+| `analog_ripple_floor_share` (project) | ≤ 0.25 | 0.0057 | 0.022 | 0.017 | met |
 | `opamp_dm_stability` | ≥ 60° | 91.8 | 94.5 | 91.2 | met |
 | `opamp_cm_stability` | ≥ 45° | 103.4 | 103.0 | 103.8 | met |
-| `opamp_reset_stability` | ≥ 45° | 58.3 | 54.1 | 54.3 | met |
+| `opamp_reset_stability` | ≥ 45° | 57.9 | 53.9 | 54.4 | met |
 | `startup` | 0 blocks | 0 | 0 | 0 | met |
 | `oor_events` (project) | 0 conversions | 0 | 0 | 0 | met |
 | `delay_monotonic`, `delay_step`, `delay_range` | > 0, ≤ 20 ps, ≥ 800 ps | 15.73, 16.18, 1005 | 15.98, 17.29, 1050 | 14.32, 14.97, 927 | met |
 | `delay_floor`, `mdac_instant_spread_floor` (project) | ≤ 0.2 ps | 0.076, 0.017 | 0.102, 0.032 | 0.120, 0.016 | met |
 | `tap_after_sample` (project) | ≥ 0 ps | 305 | 419 | 244 | met |
 | `mdac_instant_spread` (project) | ≤ 2 ps | 0.38 | 0.57 | 0.38 | met |
-| `residue_after_trim` | ≤ 0.5 V | 0.49522 | 0.49462 | 0.49565 | met |
-| `skew_after_trim` | ≤ 40 ps | 2.68 | 14.28 (1) | 9.04 | met |
-| `skew_after_trim_mismatch` | ≤ 40 ps, 20 samples | 8.89 to 251.63, 10 give none (2) | | | pending |
-| `aligned_code` (project) | 16 to 47 | 31 | 33 | 36 | met |
+| `residue_after_trim` | ≤ 0.5 V | 0.49524 | 0.49451 | 0.49567 | met |
+| `residue_floor_share` (project) | ≤ 0.25 | 0.028 | 0.034 | 0.028 | met |
+| `skew_after_trim` | ≤ 40 ps | 2.99 | 13.09 (2) | 8.88 | met |
+| `skew_after_trim_mismatch` | ≤ 40 ps, 20 samples | 7.11 to 255.78, 3 beyond (3) | | | pending |
+| `aligned_code` (project) | 16 to 47 | 31 | 32 | 36 | met |
 | `aligned_code_typical` (project) | 28 to 36 | 31 | | | met |
-| `aligned_code_mismatch` (project) | 16 to 47, 20 samples | 6 to 63, 10 give none (2) | | | pending |
-| `skew_floor` (project) | ≤ 2 ps | 0.251 | 0.597 | 0.612 | met |
-| `skew_floor_share` (project) | ≤ 0.25 | 0.0067 | 0.0232 | 0.0198 | met |
+| `aligned_code_mismatch` (project) | 16 to 47, 20 samples | 6 to 63, 6 outside (3) | | | pending |
+| `skew_floor` (project) | ≤ 2 ps | 0.330 | 0.085 | 0.545 | met |
+| `skew_floor_share` (project) | ≤ 0.25 | 0.0089 | 0.0032 | 0.018 | met |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
-(1) `skew` reads all six comparators from one triple of ramps through zero input (`doc/runs.md`). At slow
-ramps through each comparator's own threshold gave 17.34 ps for comparator 0 in a scratch run on commit
-e76b05f (schematic), because the front ends sample later at the outer thresholds (pending, `skew-method`).
-(2) Under mismatch the stage does not hold its plan. Of the 20 samples of `skew`, 10 stop in the code pick
-on gain errors of -61 % to +30 % from its DC conversions (sample 5 gives residues of +3, -334 and +182 mV
-for 0, -40 and +40 mV at the same code), and of the other 10, six exceed 40 ps and their aligned codes
-range from 6 to 63. The cause is not found yet (`doc/failures.md`, pending).
+(1) The DC cases set these figures. At fast and in mismatch samples 2 to 8, single conversions of a DC case
+stand 0.06 to 0.2 mV from the other four of their case, most often the second conversion after the step to
+-0.4 V, while at tt and slow no conversion stands more than 0.003 mV off. The sine case reads 0.022 mVpp at
+fast and at most 0.052 mVpp in the samples. Whether the ripple, the input step or the op-amp's new start-up
+connection causes the outliers is not known, and the DC cases' floor is not measured (pending,
+`ripple-dc-step`). (2) At slow, ramps through each comparator's own threshold gave 17.34 ps for one
+comparator in a scratch run on commit e76b05f, against 14.28 ps from the shared triple then (pending,
+`skew-method`). (3) The op-amp's start-up detector no longer spoils the first conversions under mismatch
+(`doc/failures.md`), so every sample now passes the code pick, but the sampling instants still move by
+hundreds of picoseconds (pending).
 
-The numerical floor of `analog_ripple` is below a quarter of the row's margin at every corner: 0.0007, 0.019 and 0.002
-at tt, slow and fast, as the floor over 0.2 mVpp less the figure. Both analog-ripple decks run at
-`reltol=2e-4`, because at the default tolerance the floor at slow was 0.06 mVpp and the figure itself
-0.172 mVpp where it is now 0.107 (`doc/failures.md`). At full scale the residue's margin to ±Vref is 0.920 mV
-at tt, 0.937 mV at slow and 0.108 mV at fast, and the differential kick at the input pins at `phi1e`'s
-midpoint is 0.227, 0.270 and 0.190 mV against the plan's 0.3 mV (`function`). `convert` at tt gave code 31
-and a residue peak of 0.49522 V in 30.44 CPU-minutes, over the 20 minutes that the main job may take
-(`convert` in that run, schematic).
+At full scale the residue's margin to ±Vref is 0.918, 0.908 and 0.103 mV at tt, slow and fast, and the
+differential kick at the input pins at `phi1e`'s midpoint is 0.085, 0.258 and 0.189 mV (`function`). `convert`
+picked codes 31, 33 and 37, and took 29.0 CPU-minutes at tt by its own count, over the 20 minutes that the
+main job may take (pending). `settling` now takes steps of up to 2 ns outside the edges, where it took
+0.5 ns, and at fast its floor of 0.163 mV came near its figure of 0.167 mV, against 0.019 mV in the run of
+commit c3911c8. The row and its floor share are still met.
 
 The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC, LVS, extraction and its
 planted fault in `signoff run signoff/core.toml` in the same `.ci/run`. On its extracted layout the six
@@ -95,13 +98,12 @@ threshold in 3.07 ns at tt and 2.66 ns at fast, and at slow not before its latch
 4.9 ns after the fall of `clk` at code 32 at tt, against 0.85 to 1.85 ns in the plan (pending), because
 the core carries 18.7 pF of wiring on 0.41 mm².
 
-That run's stage benches took 808 minutes, each run's from its first file to its last with eight runs
-at once, and the core's two benches 26 more, against the 240 CPU-minutes that the whole run must stay
-within (pending): 289 in `vdda_ripple`'s 11 runs, 133 in `skew`'s 23, 103 in `convert`, 61 in
-`vddd_ripple`, 56 in `vdda_ripple_floor`, 55 in `delay`, 43 in `function`, 39 in `settling`, 27 in `oor`
-and 4 in `startup`. Its stage benches took 6801 s on eight cores. The tolerance that the analog-ripple
-floor needs raised those two benches from 250 to 345 minutes against the run of commit 786f1b4, `skew` costs 5.7 to 7.9 CPU-minutes a run by its own count, and
-`convert` 28.9 to 32.8.
+That run's stage benches took 623 minutes, each run's from its first file to its last with eight runs at
+once, and the core's 24 more, and `.ci/run` took 94 minutes on eight cores, against the 240 CPU-minutes that the whole run must stay within
+(pending): 222 in `vdda_ripple`'s 11 runs, 120 in `skew`'s 23, 99 in `convert`, 52 in `delay`, 43 in
+`vddd_ripple`, 35 in `function`, 25 in `settling`, 23 in `oor` and 4 in `startup`. The run of commit
+c3911c8 took 808 and 26. A whole-stage conversion costs some 12 s alone and some twice that with eight
+runs sharing the machine, and every transient repeats a 52 s operating-point transient (`doc/runs.md`).
 
 ## Set-up
 
