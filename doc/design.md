@@ -44,8 +44,9 @@ whose netlists `make netlists` writes from the xschem sources, and runs the benc
 corners (tt 1.8 V 27 °C; ss 1.71 V -40 °C with high passives; ff 1.89 V 85 °C with low passives), with
 fixed-seed mismatch where a row asks for it. Every whole-stage bench drives the stage through
 `benches/stage.inc` (50 ohm sources with 200 ps edges, the next stage's switch and 0.5 pF a side). Its
-operating point comes from a 1 us transient (`optran`), and it converts three samples before any that it
-judges, while the common-mode feedback settles.
+operating point comes from a 1 us transient (`optran`), 400 ns in the sine runs of `vdda_ripple`, whose run
+without ripple takes out the drift, and it converts three samples before any that it judges, while the
+common-mode feedback settles.
 
 | Bench | Rows | What it does |
 |---|---|---|
