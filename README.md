@@ -72,11 +72,10 @@ with its reason. Rows marked (project) are the project's own.
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |
 
 (1) The DC cases set these figures. At fast and in mismatch samples 2 to 8, single conversions of a DC case
-stand 0.06 to 0.2 mV from the other four of their case, most often the second conversion after the step to
--0.4 V, while at tt and slow no conversion stands more than 0.003 mV off. The sine case reads 0.022 mVpp at
-fast and at most 0.052 mVpp in the samples. Whether the ripple, the input step or the op-amp's new start-up
-connection causes the outliers is not known, and the DC cases' floor is not measured (pending,
-`ripple-dc-step`). (2) At slow, ramps through each comparator's own threshold gave 17.34 ps for one
+stand 0.06 to 0.2 mV from the other four of their case, while the sine case reads 0.022 mVpp at fast and at
+most 0.052 mVpp in the samples. The DC cases now run at the default tolerances, and rerun from sample 8's deck
+at `reltol=2e-4` they read at most 0.008 mVpp, so these outliers are the time step's error (pending,
+`ripple-dc-step`, `doc/failures.md`). (2) At slow, ramps through each comparator's own threshold gave 17.34 ps for one
 comparator in a scratch run on commit e76b05f, against 14.28 ps from the shared triple then (pending,
 `skew-method`). (3) The op-amp's start-up detector no longer spoils the first conversions under mismatch
 (`doc/failures.md`), so every sample now passes the code pick, but the sampling instants still move by

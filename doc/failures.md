@@ -821,3 +821,14 @@ the sine and the same code 31 (`signoff sim signoff/quillo.toml convert --corner
 fcd41a8 and 85fe367, schematic). Repeating the peak's conversion after the hundred changed it by only
 0.44 mV, so the repeat bounds the time points' scatter but not a bias that both conversions share. The sine
 stays in the pick's transient at `trtol=1`, where its repeat gave 0.114 mV.
+
+## DC cases of the analog-ripple bench at the default tolerances (analog_ripple)
+
+To save CPU time the DC cases of `vdda_ripple` moved into a transient of their own at the default tolerances.
+In the `.ci/run` of commit a734e62 single conversions of a case then stood 0.06 to 0.2 mV from the other
+four at fast and in mismatch samples 2 to 8, and set `analog_ripple` at fast (0.123 mVpp) and
+`analog_ripple_mismatch` (up to 0.1997 mVpp in sample 8). The same DC transient of sample 8, rerun from that
+run's deck (schematic), read 0.13, 0.009 and 0.20 mVpp for its three cases with ripple at the default
+tolerances as in CI, 0.010, 0.007 and 0.001 mVpp without ripple at the default tolerances, and 0.004,
+0.004 and 0.008 mVpp with ripple at `reltol=2e-4` and `trtol=1`. The outliers are the time step's error
+under the ripple, not the stage, so the DC cases need the sine's tolerances again, or a floor of their own.
