@@ -8,7 +8,7 @@ from quillo import conversion, stress
 from quillo.edges import crossings, peak_shift
 from quillo.ripple import input_referred_ripple, worst_case
 from quillo.skew import mdac_sample
-from quillo.waveform import MeasurementError, environment, load, value_at
+from quillo.waveform import MeasurementError, at_corner, environment, load, value_at
 
 VREF = 0.5
 LIMITS = "signoff/quillo.limits.toml"
@@ -105,11 +105,6 @@ def converted_run(name, count):
     return found
 
 
-def converted_pair(first, second, count):
-    """Two runs of one stimulus, each of which must have converted count samples."""
-    return converted_run(first, count), converted_run(second, count)
-
-
 def ripple_figures(with_ripple, without, dc):
     """Input-referred ripple of each case: the sine against its run without ripple, a dc case on its own.
 
@@ -149,7 +144,7 @@ def vdda_ripple():
     _, worst = worst_case(figures)
     print(f"ripple_mvpp = {worst * 1e3:.4f}")
     # the floor's second pass runs at the corners, not in mismatch samples
-    if not os.environ.get("SIGNOFF_SEED"):
+    if at_corner():
         shifted = sine_run("ripple_shifted.txt")
         floor = input_referred_ripple(shifted[SINE_CASE], without[SINE_CASE], gain=1.0)
         print(f"ripple_floor_mvpp = {floor * 1e3:.4f}")

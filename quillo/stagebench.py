@@ -11,7 +11,7 @@ from quillo.post import print_floor_share, spec_limit
 from quillo.skew import (aligned_code, centre, check_decisions, gain_error, held_instant, largest_change,
                          mdac_value, threshold_delays, worst)
 from quillo.spice import Session, stage_deck
-from quillo.waveform import MeasurementError, environment, load, value_at
+from quillo.waveform import MeasurementError, at_corner, environment, load, value_at
 
 VREF = 0.5
 PERIOD = 100e-9
@@ -392,7 +392,7 @@ def open_log(folder):
 
 def skew_bench():
     # the floor's second pass runs at the corners, not in mismatch samples, to halve their cost
-    nominal = not os.environ.get("SIGNOFF_SEED")
+    nominal = at_corner()
     passes = 2 if nominal else 1
     stage = Stage("skew", FIRST_TRIM + 3 * passes)
     log_file, log = open_log(stage.folder)
@@ -487,13 +487,13 @@ def convert_bench():
     found = {key: value[first:end] for key, value in again.items()}
     if found["sample"].size != SINE_CONVERSIONS:
         raise MeasurementError(f"{found['sample'].size} sine conversions instead of {SINE_CONVERSIONS}")
+    if abs(inputs[1] - inputs[0]) > 1e-3:
+        raise MeasurementError(f"the repeat sampled {inputs[1] * 1e3:.3f} mV against {inputs[0] * 1e3:.3f} mV")
     draw(found, os.path.join(stage.folder, "convert.png"))
     print_code(picked)
     print(f"conversions = {found['sample'].size}")
     residue_peak = float(np.max(np.abs(found["residue"])))
     print(f"residue_peak_v = {residue_peak:.5f}")
-    if abs(inputs[1] - inputs[0]) > 1e-3:
-        raise MeasurementError(f"the repeat sampled {inputs[1] * 1e3:.3f} mV against {inputs[0] * 1e3:.3f} mV")
     floor = abs(abs(again["residue"][end + 1]) - residue_peak)
     print(f"residue_floor_mv = {floor * 1e3:.4f}")
     print_floor_share("residue_floor_share", floor, residue_peak, spec_limit("residue_after_trim", "max"))

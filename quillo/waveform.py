@@ -49,3 +49,8 @@ def environment(name):
     if not value:
         raise MeasurementError(f"{name} is not set")
     return value
+
+
+def at_corner():
+    """True in a corner run, false in a mismatch sample, which signoff gives a seed."""
+    return not os.environ.get("SIGNOFF_SEED")

@@ -136,3 +136,12 @@ def test_ripple_figures_fail_on_a_short_or_garbled_run():
     without[4] = np.nan
     with pytest.raises(MeasurementError):
         post.ripple_figures(with_ripple, without, dc)
+
+
+def test_a_seed_marks_a_mismatch_sample(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert post.at_corner()
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert post.at_corner()
+    monkeypatch.setenv("SIGNOFF_SEED", "5")
+    assert not post.at_corner()
