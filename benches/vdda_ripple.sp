@@ -59,19 +59,18 @@ alter @vripple[sin] = [ 0 10m 1meg 0 0 161.5 ]
 tran 0.5n 805n 0 2n
 wrdata ripple_with.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 
-* The dc run, with ripple, at the default tolerances and without the tone: five settling conversions from
-* a 1 us operating-point transient, then -0.4 V, +0.02 V and +0.4 V for five conversions each. A dc case is
-* read on its own, so any drift is counted as ripple. The ripple's phase of 89.5 degrees puts each case's
-* five samples at -72 to +72 degrees about a zero crossing. Under ripple the default tolerances leave single
-* conversions 0.06 to 0.2 mV off at fast and in mismatch samples, which reltol=2e-4 and trtol=1 do not, so
-* these figures are high by the time step's error (doc/failures.md).
+* The dc run, with ripple and without the tone: five settling conversions from a 1 us operating-point
+* transient, then -0.4 V, +0.02 V and +0.4 V for five conversions each. A dc case is read on its own, so any
+* drift is counted as ripple. The ripple's phase of 89.5 degrees puts each case's five samples at -72 to +72
+* degrees about a zero crossing. A dc residue needs the sine's reltol=2e-4 but not its trtol=1, because no
+* edge moves it; at reltol=1e-3 single conversions under ripple stood up to 0.2 mV off (doc/failures.md).
 optran 0 0 0 10n 1u 0
 alter @vsine_on[pwl] = [ 0 0 1 0 ]
 alter @vpace_on[pwl] = [ 0 0 1 0 ]
 alter @vinp[pwl] = [ 0 0.9 502n 0.9 502.2n 0.7 1002n 0.7 1002.2n 0.91 1502n 0.91 1502.2n 1.1 ]
 alter @vinn[pwl] = [ 0 0.9 502n 0.9 502.2n 1.1 1002n 1.1 1002.2n 0.89 1502n 0.89 1502.2n 0.7 ]
 alter @vripple[sin] = [ 0 10m 1meg 0 0 89.5 ]
-option reltol=1e-3 trtol=7 chgtol=1e-14
+option reltol=2e-4 trtol=7 chgtol=1e-14
 tran 0.5n 2005n 0 2n
 wrdata ripple_dc.txt v(clk) v(vinp_s) v(vinn_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(loadp) v(loadn)
 echo "simulated = 1"
