@@ -834,8 +834,9 @@ tolerances as in CI, 0.010, 0.007 and 0.001 mVpp without ripple at the default t
 under the ripple, not the stage, so the DC cases need the sine's tolerances again, or a floor of their own.
 
 The DC transient now runs at `reltol=2e-4` with the default `trtol=7`, because a DC residue depends on no
-timed edge. Its three cases then read at most 0.0083 mVpp over tt and mismatch samples 1 to 7, and 0.0034 mVpp
-at fast, against 0.123 mVpp at fast and up to 0.1997 mVpp in the samples before (`signoff sim` of a scratch
+timed edge. Its three cases then read at most 0.0083 mVpp over tt and mismatch samples 1 to 7, 0.0157 mVpp in sample 8
+(0.008 at `trtol=1`) and 0.0034 mVpp at fast, against 0.123 mVpp at fast and up to 0.1997 mVpp in the
+samples before (`signoff sim` of a scratch
 configuration whose `vdda_ripple` deck holds the DC transient alone, tree of commit 6d1b717, schematic).
 The same deck at `reltol=1e-3` read 0.0041 mVpp at tt in 29630 Newton iterations, against 55022 at
 `reltol=2e-4`, so the DC transient costs about 1.9 times as much as before.
