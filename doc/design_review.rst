@@ -138,8 +138,8 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
        two undisturbed runs whose tones differ by half a period. The analog-ripple decks also set
        ``reltol=2e-4``, because at slow the sine case's floor was 0.06 mVpp at the default 1e-3 and
        0.023 mVpp at 5e-4 against 0.002 mVpp at 2e-4 (``doc/failures.md``). The sine case now samples
-       the sine at its zero crossing, where the slope is steepest, and its DC cases run at the default
-       tolerances in a transient of their own.
+       the sine at its zero crossing, where the slope is steepest, and its DC cases run in a transient of
+       their own at ``reltol=2e-4`` and the default ``trtol``, because no edge moves a DC residue.
      - ``vdda_ripple`` at the corners (project rows ``analog_ripple_floor``, at most 0.05 mVpp, and
        ``analog_ripple_floor_share``), ``convert`` (``residue_floor_share``, the peak's conversion
        repeated at the same phase of the sine),
@@ -176,7 +176,7 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
        as built would add some 220 more.
      - ``convert`` and ``skew`` run in ``signoff/quillo.toml``. The whole-stage decks take a 2 ns largest
        step outside their pacing windows. ``vdda_ripple`` reads a locked sine against one run without
-       ripple and its DC cases at the default tolerances, and prints its floor at the corners only, and
+       ripple and its DC cases without the pacing tone, and prints its floor at the corners only, and
        ``vddd_ripple`` paces only its judged conversions. The ``.ci/run`` of commit a734e62 spent 623
        minutes in the stage's benches against 808 in that of c3911c8, each run's from its first file to
        its last with eight at once. A conversion costs some 12 s alone, every transient repeats a 52 s
