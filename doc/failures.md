@@ -840,3 +840,22 @@ samples before (`signoff sim` of a scratch
 configuration whose `vdda_ripple` deck holds the DC transient alone, tree of commit 6d1b717, schematic).
 The same deck at `reltol=1e-3` read 0.0041 mVpp at tt in 29630 Newton iterations, against 55022 at
 `reltol=2e-4`, so the DC transient costs about 1.9 times as much as before.
+
+## Full-scale residue beyond Vref under mismatch (mismatch-margins)
+
+At full scale the residue stands about 0.9 mV inside ±Vref without mismatch, so any offset at the residue
+larger than that overloads the next stage. The first run of `function` on ten mismatch samples at tt (commit
+79a224d, schematic) gave margins of -3.448 to +0.722 mV, negative in nine samples, each with a gross error at
+an end step. The residue carried an offset of 2.1 mV (standard deviation), nearly constant over the
+staircase, so it was set before the gain. The op-amp's output difference at the end of reset, which holds
+its own offset, did not follow it (sample 10: -0.1 mV against a residue offset of +3.4 mV).
+
+The cause was the two top-plate switches (24/0.15 each), which end the MDAC's sample as `phi1e` falls. Each
+put about 12 fC of channel charge on its own top plate, and their mismatch in width, length and threshold
+left a difference of some 0.5 fC, about 0.5 mV at the input and 2 mV at the residue. One 12/0.15 switch between
+the two top plates now samples the difference, with the same 134 ohm between them, and its charge splits
+evenly between two equal sides. Two 2/0.15 switches hold the common mode at `vcmi`, and a 32/0.15 dummy
+keeps the load on `phi1e`, so the MDAC's instant does not move. On commit ac6d075 the margins are -0.371 to
++0.831 mV, negative in three samples, and the residue offset's spread is 0.86 mV. About a third of its
+variance follows the op-amp's offset at reset, carried at -0.38 times, and the rest is not yet traced.
+The margin without mismatch went from 0.918 to 0.879 mV (`doc/runs.md`).

@@ -3,6 +3,28 @@
 These runs are too long for CI, or were made once to answer a question, and are recorded in `runs/` with
 their output, failures too. Every figure comes from the schematic, with estimated wire loads.
 
+## Full-scale margin under mismatch
+
+`make mismatch-margins` runs `function` and `convert` at tt on ten mismatch samples. Its `function` half ran
+as `signoff sim -j 3 signoff/quillo.toml function --corner tt --samples 10` on commit 79a224d (schematic),
+before the MDAC's differential top-plate switch, and again with `-j 4` on commit ac6d075, after it, with the
+second run's output in `runs/mismatch-margins-function.txt`. The margin is the smallest distance of a residue
+from ±Vref over the 24-step staircase, whose end steps are full scale. The residue offset is the residue's
+error against 4 vin - D Vref at the step of +22 mV.
+
+| Figure | Commit 79a224d | Commit ac6d075 |
+|---|---|---|
+| Full-scale margin, no mismatch | 0.918 mV | 0.879 mV |
+| Full-scale margin, 10 samples | -3.448 to +0.722 mV | -0.371 to +0.831 mV |
+| Samples with a negative margin | 9 | 3 |
+| Samples with a gross error | 9 | 3 |
+| Residue offset, standard deviation over the samples | 2.1 mV | 0.86 mV |
+
+A sample's mismatch draw follows the order of the devices in the netlist, so the same sample number draws
+differently once the MDAC has two more devices, and only the spreads can be compared. After the change the
+residue offset follows -0.38 times the op-amp's output difference at the end of reset, with a correlation of
+-0.58, and 0.70 mV of its spread is left unexplained. The `convert` half has not run on either commit.
+
 ## MDAC under analog supply ripple
 
 `benches/blocks/mdac_ripple.sp` drives the MDAC and both bootstraps with the full-scale 47.3 MHz sine through
