@@ -14,6 +14,10 @@ vinn vinn_s 0 pwl(0 0.9000 300.0n 0.9000 300.2n 1.1450 400.0n 1.1450 400.2n 0.65
 vgrid grid 0 pwl(0 0 20n 0 20.5n 1m)
 rgrid grid 0 1meg
 
+* a settled residue needs reltol=2e-4, because at the default 1e-3 two runs whose time points differed read
+* up to 0.2 mV apart at fast
+.option reltol=2e-4
+
 .tran 0.5n 1005n 0 2n
 .control
 optran 0 0 0 10n 1u 0

@@ -859,3 +859,12 @@ keeps the load on `phi1e`, so the MDAC's instant does not move. On commit ac6d07
 +0.831 mV, negative in three samples, and the residue offset's spread is 0.86 mV. About a third of its
 variance follows the op-amp's offset at reset, carried at -0.38 times, and the rest is not yet traced.
 The margin without mismatch went from 0.918 to 0.879 mV (`doc/runs.md`).
+
+## Settling error at fast set by the time step (settling)
+
+With the MDAC's differential top-plate switch, `settling` read 0.2039 mV at fast with a floor of 0.1996 mV,
+a floor share of 0.2508 against 0.25 (`signoff sim` at tt, slow and fast on commit ac6d075, schematic). At
+the default `reltol=1e-3` the settled residue carries the Newton tolerance, so the figure at fast was mostly
+the time step's error. The deck now sets `reltol=2e-4`, as the analog-ripple decks do, and gives 0.0025,
+0.0133 and 0.0012 mV at tt, slow and fast with floors of 0.0037, 0.0002 and 0.0001 mV (same command on the
+changed deck). The fast run took 84797 Newton iterations against 47282 before.
