@@ -868,3 +868,32 @@ the default `reltol=1e-3` the settled residue carries the Newton tolerance, so t
 the time step's error. The deck now sets `reltol=2e-4`, as the analog-ripple decks do, and gives 0.0025,
 0.0133 and 0.0012 mV at tt, slow and fast with floors of 0.0037, 0.0002 and 0.0001 mV (same command on the
 changed deck). The fast run took 84797 Newton iterations against 47282 before.
+
+## Sampling instants spread under mismatch (skew_after_trim_mismatch)
+
+The delay line and the clock generator's `phi1e` replica each set their starving current with a bias loop
+whose mirror hung on one diode-connected 0.5/0.25 nfet (`MDIODE`) at about 0.3 V of overdrive. Its
+threshold mismatch, some 25 mV one sigma, moved each block's current by about 19 % a sigma, and the two
+blocks drew independently, so the sampling edge and `phi1e` moved in opposite directions. The 1/0.35
+reference and copy pfets (`MPSET`, `MPBN`) added some 18 mV each. In sample 1 at tt the delay line's
+`MDIODE` drew +69 mV, its starving current rose 42 % and its range fell to 703 ps, while the replica's drew
+-31 mV and `phi1e` came at 1877 ps.
+
+The mirror's nfets (`MDIODE`, `MSTARVE`, `MRSTARVE`, `MTAIL`) are now 1/1 units and the pfet reference, copy
+and detector load 4/1.4, about 4.5 mV one sigma each. The longer drains moved both edges earlier, `phi1e`
+by about 110 ps, so the delay line's fixed load `MCBASE` went from 17 to 12 units to keep code 32 on the
+MDAC at tt. `signoff sim signoff/quillo.toml delay --corner tt --samples 4` on commits 6d1b717 and 3967c13
+(schematic) gave:
+
+| Sample | Code 32 edge (ps) | `phi1e` (ps) | Range (ps) | Code 32 edge less `phi1e` (ps) |
+|---|---|---|---|---|
+| none | 1676.9 to 1577.6 | 1603.8 to 1494.3 | 1004.6 to 989.1 | 73 to 83 |
+| 1 | 1335.8 to 1522.9 | 1876.5 to 1514.8 | 703.2 to 927.0 | -541 to 8 |
+| 2 | 1710.2 to 1574.3 | 1515.0 to 1436.7 | 1038.6 to 987.8 | 195 to 138 |
+| 3 | 2100.7 to 1665.3 | 1690.2 to 1536.8 | 1359.0 to 1065.4 | 411 to 129 |
+| 4 | 1943.5 to 1601.5 | 1561.5 to 1469.8 | 1226.4 to 1008.9 | 382 to 132 |
+
+Over samples 1 to 12 of scratch decks made from those runs, the spread (one sigma) of the code-32 edge went
+from 211 to 35 ps, of `phi1e` from 242 to 36 ps and of the range from 180 to 33 ps. The delay rows hold at
+slow and fast (smallest step 14.59 and 14.70 ps, range 973.3 and 953.4 ps), and the delay floor at tt went
+from 0.076 to 0.113 ps.
