@@ -155,8 +155,11 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
        delayed at slow, so that they no longer latch on moving bottom plates. Whole-stage picks give
        aligned codes 31, 32 and 37 at tt, slow and fast (scratch runs on commit 17a86ee, schematic).
        ``skew`` gives aligned codes 31, 33 and 36 at tt, slow and fast (``runs/skew.txt``, commit
-       e76b05f, schematic). Of the two mismatch samples run so far the first aligns at code 63 and the
-       second gives no value, and the crossings are not measured yet (pending).
+       e76b05f, schematic). Under mismatch the delay line's and the replica's starving currents hung on
+       one 0.5/0.25 diode each, and aligned codes ran from 6 to 63. Their bias mirrors are now 1/1 and
+       4/1.4 units, and ``signoff sim`` of ``skew`` on commit e7e3e8f (schematic) gives aligned codes
+       31, 36 and 36 at tt, slow and fast and 23 to 36 on the 20 samples. The crossings are not measured
+       on this circuit (pending).
      - ``skew`` prints ``aligned_code``, held by the project rows ``aligned_code`` (16 to 47 at every
        corner), ``aligned_code_mismatch`` (16 to 47 on the 20 samples) and ``aligned_code_typical``
        (28 to 36 at tt) in ``signoff/quillo.toml``.
@@ -208,7 +211,12 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
        The op-amp's start-up detector fired while the common-mode feedback settled and pulled the floating
        gates unequally. It now holds the common-mode control at ``pbias`` (``doc/failures.md``), and in
        ``signoff sim`` of ``skew`` at tt with 5 samples (commit 15a24a2, schematic) every sample passes the
-       code pick. Two of the five still skew beyond 40 ps (pending).
+       code pick. With the long-channel bias mirrors of the delay line and the replica, ``skew`` gives
+       4.21 to 25.16 ps on its 20 samples (commit e7e3e8f, schematic). The ``function`` half of
+       ``make mismatch-margins`` ran on commits 79a224d and ac6d075 (``doc/runs.md``). Its full-scale
+       margins were -3.448 to +0.722 mV, from the top-plate switches' charge injection, and are -0.371 to
+       +0.831 mV with one differential top-plate switch, still negative in three samples (pending).
+       The ``convert`` half has not run.
    * - F9
      - moderate
      - The out-of-range release was hand-written transistors in ``spice/core.spice``, which no block
