@@ -205,8 +205,9 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
    * - F8
      - serious
      - The DC full-scale margin is 0.45 mV at tt, and no mismatch run had looked at it.
-     - None in the plan.
-     - ``make mismatch-margins`` on 10 samples, recorded in ``runs/``, not run yet. ``skew``'s 20 mismatch
+     - One differential top-plate switch in the MDAC, and long-channel bias mirrors in the delay line and
+       the ``phi1e`` replica.
+     - ``make mismatch-margins`` on 10 samples, recorded in ``runs/``. ``skew``'s 20 mismatch
        samples in the ``.ci/run`` of commit c3911c8 showed DC gain errors of up to 61 % in half of them.
        The op-amp's start-up detector fired while the common-mode feedback settled and pulled the floating
        gates unequally. It now holds the common-mode control at ``pbias`` (``doc/failures.md``), and in
