@@ -11,6 +11,14 @@ by the rising edge of `clk`, where the next stage samples it. The two out-of-ran
 residue at that edge, fire 2 ns later and report the previous conversion on `oor_hi` (while `d5 = 0`) and
 `oor_lo` (while `d0 = 1`).
 
+Two choices hold the stage's figures under mismatch. The MDAC's differential sample is held by one
+12/0.15 switch between the two top plates, whose channel charge splits evenly between equal sides, while
+two 2/0.15 switches hold the top plates' common mode at `vcmi` and a dummy keeps the load on `phi1e`.
+Separate switches on each top plate had left up to 3.4 mV of offset at the residue. The delay line and the
+`phi1e` replica in the clock generator each mirror their starving current from 1/1 nfet and 4/1.4 pfet
+units, about 3 % of current a sigma, so the sub-ADC's sampling edges and the MDAC's instant move together
+by tens of picoseconds rather than hundreds.
+
 | Port | Direction | Description |
 |---|---|---|
 | `vinp`, `vinn` | input | 1 Vpp differential full scale, common mode 0.9 V |
