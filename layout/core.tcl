@@ -150,6 +150,7 @@ proc make_unit {instance entry x y} {
     } else {
         dict set params nf 1
         dict set params viagt 100
+        dict set params botc 0
     }
     # each unit is made in a clear place, because Magic refuses a copy on top of an identical one
     global made
@@ -191,13 +192,16 @@ proc unit_terminals {entry dummy cx cy {draw 0} {flip 1} {index 0}} {
                     [list $bottom [expr {$cx + $flip * ($half_w + 134)}] $cy m4]]
     }
 
+    # drawn without its lower gate contact, a unit loses drop at its foot, so its gate sits drop / 2
+    # below the middle of its box
     lassign $nets drain gate source body
     set lift [expr {[mos_kind $model] eq "p" ? 9 : 0}]
+    set drop [expr {[mos_kind $model] eq "p" ? 70 : 62}]
+    set cy [expr {$cy - $drop / 2}]
     set sd_x [expr {$flip * ($half_l + 29)}]
     set side_x [expr {$flip * ($half_l + 115)}]
     set sd_y [expr {$cy + $half_w - 42}]
     set gate_y [expr {$cy + $half_w + 55 + $lift}]
-    set low_gate_y [expr {$cy - $half_w - 55 - $lift}]
     set ring_y [expr {$cy + $half_w + 157 + $lift}]
 
     if {$draw} {
@@ -207,14 +211,20 @@ proc unit_terminals {entry dummy cx cy {draw 0} {flip 1} {index 0}} {
         }
         rect metal1 $cx [expr {$gate_y - 26}] [expr {$cx + $side_x + $flip * 38}] [expr {$gate_y + 26}]
         rect metal1 [expr {$cx - $side_x - 38}] [expr {$ring_y - 32}] [expr {$cx - $side_x + 38}] [expr {$ring_y + 32}]
-
-        # the unused lower gate pad is too small alone
-        rect metal1 [expr {$cx - $flip * 29}] [expr {$low_gate_y - 23}] [expr {$cx + $side_x}] [expr {$low_gate_y + 23}]
     }
 
-    return [list \
-        [list $source [expr {$cx - $sd_x}] $sd_y m1] \
-        [list $drain [expr {$cx + $sd_x}] $sd_y m1] \
+    # a source and drain of one net are joined on metal 2 and reach their track on one stub
+    set ends [list [list $source [expr {$cx - $sd_x}] $sd_y m1]]
+    if {$drain eq $source} {
+        if {$draw} {
+            global via1
+            square via1 [expr {$cx + $sd_x}] $sd_y $via1
+            rect metal2 [expr {$cx - abs($sd_x) - 28}] [expr {$sd_y - 32}] [expr {$cx + abs($sd_x) + 28}] [expr {$sd_y + 32}]
+        }
+    } else {
+        lappend ends [list $drain [expr {$cx + $sd_x}] $sd_y m1]
+    }
+    return [list {*}$ends \
         [list $gate [expr {$cx + $side_x}] $gate_y m1] \
         [list $body [expr {$cx - $side_x}] $ring_y m1]]
 }
@@ -299,7 +309,7 @@ proc track_piece {span {axis ""}} {
 # Each net in shielded takes a track of its own above all others, between shields as well, and as long
 # as the longest of them there, carried on towards middle.
 # Returns the track count, the spans on their tracks, the raised nets and the shields.
-proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}} {shielded {}} {middle 0}} {
+proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}} {shielded {}} {middle 0} {first {}}} {
     set spans {}
     foreach terminal $terminals {
         lassign $terminal net x
@@ -357,7 +367,25 @@ proc channel_tracks {terminals column_of partner {axis ""} {shield_columns {}} {
             lappend list [list [list $net] [lindex $piece 0] $piece]
         }
     }
+    # nets in first take the lowest tracks, nearest their terminals, each with a free track above it
+    set lowest {}
+    foreach net $first {
+        set at [lsearch -exact -index 0 $list [list $net]]
+        if {$at < 0} { continue }
+        lappend lowest [list $net {*}[lindex $list $at 2]]
+        set list [lreplace $list $at $at]
+    }
     lassign [pack_tracks $list] tracks assigned
+    if {[llength $lowest]} {
+        set offset [expr {2 * [llength $lowest]}]
+        set assigned [lmap span $assigned {lreplace $span 1 1 [expr {[lindex $span 1] + $offset}]}]
+        set k 0
+        foreach span $lowest {
+            lappend assigned [linsert $span 1 $k]
+            incr k 2
+        }
+        incr tracks $offset
+    }
     set raised {}
     set shields {}
     if {[llength $close]} {
@@ -467,12 +495,40 @@ proc shielded_place {x taken blocked} {
     error "no room for a shielded column near $x"
 }
 
+# the net of a row whose units are all alike with their gates on one net in strapped, or ""
+proc row_strap {units dummy strapped} {
+    set shared ""
+    set size ""
+    foreach unit $units {
+        set entry [lindex $unit 1]
+        if {[kind [lindex $entry 1]] ni {n p}} { return "" }
+        set gate [lindex [unit_nets $entry $dummy] 1]
+        if {$gate ni $strapped || ($shared ne "" && $gate ne $shared)} { return "" }
+        set this [list [lindex $entry 1] {*}[unit_sizes $entry]]
+        if {$size ne "" && $this ne $size} { return "" }
+        set shared $gate
+        set size $this
+    }
+    return $shared
+}
+
+# terminals of a strapped row: the gates are joined on metal 1, so only the one nearest middle goes on
+proc strap_terminals {terminals net middle} {
+    set best ""
+    foreach terminal $terminals {
+        if {[lindex $terminal 0] ne $net} { continue }
+        if {$best eq "" || abs([lindex $terminal 1] - $middle) < abs([lindex $best 1] - $middle)} { set best $terminal }
+    }
+    set kept [lsearch -all -inline -exact -index 0 -not $terminals $net]
+    return [linsert $kept 0 $best]
+}
+
 # draws a cell from its table and rows: every row has a channel of m3 tracks above it, and a net
 # in more than one row, or a port, runs on an m4 column near its terminals (ports up to the top edge).
 # A row is {mirror TOKENS}, whose second half is the first one mirrored with partners swapped
 # (tokens starting with = keep their own name, for common-centroid groups), or {plain TOKENS}.
 # Rows are centred on one axis.
-proc draw_cell {cell table rows ports {partners {}} {dummy 0} {shielded {}}} {
+proc draw_cell {cell table rows ports {partners {}} {dummy 0} {shielded {}} {first {}} {strapped {}}} {
     global track_w track_pitch column_w column_pitch row_margin via1 via2 via3
     global cell_width cell_height port_x
     load $cell
@@ -564,14 +620,20 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0} {shielded {}}} {
     set rows_of {}
     set xs {}
     set k 0
+    set straps {}
     foreach units $shifted {
+        set strap [row_strap $units $dummy $strapped]
+        lappend straps $strap
+        set terminals {}
         foreach unit $units {
             lassign $unit instance entry cx height flip index
-            foreach terminal [unit_terminals $entry $dummy $cx 0 0 $flip $index] {
-                lassign $terminal net x
-                if {![dict exists $rows_of $net] || $k ni [dict get $rows_of $net]} { dict lappend rows_of $net $k }
-                dict lappend xs $net $x
-            }
+            lappend terminals {*}[unit_terminals $entry $dummy $cx 0 0 $flip $index]
+        }
+        if {$strap ne ""} { set terminals [strap_terminals $terminals $strap $axis] }
+        foreach terminal $terminals {
+            lassign $terminal net x
+            if {![dict exists $rows_of $net] || $k ni [dict get $rows_of $net]} { dict lappend rows_of $net $k }
+            dict lappend xs $net $x
         }
         incr k
     }
@@ -616,27 +678,38 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0} {shielded {}}} {
         }
     }
 
-    # rows up into place, channels over them
+    # rows up into place with their units' tops in line, so that every terminal lies close under
+    # its channel, and channels over them
     set y 0
     set parked 0
     set low {}
     set high {}
-    foreach units $shifted row $rows {
-        set top $y
+    foreach units $shifted row $rows strap $straps {
+        set tallest 0
+        foreach unit $units { set tallest [expr {max($tallest, [lindex $unit 3])}] }
+        set top [expr {$y + $tallest}]
         set terminals {}
         foreach unit $units {
             lassign $unit instance entry cx height flip index
-            if {$y != $parked} {
+            set foot [expr {$top - $height}]
+            if {$foot != $parked} {
                 select cell $instance
-                move n [expr {$y - $parked}]
+                move n [expr {$foot - $parked}]
                 select clear
             }
-            lappend terminals {*}[unit_terminals $entry $dummy $cx [expr {$y + $height / 2}] 1 $flip $index]
-            set top [expr {max($top, $y + $height)}]
+            lappend terminals {*}[unit_terminals $entry $dummy $cx [expr {$foot + $height / 2}] 1 $flip $index]
+        }
+        if {$strap ne ""} {
+            set gates [lsearch -all -inline -exact -index 0 $terminals $strap]
+            set xs_gate [lmap terminal $gates {lindex $terminal 1}]
+            set gate_y [lindex $gates 0 2]
+            rect metal1 [expr {[tcl::mathfunc::min {*}$xs_gate] - 40}] [expr {$gate_y - 26}] \
+                [expr {[tcl::mathfunc::max {*}$xs_gate] + 38}] [expr {$gate_y + 26}]
+            set terminals [strap_terminals $terminals $strap $axis]
         }
         set base [expr {$top + $row_margin}]
         set mirrored [expr {$symmetric && [lindex $row 0] eq "mirror" ? $axis : ""}]
-        lassign [channel_tracks $terminals $column_of $partner $mirrored $shield_columns $shielded $axis] tracks spans raised shields
+        lassign [channel_tracks $terminals $column_of $partner $mirrored $shield_columns $shielded $axis $first] tracks spans raised shields
 
         set track_y {}
         foreach span $spans {
@@ -774,11 +847,19 @@ foreach unit {0 1 2 3 4 5 6 7} {
     foreach element {1 2 3 4 5 6 7} { lappend delay_line_loads CM${element}_$unit }
 }
 lappend delay_line_loads CBASE
+
+# the starved stage and its buffers in the top row, in signal order, right above the load array,
+# so that x, y and y1 stay inside one or two channels and the ports in and out leave at once
+set delay_line_stage {STARVE SW NIN PIN PRE DET LOAD PY1 NY1 NY2 PY2 POUT NOUT}
+set delay_line_wide {DECAP PDECAP}
 set delay_line_rows [concat \
-    [split_rows $delay_line [concat [pick $delay_line nfet_01v8] [pick $delay_line nfet_01v8_lvt {CL* CM* CBASE}]] 48] \
-    [split_rows $delay_line [pick $delay_line {pfet_01v8 pfet_01v8_lvt}] 48] \
-    [split_rows $delay_line $delay_line_loads 37] \
-    [list [list plain [pick $delay_line res_high_po_0p69]]]]
+    [list [list plain [concat [pick $delay_line res_high_po_0p69] $delay_line_wide]]] \
+    [split_rows $delay_line [concat [pick $delay_line nfet_01v8 $delay_line_stage] \
+        [pick $delay_line nfet_01v8_lvt [concat {CL* CM* CBASE} $delay_line_stage $delay_line_wide]]] 48] \
+    [split_rows $delay_line [pick $delay_line {pfet_01v8 pfet_01v8_lvt} [concat $delay_line_stage $delay_line_wide]] 48] \
+    [split_rows $delay_line $delay_line_loads 40] \
+    [list [list plain $delay_line_stage]]]
+set delay_line_first {y x y1 y2 inb}
 set delay_line_ports {in out c0 c1 c2 c3 c4 c5 vddd vss}
 
 # clock generator
@@ -957,7 +1038,7 @@ proc draw_core {} {
 
 draw_cell comparator $comparator $comparator_rows $comparator_ports $comparator_pairs
 write_cell comparator
-draw_cell delay_line $delay_line $delay_line_rows $delay_line_ports
+draw_cell delay_line $delay_line $delay_line_rows $delay_line_ports {} 0 {} $delay_line_first x
 write_cell delay_line
 draw_cell clock_gen $clock_gen $clock_gen_rows $clock_gen_ports {} 0 $tree_nets
 write_cell clock_gen
