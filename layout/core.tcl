@@ -824,12 +824,12 @@ set comparator [read_table comparator {
 # pair and the sampling pair are common-centroid as quads across two rows, and the logic row comes last,
 # above every top-plate track
 set comparator_rows {
-    {mirror {NSRQa NSRQb NBP2 NBP1 BPT BPI TP TAIL:1 LNP INP:2}}
-    {mirror {PSRQa PSRQb PBP2 PBP1 CKP ROP RXP LPP INN:2}}
+    {mirror {NSRQBa NSRQBb NBP2 NBP1 BPT BPI TP TAIL:1 LNP INP:2}}
+    {mirror {PSRQBa PSRQBb PBP2 PBP1 CKP ROP RXP LPP INN:2}}
     {mirror {BPTP BPIP CSP:1}}
     {mirror {CSN:1}}
-    {plain {NIONa NIONb NIONI NTONa NTONb NTONI NLD1 NLD2 NLCNa NLCNb NLC2
-            PIONa PIONb PIONI PTONa PTONb PTONI PLD1 PLD2 PLCNa PLCNb PLC2}}
+    {plain {NIONa NIONb PIONa PIONb PIONI NIONI NTONa NTONb PTONa PTONb PTONI NTONI
+            NLD1 PLD1 PLD2 NLD2 NLCNa NLCNb PLCNa PLCNb PLC2 NLC2}}
 }
 set comparator_pairs {
     BPI BNI BPIP BNIP BPT BNT BPTP BNTP CSP CSN CKP CKN INP INN LNP LNN LPP LPN RXP RXN ROP RON
@@ -868,11 +868,16 @@ set clock_gen [read_table clock_gen {
     NXSL4 2 PXSL4 3 RT 3 TDECAP 2 PTR 2 RD1 3 RD2 3 RSET 3 RTAIL 3 RC1 15 RC2 3
 }]
 
+
+# the trunk and leaf drivers of the sampling tree in the top row, next to the ports, each leaf's nfet
+# as far from its pfet as every other leaf's
+set clock_gen_tree {NL0 NL1 NL2 PL0 PL1 PL2 NTR PTR NL6 PL6 PL3 PL4 PL5 NL3 NL4 NL5}
 set clock_gen_rows [concat \
-    [split_rows $clock_gen [pick $clock_gen nfet_01v8] 48] \
-    [split_rows $clock_gen [pick $clock_gen {pfet_01v8 pfet_01v8_lvt}] 48] \
+    [split_rows $clock_gen [pick $clock_gen nfet_01v8 $clock_gen_tree] 48] \
+    [split_rows $clock_gen [pick $clock_gen {pfet_01v8 pfet_01v8_lvt} $clock_gen_tree] 48] \
     [split_rows $clock_gen [pick $clock_gen nfet_01v8_lvt] 48] \
-    [list [list plain [concat [pick $clock_gen cap_mim] [pick $clock_gen res_high_po_0p69]]]]]
+    [list [list plain [concat [pick $clock_gen cap_mim] [pick $clock_gen res_high_po_0p69]]]] \
+    [list [list plain $clock_gen_tree]]]
 set clock_gen_ports {clk dl_in dl_out phi1e phi1 phi2 smp0 smp1 smp2 smp3 smp4 smp5 sub_tap sub_lat
     oor_smp oor_tap oor_lat oor_clk vddd vss}
 
@@ -963,8 +968,8 @@ proc draw_core {} {
     }
     lassign [channel_tracks $bus {} {}] tracks spans
 
-    # the sampling tree above the bus, each branch on a track of its own between grounded shields and
-    # as long as the longest one, the shorter ones carried on past their comparator, so that every leaf
+    # the sampling tree above the bus, each branch on a track of its own between grounded shields, a free
+    # track away from either, and as long as the longest one, the shorter ones carried on past their comparator, so that every leaf
     # driver sees the same wire and no other edge beside it
     set longest 0
     dict for {net span} $branch { set longest [expr {max($longest, [lindex $span 1] - [lindex $span 0])}] }
@@ -981,10 +986,11 @@ proc draw_core {} {
             set right [expr {$left + $longest}]
         }
         lassign [track_piece [list $left $right]] left right
+        incr tracks
         lappend spans [list $net $tracks $left $right]
         set shield_left [expr {min($shield_left, $left)}]
         set shield_right [expr {max($shield_right, $right)}]
-        incr tracks
+        incr tracks 2
         lappend shields $tracks
         incr tracks
     }
