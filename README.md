@@ -89,15 +89,15 @@ main job may take (pending). `settling` now takes steps of up to 2 ns outside th
 commit c3911c8. The row and its floor share are still met.
 
 The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC, LVS, extraction and its
-planted fault in `signoff run signoff/core.toml` in the same `.ci/run`. On its extracted layout the six
-sampling edges spread by 1.76 ps at tt, 1.88 ps at slow and 1.60 ps at fast (`smp_spread`, met), and the
-comparator finds its threshold within 1.7 mV of the ideal one at every corner. It decides 1 mV past that
-threshold in 3.07 ns at tt and 2.66 ns at fast, and at slow not before its latch clock falls
-(`comparator_decision`, pending). The extracted delay line and clock generator put the sampling edges
-4.9 ns after the fall of `clk` at code 32 at tt, against 0.85 to 1.85 ns in the plan (pending), because
-the core carries 18.7 pF of wiring on 0.41 mm².
+planted fault in `signoff run signoff/core.toml` on commit 381220a. On its extracted layout the six
+sampling edges spread by 1.42 ps at tt, 1.52 ps at slow and 1.34 ps at fast (`smp_spread`, met), and the
+comparator finds its threshold within 2.5 mV of the ideal one at every corner. It decides 1 mV past that
+threshold in 2.32 ns at tt, 3.15 ns at slow and 2.04 ns at fast (`comparator_decision`, pending). The
+extracted delay line and clock generator put the sampling edges 3.18 ns after the fall of `clk` at code 32
+at tt, against 0.85 to 1.85 ns in the plan and 1.73 ns in the core's schematic (pending). The core carries
+16.1 pF of wiring on 0.42 mm².
 
-That run's stage benches took 623 minutes, each run's from its first file to its last with eight runs at
+In the `.ci/run` of commit a734e62 the stage benches took 623 minutes, each run's from its first file to its last with eight runs at
 once, and the core's 24 more, and `.ci/run` took 94 minutes on eight cores, against the 240 CPU-minutes that the whole run must stay within
 (pending): 222 in `vdda_ripple`'s 11 runs, 120 in `skew`'s 23, 99 in `convert`, 52 in `delay`, 43 in
 `vddd_ripple`, 35 in `function`, 25 in `settling`, 23 in `oor` and 4 in `startup`. The run of commit

@@ -96,11 +96,13 @@ margins in `runs/`. `make crossed-corners` runs the block benches of `benches/bl
 
 `layout/core.tcl` draws `comparator`, `delay_line`, `clock_gen` and `core` in Magic from the kit's device
 generators and straight wires. Each cell is a device table, read from the schematic's netlist in
-`build/netlist` with a large device split into equal units, and a list of rows. Every device has its own guard ring.
-Every row has a channel of metal-3 tracks above it, which each terminal reaches on a metal-2 stub
-(metal 4 for the MIM capacitors), and a net in more than one row, or a port, runs on a metal-4 column
-near its terminals. Ports leave each cell at its upper edge on those columns. A changed size in a
-schematic reaches the layout with the next `make layout`, and a new device of the comparator, or a new load unit of the delay line, needs a place in its cell's rows.
+`build/netlist` with a large device split into equal units, and a list of rows. Every device has its own guard ring,
+and is drawn without its lower gate contact. The units of a row are aligned on their upper edges. Every row has a
+channel of metal-3 tracks above it, which each terminal reaches on a metal-2 stub (metal 4 for the MIM
+capacitors), and a net in more than one row, or a port, runs on a metal-4 column near its terminals. A source
+and a drain on the same net are joined on metal 2 and share one stub. Ports leave each cell at its upper edge
+on those columns. A changed size in a schematic reaches the layout with the next `make layout`, and a new
+device of the comparator, or a new load unit of the delay line, needs a place in its cell's rows.
 
 The comparator's two halves mirror each other with the partners of every differential pair swapped, and
 so does its wiring, so that `tp` and `tn` see the same wires. Its input pair and its sampling capacitors
@@ -108,10 +110,18 @@ are common-centroid as quads over two rows (A A | B B below, B B | A A above), b
 group within one row maps each net onto itself under the mirror. A net without a partner has a column on
 each side of the axis and spans its own mirror image in every mirrored channel. A pair whose tracks would
 overlap (`tp` and `tn`, `bp` and `bn`, `xp` and `xn` in some channels) gets two tracks of its own at the top
-of its channel between grounded shields, and the stubs of the lower net run on to the upper track. The row
-of logic gates, which has no mirror, lies above every row that holds a top plate. The dummy comparators
-have the same devices with every terminal on `vss` or `vddd`. The delay line's 64 load units and its 10
-base units sit in one array of equal units, with the units of each thermometer element spread along it.
+of its channel between grounded shields, and the stubs of the lower net run on to the upper track. Each
+set-reset gate lies on the side of the buffer that drives it, so that `setb_p` and `setb_n` stay within
+their halves. The row of logic gates, which has no mirror, lies above every row that holds a top plate,
+with the n and p devices of each gate side by side. The dummy comparators have the same devices with every
+terminal on `vss` or `vddd`.
+
+The delay line's 80 load units (7 binary, 56 thermometer and 17 fixed) sit in one array of two rows of
+equal units, with the units of each thermometer element spread along it. The gates of each row are joined by
+a metal-1 strap, which reaches the column of `x` on a single stub. The starved stage and its output buffers
+lie in the row above the array, in signal order, and `y`, `x`, `y1`, `y2` and `inb` take the lowest
+tracks of that channel, each with a free track above it. The switch inverters, the code logic and the bias
+circuit lie below the array.
 
 `core` holds, from left to right, a dummy, `xoorh`, `xcmp0` to `xcmp2`, `xdelay`, `xcmp3` to `xcmp5`,
 `xoorl` and a dummy, with a bus channel above the row. The clock generator is turned over above the bus
@@ -119,15 +129,17 @@ channel, centred on the delay line, and its ports come down on metal 2 so that t
 metal-4 columns without touching them. The branches to `smp0` to `smp5` have equal lengths and the same
 neighbours. Each runs on a track of its own between grounded shields, above the bus and in every channel
 of the clock generator, and is as long as the longest branch there, the shorter ones carried on past their
-last terminal. In the clock generator their columns keep three pitches from every other column, with a
+last terminal. Above the bus a free track separates each branch from its shields. The trunk and leaf drivers of the tree lie in the clock
+generator's top row, next to its ports, and each leaf's nfet stands as far from its pfet as in every other
+leaf. In the clock generator the branches' columns keep three pitches from every other column, with a
 grounded column on either side.
 
 | Cell | Size (um) | Units |
 |---|---|---|
-| `comparator` | 87 x 89 | 122 |
-| `delay_line` | 112 x 145 | 299 |
-| `clock_gen` | 200 x 229 | 429 |
-| `core` | 1002 x 412 | |
+| `comparator` | 90 x 81 | 122 |
+| `delay_line` | 132 x 136 | 299 |
+| `clock_gen` | 200 x 217 | 429 |
+| `core` | 1053 x 399 | |
 
 `make layout` writes `build/gds/CELL.gds` (one Magic run for each cell), and `make picture` draws
 `doc/core_layout.png` from `core.gds`. `signoff/core.toml` judges DRC, LVS and extraction of the four
