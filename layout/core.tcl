@@ -822,10 +822,12 @@ set comparator [read_table comparator {
 
 # each half mirrors the other with its partners swapped, so the top plates see the same wiring; the input
 # pair and the sampling pair are common-centroid as quads across two rows, and the logic row comes last,
-# above every top-plate track
+# above every top-plate track, with each gate's n and p devices side by side. The latch's buffers stand
+# next to it and each set-reset gate on the side of the buffer that drives it, so that outp_b and setb_p
+# stay within their half.
 set comparator_rows {
-    {mirror {NSRQBa NSRQBb NBP2 NBP1 BPT BPI TP TAIL:1 LNP INP:2}}
-    {mirror {PSRQBa PSRQBb PBP2 PBP1 CKP ROP RXP LPP INN:2}}
+    {mirror {NSRQBa NSRQBb BPT BPI TP TAIL:1 NBP2 NBP1 LNP INP:2}}
+    {mirror {PSRQBa PSRQBb CKP PBP2 PBP1 ROP RXP LPP INN:2}}
     {mirror {BPTP BPIP CSP:1}}
     {mirror {CSN:1}}
     {plain {NIONa NIONb PIONa PIONb PIONI NIONI NTONa NTONb PTONa PTONb PTONI NTONI
@@ -1046,7 +1048,7 @@ draw_cell comparator $comparator $comparator_rows $comparator_ports $comparator_
 write_cell comparator
 draw_cell delay_line $delay_line $delay_line_rows $delay_line_ports {} 0 {} $delay_line_first x
 write_cell delay_line
-draw_cell clock_gen $clock_gen $clock_gen_rows $clock_gen_ports {} 0 $tree_nets
+draw_cell clock_gen $clock_gen $clock_gen_rows $clock_gen_ports {} 0 $tree_nets trunk
 write_cell clock_gen
 draw_cell comparator_dummy $comparator $comparator_rows {vddd vss} $comparator_pairs 1
 draw_core
