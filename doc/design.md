@@ -110,9 +110,9 @@ are common-centroid as quads over two rows (A A | B B below, B B | A A above), b
 group within one row maps each net onto itself under the mirror. A net without a partner has a column on
 each side of the axis and spans its own mirror image in every mirrored channel. A pair whose tracks would
 overlap (`tp` and `tn`, `bp` and `bn`, `xp` and `xn` in some channels) gets two tracks of its own at the top
-of its channel between grounded shields, and the stubs of the lower net run on to the upper track. Each
-set-reset gate lies on the side of the buffer that drives it, so that `setb_p` and `setb_n` stay within
-their halves. The row of logic gates, which has no mirror, lies above every row that holds a top plate,
+of its channel between grounded shields, and the stubs of the lower net run on to the upper track. The
+latch's output buffers stand next to it, and each set-reset gate on the side of the buffer that drives it,
+so that `outp_b`, `setb_p` and their partners stay within their halves. The row of logic gates, which has no mirror, lies above every row that holds a top plate,
 with the n and p devices of each gate side by side. The dummy comparators have the same devices with every
 terminal on `vss` or `vddd`.
 
@@ -131,15 +131,15 @@ neighbours. Each runs on a track of its own between grounded shields, above the 
 of the clock generator, and is as long as the longest branch there, the shorter ones carried on past their
 last terminal. Above the bus a free track separates each branch from its shields. The trunk and leaf drivers of the tree lie in the clock
 generator's top row, next to its ports, and each leaf's nfet stands as far from its pfet as in every other
-leaf. In the clock generator the branches' columns keep three pitches from every other column, with a
+leaf. The trunk takes the lowest track of that row's channel. In the clock generator the branches' columns keep three pitches from every other column, with a
 grounded column on either side.
 
 | Cell | Size (um) | Units |
 |---|---|---|
-| `comparator` | 90 x 81 | 122 |
+| `comparator` | 90 x 83 | 122 |
 | `delay_line` | 132 x 136 | 299 |
-| `clock_gen` | 200 x 217 | 429 |
-| `core` | 1053 x 399 | |
+| `clock_gen` | 200 x 218 | 429 |
+| `core` | 1053 x 401 | |
 
 `make layout` writes `build/gds/CELL.gds` (one Magic run for each cell), and `make picture` draws
 `doc/core_layout.png` from `core.gds`. `signoff/core.toml` judges DRC, LVS and extraction of the four
