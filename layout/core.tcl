@@ -703,7 +703,7 @@ proc draw_cell {cell table rows ports {partners {}} {dummy 0} {shielded {}} {fir
             set gates [lsearch -all -inline -exact -index 0 $terminals $strap]
             set xs_gate [lmap terminal $gates {lindex $terminal 1}]
             set gate_y [lindex $gates 0 2]
-            rect metal1 [expr {[tcl::mathfunc::min {*}$xs_gate] - 40}] [expr {$gate_y - 26}] \
+            rect metal1 [expr {[tcl::mathfunc::min {*}$xs_gate] - 40}] [expr {$gate_y - 2}] \
                 [expr {[tcl::mathfunc::max {*}$xs_gate] + 38}] [expr {$gate_y + 26}]
             set terminals [strap_terminals $terminals $strap $axis]
         }
