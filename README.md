@@ -89,11 +89,11 @@ main job may take (pending). `settling` now takes steps of up to 2 ns outside th
 commit c3911c8. The row and its floor share are still met.
 
 The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC, LVS, extraction and its
-planted fault in `signoff run signoff/core.toml` on commit a3d8c58. On its extracted layout the six
-sampling edges spread by 1.50 ps at tt, 1.45 ps at slow and 1.40 ps at fast (`smp_spread`, met), and the
+planted fault in `signoff run signoff/core.toml` on commit 62c5575. On its extracted layout the six
+sampling edges spread by 1.51 ps at tt, 1.47 ps at slow and 1.40 ps at fast (`smp_spread`, met), and the
 comparator finds its threshold within 0.4 mV of the ideal one at every corner. It decides 1 mV past that
 threshold in 2.18 ns at tt, 2.98 ns at slow and 1.91 ns at fast (`comparator_decision`, pending). The
-extracted delay line and clock generator put the sampling edges 3.17 ns after the fall of `clk` at code 32
+extracted delay line and clock generator put the sampling edges 3.15 ns after the fall of `clk` at code 32
 at tt, against 0.85 to 1.85 ns in the plan and 1.73 ns in the core's schematic (pending). The core carries
 16.1 pF of wiring on 0.42 mm².
 
