@@ -23,7 +23,13 @@ error against 4 vin - D Vref at the step of +22 mV.
 A sample's mismatch draw follows the order of the devices in the netlist, so the same sample number draws
 differently once the MDAC has two more devices, and only the spreads can be compared. After the change the
 residue offset follows -0.38 times the op-amp's output difference at the end of reset, with a correlation of
--0.58, and 0.70 mV of its spread is left unexplained. The `convert` half has not run on either commit.
+-0.58, and 0.70 mV of its spread is left unexplained.
+
+The `convert` half ran as `signoff sim -j 3 signoff/quillo.toml convert --corner tt --samples 10` on the
+schematics of commit e7e3e8f, with the differential top-plate switch and the long-channel bias mirrors,
+and its output is in `runs/mismatch-margins-convert.txt`. On the 47.3 MHz sine the residue peaks at 0.49542
+to 0.49696 V over the ten samples, at least 3.04 mV inside Vref, against 0.49572 V without mismatch. The
+code picks run from 26 to 36, and the repeat of each peak's conversion agrees within 0.117 mV.
 
 ## MDAC under analog supply ripple
 
