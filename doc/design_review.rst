@@ -180,9 +180,9 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - ``convert`` and ``skew`` run in ``signoff/quillo.toml``. The whole-stage decks take a 2 ns largest
        step outside their pacing windows. ``vdda_ripple`` reads a locked sine against one run without
        ripple and its DC cases without the pacing tone, and prints its floor at the corners only, and
-       ``vddd_ripple`` paces only its judged conversions. The ``.ci/run`` of commit a734e62 spent 623
-       minutes in the stage's benches against 808 in that of c3911c8, each run's from its first file to
-       its last with eight at once. A conversion costs some 12 s alone, every transient repeats a 52 s
+       ``vddd_ripple`` paces only its judged conversions. The ``.ci/run`` of commit 30b7571 spent 356
+       minutes in the stage's benches against 623 in that of a734e62 and 808 in that of c3911c8, each run's
+       from its first file to its last with eight at once. A conversion costs some 12 s alone, every transient repeats a 52 s
        operating-point transient, and the pacing tone's ``trtol=1`` about doubles a run
        (``doc/runs.md``), so the budget is not met yet (pending).
      - The README records the CPU-minutes of each bench and of the whole run.
@@ -200,8 +200,8 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - ``make convert``, the main job, took about an hour and exited 1.
      - The main job runs ``convert`` at tt in one ngspice process, exits 0 when the 100 conversions ran,
        and draws input, code and residue into ``doc/convert.png``.
-     - A recorded run of the main job (``runs/convert.txt``): code 30 and 0.49533 V at tt in 34.3
-       CPU-minutes, over its 20 (pending).
+     - A recorded run of the main job (``runs/convert.txt``, commit e7e3e8f, schematic): code 30 and
+       0.49572 V at tt in 848 s and 13.31 CPU-minutes with other runs sharing the machine, within its 20.
    * - F8
      - serious
      - The DC full-scale margin is 0.45 mV at tt, and no mismatch run had looked at it.

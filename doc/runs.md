@@ -123,6 +123,13 @@ An `option` command between two `tran` commands applies to the second, which the
 as a deck that sets the option from the start. An `option` command while a transient is paused has no
 effect on its resumed part.
 
+The `.ci/run` of commit 30b7571 spent 356 minutes in the stage's benches against 623 in that of commit
+a734e62, although its DC cases of `vdda_ripple` and its `settling` now run at `reltol=2e-4`, which took
+about 1.8 times the Newton iterations in single runs. Between the two, the MDAC gained its differential
+top-plate switch and the delay line and `phi1e` replica their long-channel bias mirrors. `vdda_ripple` went
+from 222 to 122 minutes, `skew` from 120 to 77 and `convert` from 99 to 62. The cause of the drop has not
+been traced.
+
 ## Crossed corners
 
 `make crossed-corners` runs each block's short bench of `benches/blocks/`, with `delay`, `loop` and `startup`, once
