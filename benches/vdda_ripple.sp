@@ -19,8 +19,9 @@ vinn vinn_dc 0 pwl(0 0.9 1 0.9)
 * full-scale 47.3 MHz sine on vinp_dc and vinn_dc for conversions 3 to 7
 * The sine restarts 2 ns into every period, after the next stage has taken the residue, so that each
 * conversion samples it at its rising zero crossing, where the slope of 74 mV/ns a side turns any movement
-* of the MDAC's instant into residue. sine_at is the MDAC's instant at tt, 1.37 ns after the clk pin's fall
-* at 50.1 ns; at slow and fast it lies within 0.3 ns of it, where the slope is within 1 % of its peak.
+* of the MDAC's instant into residue. sine_at was the MDAC's instant at tt, 1.37 ns after the clk pin's fall
+* at 50.1 ns, before the long-channel bias mirrors moved it about 0.12 ns earlier; at every corner and
+* mismatch sample it lies within 0.2 ns of sine_at, where the slope is within 0.2 % of its peak.
 vsine_on sine_on 0 pwl(0 0 {3*per+2n} 0 {3*per+2.2n} 1 {8*per+2n} 1 {8*per+2.2n} 0)
 * the times are parameters of their own, because a braced expression in a B source is pasted in bare
 .param sine_at=51.47n sine_restart=2n
