@@ -89,6 +89,11 @@ to 0.49696 V. `convert` picked codes 30, 36 and 36. The main job, `make convert`
 CPU-minutes at tt on commit e7e3e8f with other runs sharing the machine (`runs/convert.txt`), within its
 20 minutes.
 
+At the crossings of supply, temperature and passives that the three corners leave out (`doc/runs.md`,
+run on this circuit outside CI), the delay line misses its largest step at `fast_high_passives` (20.91 ps)
+and its range at `slow_low_passives` (718 ps), the op-amp's reset margin is 29.1° at `fast_cold`, and at
+`slow_low_passives` the op-amp's output common mode can stay near 0.5 V after a fast supply ramp (pending).
+
 The drawn core (`layout/core.tcl`, picture in `doc/core_layout.png`) passes DRC, LVS, extraction and its
 planted fault in `signoff run signoff/core.toml` in the same `.ci/run`. On its extracted layout the six
 sampling edges spread by 1.56 ps at tt, 1.66 ps at slow and 1.40 ps at fast (`smp_spread`, met), and the

@@ -151,7 +151,30 @@ It does not run in CI.
 | `fast_high_passives` | ff | 1.89 V | 85 °C | res and cap high |
 | `sf`, `fs` | sf, fs | 1.8 V | 27 °C | typical |
 
-The run of `make crossed-corners` recorded in `runs/crossed-corners.txt` (schematic, seed 1) found every
+The run recorded now in `runs/crossed-corners.txt` is the target's command with `-j 7` in place of `-j 3`, on
+the schematics of commit 30b7571 (the circuit of the last `.ci/run`, with the long-channel bias mirrors and
+the differential top-plate switch). It exits 1, and these locked rows and budgets are missed at crossings:
+
+| Figure | Limit | Worst crossing | Commit 6d1b717, or the earlier run where it says before |
+|---|---|---|---|
+| Delay step, largest | ≤ 20 ps | 20.91 ps at `fast_high_passives` | 19.76 ps |
+| Delay range | ≥ 800 ps | 718 ps at `slow_low_passives` | 781 ps |
+| Delay floor (project) | ≤ 0.2 ps | 0.377 ps at `slow_cold_1v89` | not run |
+| Op-amp reset phase margin | ≥ 45° | 29.1° at `fast_cold` | not run |
+| Op-amp loops at `fast_high_passives` | found | no common-mode unity-gain crossing | 104.5° common mode, 63.6° reset |
+| Start-up | 0 blocks | 1 at `slow_low_passives` | 2 |
+| Op-amp settling (block budget) | ≤ 40 ns | 44.8 ns at `slow_low_passives` | not run |
+| Op-amp power (block budget) | ≤ 2 mW | 2.076 mW at `fast_hot_1v71` | 2.077 mW before |
+| Delay line mean step (block budget) | 13.3 to 19 ps | 11.48 ps at `slow_low_passives` | not run |
+| Comparator front end and decision (block budgets) | ≤ 40 ps, ≤ 1000 ps | 95.7 ps and 1314 ps at `slow_low_passives` | 90.4 ps and 1278 ps before |
+
+At `slow_low_passives` the op-amp's output common mode sits at 0.486 V in its settling bench and at 0.683 V
+after the 100 ns supply ramp of `startup`, against about 0.9 V elsewhere, which points at the output-low
+start-up circuit's change that ties `cmfb` to `pbias`. The block bench `clock_gen_timing` finds no falling
+`oor_tap` in its window at any corner, on commit 6d1b717 as well, so it no longer fits its clock generator.
+These misses stand on the pending list. The earlier run, described below, is kept for its history.
+
+The earlier run of `make crossed-corners` (schematic, seed 1) found every
 block working at every crossing, with no missing edge and no decoder error. It found the op-amp's reset
 margin at 40.7° at `slow_low_passives`, so the zero resistor of the op-amp's compensation went from
 700 ohm to 915 ohm, and the loop bench was run again at the crossings (`runs/crossed-loop.txt`) and at the
