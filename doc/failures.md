@@ -897,3 +897,15 @@ Over samples 1 to 12 of scratch decks made from those runs, the spread (one sigm
 from 211 to 35 ps, of `phi1e` from 242 to 36 ps and of the range from 180 to 33 ps. The delay rows hold at
 slow and fast (smallest step 14.59 and 14.70 ps, range 973.3 and 953.4 ps), and the delay floor at tt went
 from 0.076 to 0.113 ps.
+
+## Crossings missed by the mended circuit (crossed corners)
+
+The crossed-corner run on the schematics of commit 30b7571 (`doc/runs.md`) found the delay line's largest
+step at 20.91 ps at `fast_high_passives` and its range at 718 ps at `slow_low_passives`, against 19.76 and
+781 ps on commit 6d1b717 at the same crossings. The long-channel mirrors moved the starving current's
+spread between the crossings where passives and transistors go opposite ways, and the delay line's fixed
+and switched loads follow the capacitors. At `slow_low_passives` the op-amp's output common mode ended at
+0.486 V in `opamp_settling` and at 0.683 V after `startup`'s 100 ns supply ramp (0.672 V on commit
+6d1b717), so it dates from the start-up circuit's change that ties `cmfb` to `pbias`. The loop bench gave
+29.1° of reset margin at `fast_cold`, still from its misplaced reset operating point, and found no
+common-mode crossing at `fast_high_passives`. None of these is mended yet. They stand on the pending list.
