@@ -90,7 +90,7 @@ CPU-minutes at tt on commit e7e3e8f with other runs sharing the machine (`runs/c
 20 minutes.
 
 At the crossings of supply, temperature and passives that the three corners leave out (`doc/runs.md`,
-run on this circuit outside CI), the delay line misses its largest step at `fast_high_passives` (20.91 ps)
+schematic of commit 30b7571, run outside CI), the delay line misses its largest step at `fast_high_passives` (20.91 ps)
 and its range at `slow_low_passives` (718 ps), the op-amp's reset margin is 29.1° at `fast_cold`, and at
 `slow_low_passives` the op-amp's output common mode ends at 0.49 V in its block bench and at 0.68 V after a
 100 ns supply ramp, against about 0.9 V elsewhere (pending).
