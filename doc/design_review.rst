@@ -229,6 +229,12 @@ bench, row or run that covers it. Where a finding is still open, it stands on th
      - One bootstrap device saw up to vin + vdda (about 3 V at fast) across its gate every period.
      - The booster keeps every terminal pair of every bootstrap and MDAC switch device within 1.95 V.
      - ``function`` prints ``max_device_v``, held by the project row ``switch_voltage`` at every corner.
+   * - F11
+     - serious
+     - With the drawn core extracted, in a run outside the project's benches, skew after trim fails at
+       every corner, because ``phi1e`` lags the sampling edges beyond the search's codes.
+     - Not mended.
+     - Pending (``skew-extracted``).
 
 Review of the changed plan
 --------------------------

@@ -32,7 +32,10 @@ outside CI in `doc/runs.md`.
 
 Every figure below comes from the schematic of the stage, with estimated wire loads, from the whole
 `signoff run` of commit 30b7571 made by `.ci/run` on a fresh clone, unless its line names another run. The
-drawn core is checked on its own (below) and is not yet simulated inside the stage. That run ended SIGNOFF
+drawn core is checked on its own (below) and is not yet simulated inside the stage. With the drawn core
+extracted, `phi1e` comes later than the sampling edges by more than the delay line can take up within the
+search's range, so skew after trim fails at every corner. No bench of the project runs the stage with the
+drawn core yet, so no figure is given for that case (pending, `skew-extracted`). That run ended SIGNOFF
 OPEN for the stage (34 of 40 spec items passed in 2764 s, its planted fault caught) and SIGNOFF OPEN for
 the core, and `.ci/run` exited 0 after 51 minutes on eight cores. Every row that is not met stands on the
 pending list (`signoff/pending`) with its reason. Rows marked (project) are the project's own.
@@ -62,11 +65,11 @@ pending list (`signoff/pending`) with its reason. Rows marked (project) are the 
 | `mdac_instant_spread` (project) | ≤ 2 ps | 0.39 | 0.45 | 0.26 | met |
 | `residue_after_trim` | ≤ 0.5 V | 0.49572 | 0.49428 | 0.49660 | met |
 | `residue_floor_share` (project) | ≤ 0.25 | 0.0042 | 0.011 | 0.0069 | met |
-| `skew_after_trim` | ≤ 40 ps | 11.26 | 9.28 (1) | 1.39 | met |
-| `skew_after_trim_mismatch` | ≤ 40 ps, 20 samples | 4.21 to 25.16 | | | met |
-| `aligned_code` (project) | 16 to 47 | 31 | 36 | 36 | met |
-| `aligned_code_typical` (project) | 28 to 36 | 31 | | | met |
-| `aligned_code_mismatch` (project) | 16 to 47, 20 samples | 23 to 36 | | | met |
+| `skew_after_trim` | ≤ 40 ps | 11.26 | 9.28 (1) | 1.39 | met on the core's schematic only, fails with the drawn core extracted |
+| `skew_after_trim_mismatch` | ≤ 40 ps, 20 samples | 4.21 to 25.16 | | | met on the core's schematic only, fails with the drawn core extracted |
+| `aligned_code` (project) | 16 to 47 | 31 | 36 | 36 | met on the core's schematic only, fails with the drawn core extracted |
+| `aligned_code_typical` (project) | 28 to 36 | 31 | | | met on the core's schematic only, fails with the drawn core extracted |
+| `aligned_code_mismatch` (project) | 16 to 47, 20 samples | 23 to 36 | | | met on the core's schematic only, fails with the drawn core extracted |
 | `skew_floor` (project) | ≤ 2 ps | 0.064 | 0.190 | 0.226 | met |
 | `skew_floor_share` (project) | ≤ 0.25 | 0.0022 | 0.0062 | 0.0059 | met |
 | `model_agreement`, `sndr`, search and flow rows | | not built | | | pending |

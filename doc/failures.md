@@ -909,3 +909,18 @@ and switched loads follow the capacitors. At `slow_low_passives` the op-amp's ou
 6d1b717), so it dates from the start-up circuit's change that ties `cmfb` to `pbias`. The loop bench gave
 29.1° of reset margin at `fast_cold`, still from its misplaced reset operating point, and found no
 common-mode crossing at `fast_high_passives`. None of these is mended yet. They stand on the pending list.
+
+## Skew after trim met on the core's schematic only (skew_after_trim)
+
+`skew_after_trim`, `skew_after_trim_mismatch` and the three aligned-code rows were given as met from
+`signoff/quillo.toml`, which simulates the core's schematic with estimated wire loads. A whole-stage run with
+the drawn core extracted, made outside the project's benches and not recorded in `runs/`, fails skew after
+trim at every corner and under mismatch. In the drawn clock generator and delay line the wiring slows the
+`phi1e` replica path more than the sampling path, so the comparators sample ahead of the MDAC by more than
+the delay line can take up within the search's codes. The aligned code moves beyond the search's clamp at tt
+and beyond code 63 at slow and fast.
+
+The project's runs did not show it, because `signoff/core.toml` times the extracted sampling edges against
+`clk` and against each other (`smp_spread`) but never against `phi1e`, and the stage's configuration does not
+simulate the drawn core. No bench of the project gives a figure for this case yet. It is not mended and
+stands on the pending list (`skew-extracted`).
