@@ -34,8 +34,8 @@ Every figure below comes from the schematic of the stage, with estimated wire lo
 `signoff run` of commit 30b7571 made by `.ci/run` on a fresh clone, unless its line names another run. The
 drawn core is checked on its own (below) and is not yet simulated inside the stage. With the drawn core
 extracted, `phi1e` comes later than the sampling edges by more than the delay line can take up within the
-search's range, so skew after trim fails at every corner. No bench of the project runs the stage with the
-drawn core yet, so no figure is given for that case (pending, `skew-extracted`). That run ended SIGNOFF
+search's range, so skew after trim fails at every corner (pending, `skew-extracted`). No run of the project
+has a figure for that case yet. That run ended SIGNOFF
 OPEN for the stage (34 of 40 spec items passed in 2764 s, its planted fault caught) and SIGNOFF OPEN for
 the core, and `.ci/run` exited 0 after 51 minutes on eight cores. Every row that is not met stands on the
 pending list (`signoff/pending`) with its reason. Rows marked (project) are the project's own.
